@@ -1,0 +1,1 @@
+"""balfilt measurement and model code"""

@@ -1,0 +1,39 @@
+* balfilt bench fixture
+.include $ROOT/cells/balfilt.spice
+.include $ROOT/benches/seq_cosim.spi
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* sampling period and MCLK slot
+.param tsample={1/14.3e6} tslot={tsample/8}
+
+* supplies
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* master clock through 50 ohm with 1 ns edges
+VCLK mclk_src 0 pulse(0 {vddd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
+RCLK mclk_src mclk 50
+
+* reset held for two periods and released between clock edges
+VRST rstn_src 0 pwl(0 0 {2*tsample} 0 {2*tsample+1n} {vddd})
+RRST rstn_src rstn 50
+
+* input through 50 ohm
+RIN vin_src vin 50
+
+Xdut vin vout vcm mclk rstn duty0 duty1 hold vdd vddd 0 balfilt
+
+* A 1 Tohm shunt on every node lets the operating point solve the floating capacitor plates
+* and switch-side nodes. It leaks about 2 pA, which moves a 1 pF node by 0.1 uV in a period.
+.option rshunt=1e12
+
+* Start the phases in slot 7, because the cross-coupled NANDs have no unique operating point
+.nodeset v(xdut.sh)={vdd} v(xdut.shb)=0 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.nodeset v(xdut.en)=0 v(xdut.enb)={vdd}
+
+* Start the integrators empty, as after a long idle at VIN = VDD/2.
+* The shunt would otherwise set their floating nodes, and the charge left on the integrating
+* capacitors would take the first microseconds of every run to work off.
+.ic v(xdut.x11)={vdd/2} v(xdut.o11)={vdd/2} v(xdut.x12)={vdd/2} v(xdut.o12)={vdd/2}
+.ic v(xdut.x21)={vdd/2} v(xdut.o21)={vdd/2} v(xdut.x22)={vdd/2} v(vout)={vdd/2}
+.ic v(xdut.held)={vdd/2}

@@ -1,0 +1,101 @@
+* Phase generator gaps, enable order and edges
+
+.include $ROOT/cells/phasegen.spice
+
+.param period=69.9n slot={period/8} start=2n
+
+* Supplies
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* Requests in the slot pattern, at VDDD level through 1 kohm
+VSHR shr_src 0 PULSE({vddd} 0 {start} 0.3n 0.3n {4*slot-0.3n} {period})
+VP1R p1r_src 0 PULSE(0 {vddd} {start} 0.3n 0.3n {2*slot-0.3n} {period})
+VP2R p2r_src 0 PULSE(0 {vddd} {start+2*slot} 0.3n 0.3n {2*slot-0.3n} {period})
+RSHR shr_src shr 1k
+RP1R p1r_src p1r 1k
+RP2R p2r_src p2r 1k
+RHOLDR holdr 0 1k
+
+XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb vdd vddd 0 phasegen
+
+* Start the operating point in slot 7, because Newton alone does not settle
+* the NAND ring at cold corners
+.nodeset v(sh)={vdd} v(shb)=0 v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
+
+* Switch and gating loads
+XLSH sh 0 cparasitic c=0.15p
+XLSHB shb 0 cparasitic c=0.15p
+XLP1 p1 0 cparasitic c=1.5p
+XLP1B p1b 0 cparasitic c=1.5p
+XLP2 p2 0 cparasitic c=1.5p
+XLP2B p2b 0 cparasitic c=1.5p
+XLEN en 0 cparasitic c=0.6p
+XLENB enb 0 cparasitic c=0.6p
+
+.save v(vdd) v(sh) v(shb) v(p1) v(p1b) v(p2) v(p2b) v(en) v(enb)
+.tran 5p 120n 0 20p
+
+.control
+set num_threads=1
+run
+
+* Thresholds from the supply
+let half = 0.5*v(vdd)[0]
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+
+* Preset every result, because a failed meas keeps its old value
+let sh_fall = -1
+let p1_rise = -1
+let p1_fall = -1
+let p2_rise = -1
+let p2_fall = -1
+let sh_rise = -1
+let en_rise = -1
+let en_fall = -1
+
+* Measure crossings in the second period
+meas tran sh_fall when v(sh)=$&half fall=2 > /dev/null
+meas tran p1_rise when v(p1)=$&half rise=2 > /dev/null
+meas tran p1_fall when v(p1)=$&half fall=2 > /dev/null
+meas tran p2_rise when v(p2)=$&half rise=2 > /dev/null
+meas tran p2_fall when v(p2)=$&half fall=2 > /dev/null
+meas tran sh_rise when v(sh)=$&half rise=2 > /dev/null
+meas tran en_rise when v(en)=$&half rise=2 > /dev/null
+meas tran en_fall when v(en)=$&half fall=2 > /dev/null
+let missing = (sh_fall lt 0) + (p1_rise lt 0) + (p1_fall lt 0) + (p2_rise lt 0)
+let missing = missing + (p2_fall lt 0) + (sh_rise lt 0) + (en_rise lt 0) + (en_fall lt 0)
+
+* Take the slowest 10-90% edge of every output
+let edge = 0
+foreach node sh shb p1 p1b p2 p2b en enb
+  let up = -1
+  let down = -1
+  meas tran up trig v($node) val=$&low rise=2 targ v($node) val=$&high rise=2 > /dev/null
+  meas tran down trig v($node) val=$&high fall=2 targ v($node) val=$&low fall=2 > /dev/null
+  let missing = missing + (up lt 0) + (down lt 0)
+  let edge = edge + (up - edge)*(up gt edge)
+  let edge = edge + (down - edge)*(down gt edge)
+end
+
+* Print the figures only when every crossing was found
+if missing eq 0
+  let gap_sh_p1 = 1e9*(p1_rise - sh_fall)
+  let gap_p1_p2 = 1e9*(p2_rise - p1_fall)
+  let gap_p2_sh = 1e9*(sh_rise - p2_fall)
+  let en_after_sh = 1e9*(en_rise - sh_fall)
+  let en_after_p2 = 1e9*(en_fall - p2_fall)
+  let edge_ns = 1e9*edge
+  echo "gap_sh_p1_ns = $&gap_sh_p1"
+  echo "gap_p1_p2_ns = $&gap_p1_p2"
+  echo "gap_p2_sh_ns = $&gap_p2_sh"
+  echo "en_after_sh_ns = $&en_after_sh"
+  echo "en_after_p2_ns = $&en_after_p2"
+  echo "edge_ns = $&edge_ns"
+else
+  echo "phasegen: $&missing crossings not found, no figures printed"
+end
+.endc
+
+.end

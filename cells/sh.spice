@@ -1,0 +1,20 @@
+* Sample-and-hold switch
+.subckt sh VIN HOLD SH SHB VDD VSS
+
+* tracking gate
+* equal n and p devices, so that their channel charges cancel to first order at the sampling edge
+* 12 um each: about 400 ohm at mid-supply, tt, so 3 pF tracks to 12 bits inside slots 4 to 7 at ss
+XM1 VIN SH HOLD VSS sg13_hv_nmos w=12u l=0.6u as=3.72p ad=3.72p ps=24.62u pd=24.62u
+XM2 VIN SHB HOLD VDD sg13_hv_pmos w=12u l=0.6u as=3.72p ad=3.72p ps=24.62u pd=24.62u
+
+* hold capacitor to VSS
+* 3 pF keeps the injection of the gate small, and takes G1 and I1 with a known droop
+XC1 HOLD VSS cap_cmim w=22.35u l=22.35u
+XC2 HOLD VSS cap_cmim w=22.35u l=22.35u
+XC3 HOLD VSS cap_cmim w=22.35u l=22.35u
+XC4 HOLD VSS cap_cmim w=22.35u l=22.35u
+
+* estimated wire load
+XW1 HOLD VSS cparasitic c=30f
+XW2 VIN VSS cparasitic c=20f
+.ends sh

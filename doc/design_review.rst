@@ -1,0 +1,53 @@
+Design review
+=============
+
+The plan of balfilt was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets. The table keeps each failing case they showed, its severity, the fix taken into the design, and the bench or run that covers it. A second review of the plan added the last two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every wake kicks the bias lines. Sources cut by their series switches lose channel charge when they turn on, and gated mirror branches would start the lines from a few percent of their current.
+     - Breaks wake settling, risks the 1 MHz gain and THD
+     - The branches that set the bias lines stay on. Each line is decoupled beside the op-amps by at least 20 times the gate capacitance it drives.
+     - ``opamp_wake``, with the bias generator carrying the gate load of all four op-amps, prints the largest bias-line disturbance
+   * - The hold node shares its charge with G1 and with the parasitic capacitance of G1's plate in P2, so the effective G1 was smaller than drawn.
+     - Risks the DC gain and the 1 MHz gain
+     - One 3 pF hold node feeds G1 and I1. Both are drawn larger by 1/a, with the droop a computed from the estimated parasitics (the biquad generator writes a and both estimates into the netlist).
+     - ``function``, ``tone_1m``
+   * - EN stayed high across the gap between P2 and SH, and the wake recharge and always-on currents were not counted, so the duty-ratio budget was spent.
+     - Breaks the duty-ratio stretch row
+     - EN falls one gate delay after P2 falls. The budget counts the wake recharge and holds ungated current to 0.5 mA.
+     - ``duty``
+   * - Phase margin was judged only at the bench load (feedback factor 0.5, 2 pF). Op-amps 21 and 11 in P1 and op-amp 12 in P2 see lighter loads and higher feedback factors.
+     - Risk to stability in the filter
+     - The op-amp is compensated for at least 45 degrees at each of those positions.
+     - ``make positions``, loop gain at each position, recorded in the design notes
+   * - The level shifter's weakest case (mos_sf, -20 C, VDDD 1.08 V, VDD 3.6 V) lies outside every corner.
+     - Risk to every row
+     - The level shifter is sized for that case.
+     - One run of the phase-generator bench at that case, recorded in the design notes
+   * - At 3.6 V every gate driven from rail to rail is above the kit's 3.3 V oxide rating, and short devices are outside the rating at any supply.
+     - Risk to reliability
+     - Rail-driven devices use the rated lengths (0.6 um NMOS, 0.5 um PMOS), and the datasheet states the stress above 3.3 V.
+     - ``tests/test_gate_length.py`` fails on any shorter rail-driven HV device in ``cells/``
+   * - The noise budget was a typical figure. At ff the kT/C and sampled op-amp noise add to about the stretch limit.
+     - Risks the noise stretch row
+     - The budget is held at ff, with a noise factor of 2 or less in the folding and cascode devices.
+     - ``noise`` at every corner
+   * - The CPU time of the longest whole-filter run was not measured, and the number of runs was undercounted.
+     - Risk to CI time
+     - The first whole-filter runs are timed and their times recorded.
+     - CPU times in the design notes
+   * - No port tells when VOUT is valid or when VIN is sampled, and the plan did not say which slot follows the release of RSTN. A chip that counts by another reading reads VOUT one slot late, from a floating output.
+     - Wrong output at the system level
+     - RSTN is synchronous. Each MCLK edge with RSTN low parks the sequencer in slot 7, and the first edge with RSTN high starts slot 0. VOUT is read on the MCLK edge that starts slot 4.
+     - The sequencer's own bench (pending) checks the slot after release
+   * - A bias generator stuck in its zero-current state passes a start-up bench that takes the final current from the end of the same run.
+     - Ships a bias that may stay off at power-up
+     - The start-up bench takes its final current from a separately solved conducting operating point at the same corner, and prints the run length when the current never reaches it.
+     - ``startup``, and a planted fault that removes the start-up branch

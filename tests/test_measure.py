@@ -1,0 +1,241 @@
+"""Measurement command line"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from balfilt import ideal
+from balfilt.measure import main, quantity
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.e]+)$")
+
+
+def figures(text):
+    lines = text.splitlines()
+    assert lines, "no figures printed"
+    parsed = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        parsed[match.group(1)] = float(match.group(2))
+    return parsed
+
+
+def seconds(window):
+    return [f"{value:.9e}" for value in window]
+
+
+def step_arguments(synthetic, step=0.1):
+    return [f"--step={step}", "--before", *seconds(synthetic.BEFORE),
+            "--after", *seconds(synthetic.AFTER)]
+
+
+def write(tmp_path, synthetic, outputs, name="vout.txt"):
+    time, vout, p2 = synthetic.clock_waveform(outputs)
+    return synthetic.write_waveform(tmp_path / name, time, vout, p2, header=True)
+
+
+def run(arguments, capsys):
+    status = main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def test_tone_end_to_end(tmp_path, synthetic):
+    inputs = synthetic.step_and_tone(4e6, 0.3)
+    write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    command = [
+        sys.executable, "-m", "balfilt.measure", "tone", "vout.txt",
+        *step_arguments(synthetic), "--freq", "4meg", "--amplitude", "300m",
+        "--window", *seconds(synthetic.WINDOW),
+    ]
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run(
+        command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
+    )
+    assert result.returncode == 0, result.stderr
+    assert "samples at falling edges" in result.stderr
+    assert not any(FIGURE.match(line) for line in result.stderr.splitlines())
+
+    values = figures(result.stdout)
+    assert list(values) == [
+        "gain_db", "dc_gain_db", "atten_db", "ideal_db", "gain_error_db", "freq_mhz", "samples",
+    ]
+    expected_db = float(ideal.magnitude_db(4e6))
+    assert values["gain_db"] == pytest.approx(expected_db, abs=1e-5)
+    assert values["dc_gain_db"] == pytest.approx(ideal.dc_gain_db(), abs=1e-6)
+    assert values["atten_db"] == pytest.approx(ideal.dc_gain_db() - expected_db, abs=1e-5)
+    assert values["ideal_db"] == pytest.approx(expected_db, abs=1e-5)
+    assert values["gain_error_db"] < 1e-5
+    assert values["freq_mhz"] == 4
+    assert values["samples"] == 100
+
+
+@pytest.mark.parametrize("scale, error_db", [(1.0, 0.0), (0.5, 20 * math.log10(2))])
+def test_tone_gain_error_catches_factor_of_two(tmp_path, synthetic, capsys, scale, error_db):
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    status, out, err = run(
+        ["tone", path, *step_arguments(synthetic), "--freq", "1meg",
+         "--amplitude", 0.2 * scale, "--window", *seconds(synthetic.WINDOW)],
+        capsys,
+    )
+    assert status == 0, err
+    values = figures(out)
+    assert values["gain_error_db"] == pytest.approx(error_db, abs=1e-5)
+    expected = float(ideal.magnitude_db(1e6)) + error_db
+    assert values["gain_db"] == pytest.approx(expected, abs=1e-5)
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+@pytest.mark.parametrize("swap_windows", [False, True])
+def test_dc_gain_in_both_directions(tmp_path, synthetic, capsys, step, swap_windows):
+    inputs = synthetic.step_and_tone(1e6, 0.2, step=step)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    first, second = synthetic.BEFORE, synthetic.AFTER
+    if swap_windows:
+        first, second, step = second, first, -step
+    status, out, err = run(
+        ["dc", path, f"--step={step}", "--before", *seconds(first),
+         "--after", *seconds(second)],
+        capsys,
+    )
+    assert status == 0, err
+    values = figures(out)
+    assert values["dc_gain"] == pytest.approx(ideal.dc_gain(), abs=1e-6)
+    assert values["dc_gain_db"] == pytest.approx(ideal.dc_gain_db(), abs=1e-5)
+
+
+def test_inverted_dc_step_fails_unless_allowed(tmp_path, synthetic, capsys):
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    outputs = 2 * synthetic.VCM - synthetic.filter_output(inputs)
+    path = write(tmp_path, synthetic, outputs)
+
+    status, out, err = run(["dc", path, *step_arguments(synthetic)], capsys)
+    assert status == 1
+    assert out == ""
+    assert "inverting" in err
+
+    status, out, err = run(["dc", path, *step_arguments(synthetic), "--allow-inverting"], capsys)
+    assert status == 0, err
+    values = figures(out)
+    assert values["dc_gain"] == pytest.approx(-ideal.dc_gain(), abs=1e-6)
+    assert values["dc_gain_db"] == pytest.approx(ideal.dc_gain_db(), abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "second, third", [(3e-3, 1e-3), (1e-3, 3e-3)], ids=["second_larger", "third_larger"]
+)
+def test_thd_of_a_known_tone(tmp_path, synthetic, capsys, second, third):
+    frequency = 500e3
+    angle = 2 * np.pi * frequency * synthetic.sample_instants(350)
+    outputs = synthetic.VCM + 0.3 * np.cos(angle + 0.4)
+    outputs += second * np.cos(2 * angle + 1.0) + third * np.cos(3 * angle - 0.6)
+    path = write(tmp_path, synthetic, outputs)
+
+    status, out, err = run(
+        ["thd", path, "--freq", "500k", "--window", *seconds(synthetic.WINDOW)], capsys
+    )
+    assert status == 0, err
+    values = figures(out)
+    assert list(values) == ["thd_dbc", "fund_mv", "samples"]
+    expected = 10 * math.log10((second**2 + third**2) / 0.3**2)
+    assert values["thd_dbc"] == pytest.approx(expected, abs=0.01)
+    assert values["fund_mv"] == pytest.approx(300, rel=1e-6)
+    assert values["samples"] == 100
+
+
+def test_missing_file_fails(tmp_path, synthetic, capsys):
+    status, out, err = run(
+        ["thd", tmp_path / "absent.txt", "--freq", "500k", "--window", *seconds(synthetic.WINDOW)],
+        capsys,
+    )
+    assert status == 1
+    assert out == ""
+    assert "cannot read" in err
+
+
+def test_garbled_line_fails(tmp_path, synthetic, capsys):
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    lines = path.read_text().splitlines()
+    lines[500] = "doAnalyses: TRAN:  Timestep too small"
+    path.write_text("\n".join(lines) + "\n")
+    status, out, err = run(["dc", path, *step_arguments(synthetic)], capsys)
+    assert status == 1
+    assert out == ""
+    assert ":501:" in err
+
+
+@pytest.mark.parametrize("kept_periods", [252, 270])
+def test_truncated_waveform_fails(tmp_path, synthetic, capsys, kept_periods):
+    inputs = synthetic.step_and_tone(500e3, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+
+    # keep the header and 8 points of each period, then cut the next line in half
+    lines = path.read_text().splitlines()
+    kept = lines[: 1 + 8 * kept_periods]
+    path.write_text("\n".join(kept) + "\n")
+    status, out, err = run(
+        ["thd", path, "--freq", "500k", "--window", *seconds(synthetic.WINDOW)], capsys
+    )
+    assert status == 1
+    assert out == ""
+    assert "needed" in err
+
+    cut = lines[1 + 8 * kept_periods]
+    path.write_text("\n".join(kept + [cut[: len(cut) // 2]]) + "\n")
+    status, out, err = run(
+        ["thd", path, "--freq", "500k", "--window", *seconds(synthetic.WINDOW)], capsys
+    )
+    assert status == 1
+    assert out == ""
+    assert f":{len(kept) + 1}:" in err
+
+
+def test_wrong_sample_rate_fails(tmp_path, synthetic, capsys):
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    status, out, err = run(
+        ["tone", path, *step_arguments(synthetic), "--freq", "1meg", "--amplitude", "0.2",
+         "--window", *seconds(synthetic.WINDOW), "--sample-rate", "10meg"],
+        capsys,
+    )
+    assert status == 1
+    assert out == ""
+    assert "MHz of the ideal response" in err
+
+
+def test_reversed_window_fails(tmp_path, synthetic, capsys):
+    inputs = synthetic.step_and_tone(500e3, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    start, end = synthetic.WINDOW
+    status, out, err = run(
+        ["thd", path, "--freq", "500k", "--window", *seconds((end, start))], capsys
+    )
+    assert status == 1
+    assert out == ""
+    assert "window" in err
+
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("4meg", 4e6), ("4MEG", 4e6), ("2u", 2e-6), ("0.1n", 1e-10), ("4m", 4e-3),
+     ("-100m", -0.1), ("1.5e-6", 1.5e-6), ("500k", 5e5), (".3", 0.3)],
+)
+def test_quantities(text, value):
+    assert quantity(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["4MHz", "2us", "", "1e", "--3", "nan", "inf"])
+def test_bad_quantities(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        quantity(text)

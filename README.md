@@ -1,0 +1,86 @@
+# balfilt
+
+balfilt is a fourth-order switched-capacitor Butterworth low-pass filter for the video path of a CCD camera readout chip, built on IHP SG13G2 with sg13_hv MOS, cap_cmim and rppd. It samples at 14.3 MHz, has a 2 MHz cutoff and unity DC gain, and runs from 3.0 to 3.6 V over -20 to 85 C. Its four folded-cascode op-amps use dynamic switching bias: each op-amp is biased only in the active half of the sampling period, in which every charge transfer happens, and draws no current in the other half. An op-amp output that is off floats, so VOUT is valid only at the end of the active phase.
+
+```
+ VIN ─50Ω─ [sh] ─ held ─┬─ G1 ─▶ [op-amp 11] ─ o11 ─▶ [op-amp 12] ─ o12 ─┬─ G2 ─▶ [op-amp 21] ─ o21 ─▶ [op-amp 22] ─ VOUT
+                        └─ I1 ────────────────────────▶                  └─ I2 ────────────────────────▶
+ MCLK ─ [balfilt_seq, VDDD] ─ p1r p2r shr holdr ─ [phasegen] ─ SH P1 P2 EN and complements, on VDD
+ [biasgen] ─ decoupled bias lines to the four op-amps, VCM
+```
+
+The two sections are E-type biquads. Each has two integrators in a loop, with the branch capacitors sized from the coefficients of H(z):
+
+H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(1-0.98582z^-1+0.54484z^-2)]
+
+## Results
+
+All figures come from one run of `signoff run signoff/balfilt.toml` on this revision, on the schematic (no block is drawn or extracted yet), at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| DC gain | ±0.5 dB | 0.041 dB | 0.090 dB | 0.176 dB | met, schematic |
+| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.71 dB | 33.24 dB | 32.54 dB | met, schematic |
+| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 50.84 dB | 52.03 dB | 50.51 dB | met, schematic |
+| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.034 dB | 0.034 dB | 0.014 dB | met, schematic |
+| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -52.7 dBc | -47.2 dBc | -52.5 dBc | met, schematic |
+| op-amp wake error 15 ns after EN | ≤ 2 mV | 0.129 mV | 0.082 mV | 0.322 mV | met on the schematic; the row asks for the extracted op-amp |
+| op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 80.3° | 82.0° | 78.1° | met on the schematic; the row asks for the extracted op-amp |
+| average power, 50% bias duty | ≤ 20 mW | 14.64 mW | | | met, schematic |
+| bias start-up after a 1 µs ramp | ≤ 10 µs | 1.89 µs | 2.25 µs | 1.58 µs | met, schematic |
+| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 786 µV | 699 µV | 898 µV | not met |
+| power against bias held on (stretch) | ≤ 55% | 54.0% | 54.4% | 53.6% | met, schematic |
+| attenuation at 4 MHz under mismatch, model | ≥ 28 dB | | | | not built (pending) |
+| model against transistors at 4 MHz | ≤ 1.5 dB | | | | not built (pending) |
+| sequencer bench, reset test, flow slack and violations | 0 | | | | not built (pending) |
+
+The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. The attenuation rows and the op-amp rows name the extracted op-amp, which is not drawn yet, and `signoff/pending` lists it. Everything that is not met or not built is on that list, which `make test` prints.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VIN | input | VDD/2 ± 0.3 V | signal, from a 50 Ω source |
+| VOUT | output | VDD/2 ± 0.3 V | valid at the end of P2, 2 pF load |
+| VCM | output | VDD/2 | analog ground, for decoupling and for the source's DC level |
+| MCLK | input | 1.2 V CMOS | 8 × 14.3 MHz = 114.4 MHz, 1 ns edges |
+| RSTN | input | 1.2 V CMOS | synchronous sequencer reset, low active |
+| DUTY0, DUTY1 | input | 1.2 V CMOS | bias duty of 4 + DUTY slots out of 8 (0 gives 50%) |
+| HOLD | input | 1.2 V CMOS | bias held on, for comparison with the same filter without gating |
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | sequencer supply |
+| VSS | supply | 0 V | ground |
+
+The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. EN falls one gate delay after P2, so every output is still driven when it is read.
+
+Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The design keeps those devices at the rated lengths (0.6 µm NMOS, 0.5 µm PMOS), but you should treat operation between 3.3 and 3.6 V as a stress condition.
+
+## Simulation of the sequencer
+
+The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes that netlist both as transistors (`build/seq/balfilt_seq.spice`) and as the Liberty functions of the same cells, compiled for Icarus. The whole-filter benches run the second through ngspice's d_cosim, and its four outputs leave through sg13g2_buf_2 cells on transistors. On transistors the sequencer took about 70% of a whole-filter run (58 s of 83 s for 0.5 µs at tt), and ngspice stopped at MCLK edges with "timestep too small" in every whole-filter run that was tried. The design notes give the details.
+
+## Using it
+
+You need ngspice, Yosys (with read_slang), Python 3.11 with numpy and scipy, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+
+| Command | What it does |
+|---|---|
+| `make typ` | runs the whole filter at the typical corner and prints its figures |
+| `make test` | runs the product tests, then `signoff run` on each configuration in `signoff/` |
+| `make corners`, `make mismatch` | the whole-filter benches over the corners, and a fixed-seed mismatch run |
+| `make positions` | loop gain of the op-amp at its lightest positions in the filter |
+| `make seq` | synthesises the sequencer and writes its transistor netlist to `build/seq/` |
+| `make biquads` | regenerates both biquad netlists from `scripts/gen_biquad.py` |
+
+`signoff` is required: the filter is signed off only when the last line of `signoff run signoff/balfilt.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and this release is not signed off.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one block a file: `sh`, `opamp`, `biasgen`, `biquad1`, `biquad2` (generated), `phasegen`, and the top `balfilt` |
+| `rtl/balfilt_seq.sv` | the sequencer |
+| `benches/` | plain ngspice decks, one for each row of the specification |
+| `balfilt/` | the measurement code (sine fit, sample picker, ideal response, noise estimate) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design notes |

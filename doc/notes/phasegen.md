@@ -1,0 +1,47 @@
+# Sequencer and phase generator notes
+
+The sequencer `balfilt_seq` counts MCLK in eight slots and registers its four requests (P1R, P2R, SHR, HOLDR) on VDDD. Reset is synchronous and low active. Every MCLK edge with RSTN low parks the counter in slot 7 with only SHR high, and the first edge with RSTN high starts slot 0. HOLDR is also held low during reset. The RTL is synthesised to kit cells by `scripts/synth_seq.tcl`, and `scripts/vlog2spice.py` turns the netlist into the subcircuit that the filter benches simulate on transistors:
+
+```
+yosys -c scripts/synth_seq.tcl
+python3 scripts/vlog2spice.py build/seq/balfilt_seq.v build/seq/balfilt_seq.spice
+```
+
+The netlist has 22 cells, six of them flip-flops. Because `sh_req` equals bit 2 of the slot counter, synthesis shares that flip-flop, and it still drives the SHR pin directly.
+
+The phase generator `phasegen` shifts each request to VDD with a cross-coupled HV latch, then makes SH, P1 and P2 in a three-phase cross-coupled NAND ring. Each NAND sees the complement outputs of the other two phases. The complement output is taken one stage after the true one, so the next phase can only start after both outputs of the previous phase have released. EN is computed as HOLD or (SHB and (not SHR or P2)) in one complex gate that drives the EN driver directly. At slot 0 EN therefore rises after SH has fallen, and at slot 4 it falls one stage after P2.
+
+## Results
+
+`benches/phasegen.sp` drives the requests from sources through 1 kohm and loads the outputs with 1.5 pF (P1, P1B, P2, P2B), 0.15 pF (SH, SHB) and 0.6 pF (EN, ENB). Gaps and enable delays are taken at 50% of VDD in the second period, and edges are 10-90%. The last two columns are the crossings for the weakest level shifter and for the shortest gap. These runs are of the schematic.
+
+| Figure | tt | ss | ff | sf, -20 C, VDD 3.6 V, VDDD 1.08 V | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
+|---|---|---|---|---|---|
+| gap_sh_p1_ns | 1.146 | 1.268 | 1.091 | 0.940 | 0.859 |
+| gap_p1_p2_ns | 1.189 | 1.328 | 1.120 | 0.969 | 0.888 |
+| gap_p2_sh_ns | 0.975 | 1.080 | 0.926 | 0.777 | 0.710 |
+| en_after_sh_ns | 0.734 | 0.835 | 0.686 | 0.590 | 0.529 |
+| en_after_p2_ns | 0.672 | 0.787 | 0.606 | 0.554 | 0.478 |
+| edge_ns | 0.486 | 0.585 | 0.448 | 0.407 | 0.349 |
+
+At the weak level-shifter case the shifters still work with VDDD lowered to 0.90 V and fail at 0.85 V, so the pull-downs have about four times the current that they need. In every run EN rises 0.33 to 0.43 ns before P1.
+
+The sequencer netlist was run once on transistors at tt (VDDD 1.2 V, MCLK at 114.4 MHz through 50 ohm with 1 ns edges, RSTN low for the first period, DUTY = 2, HOLD high for one period). Its outputs matched the slot table at every edge, and the first edge after the release of RSTN started slot 0. With a 20 ps maximum step, one sampling period of the sequencer costs about 11 s of CPU time, against about 4 s for the phase generator alone.
+
+## Design failures met
+
+- Yosys could not map plain flip-flops, because the kit has only flip-flops with reset. The script now turns them into reset flip-flops with RESET_B tied high through a tie cell.
+- Without the Liberty cells read as black boxes, Yosys did not know the cell pin directions and reported the outputs as undriven. The script now reads the Liberty file first.
+- The latch node of each level shifter rises through a deliberately weak PMOS, so the first cut took 1.6 ns for one edge at tt. Wider pull-downs allowed stronger latch loads at the same ratio, and a small buffer and the removal of the unused complement buffer lightened the latch nodes.
+- In the first cut EN fell 1.0 ns after P2, because a small complex gate drove three inverters. The gate is now sized to drive the EN driver in one stage, and SHR and HOLDR enter it from the fast edge of their shifters, which gives 0.48 to 0.79 ns.
+- The P2 to SH gap was the shortest, because the SH chain is light. A smaller SH NAND and first stage lengthened it to 0.71 ns at ff, -20 C.
+- The operating point did not converge at the sf crossing once the complement buffer was removed. Newton, gmin stepping and source stepping all failed in the NAND ring. The bench now sets the outputs to their slot-7 values with `.nodeset`.
+- The bench first printed an edge of 0 when a crossing was missing, and the ngspice measure lines leaked into the figures. Every crossing is now preset and counted, no figure is printed unless all were found, and measure output is discarded.
+
+## Open items
+
+- The phase generator draws about 0.56 mA from VDD at tt, against 0.3 mA in the budget. The output loads alone take 0.35 mA at 3.3 V and 14.3 MHz, so the budget cannot hold with these load estimates.
+- The requests reach the outputs about 3 ns after their source edges (2.1 ns at ff, -20 C and 3.8 ns at ss), because each phase ends on the slow edge of a level shifter. The delay is the same for every phase, so the phase widths are kept.
+- Seen at the switches (a P turning on against the PB of the previous phase), the shortest gap is 0.53 ns at ff, -20 C.
+- The loads are estimates until the switches and op-amps are final, and the wire loads inside the cell are 10 fF guesses.
+- HOLDR is tied low in the bench. Its path was checked only in separate runs at tt and at the sf crossing. There EN stayed at VDD through the fall of P2 when HOLDR covered slots 4 and 5, fell about 3 ns after the end of slot 5, and stayed high for a whole period with HOLDR held.
