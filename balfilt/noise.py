@@ -5,12 +5,12 @@ import math
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from balfilt import ideal
 from balfilt.measure import quantity, resolve
+from balfilt.samples import read_text
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -252,12 +252,7 @@ def power_law_integral(x, y):
 
 
 def read_spectra(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NoiseError(f"{path}: cannot read: {error.strerror or error}") from error
-    return parse_spectra(text, source=str(path))
+    return parse_spectra(read_text(path, NoiseError), source=str(path))
 
 
 def integrated_output(frequency, vectors):

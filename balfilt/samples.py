@@ -85,13 +85,17 @@ def parse_waveform(text, source="waveform"):
     return Waveform(time=time, vout=vout, p2=p2)
 
 
-def read_waveform(path):
+def read_text(path, error_class):
+    """Text of a file, or error_class naming the file and the reason."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
-        raise WaveformError(f"{path}: cannot read: {error.strerror or error}") from error
-    return parse_waveform(text, source=str(path))
+        raise error_class(f"{path}: cannot read: {error.strerror or error}") from error
+
+
+def read_waveform(path):
+    return parse_waveform(read_text(path, WaveformError), source=str(path))
 
 
 def falling_edges(time, p2, min_swing=MIN_SWING):
