@@ -21,7 +21,7 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - ``function``, ``tone_1m``
    * - EN stayed high across the gap between P2 and SH, and the wake recharge and always-on currents were not counted, so the duty-ratio budget was spent.
      - Breaks the duty-ratio stretch row
-     - EN falls one gate delay after P2 falls. The budget counts the wake recharge and holds ungated current to 0.5 mA.
+     - EN falls one gate delay after P2 falls. The phase generator still draws about 0.56 mA at tt against its 0.3 mA budget, and the ratio comes to 54.0 to 54.4% on the schematic.
      - ``duty``
    * - Phase margin was judged only at the bench load (feedback factor 0.5, 2 pF). Op-amps 21 and 11 in P1 and op-amp 12 in P2 see lighter loads and higher feedback factors.
      - Risk to stability in the filter
@@ -33,11 +33,11 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - One run of the phase-generator bench at that case, recorded in the design notes
    * - At 3.6 V every gate driven from rail to rail is above the kit's 3.3 V oxide rating, and short devices are outside the rating at any supply.
      - Risk to reliability
-     - Rail-driven devices use the rated lengths (0.6 um NMOS, 0.5 um PMOS), and the datasheet states the stress above 3.3 V.
+     - Rail-driven devices use the rated lengths (0.6 um NMOS, 0.5 um PMOS), and the README states the stress above 3.3 V (the datasheet is not built yet).
      - ``tests/test_gate_length.py`` fails on any shorter rail-driven HV device in ``cells/``
    * - The noise budget was a typical figure. At ff the kT/C and sampled op-amp noise add to about the stretch limit.
      - Risks the noise stretch row
-     - The budget is held at ff, with a noise factor of 2 or less in the folding and cascode devices.
+     - Not fixed yet. The op-amp's noise factor is about 3.6, not 2, and the estimate gives 699 to 898 uV on the schematic, so the stretch row is on the pending list.
      - ``noise`` at every corner
    * - The CPU time of the longest whole-filter run was not measured, and the number of runs was undercounted.
      - Risk to CI time

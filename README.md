@@ -57,7 +57,7 @@ Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating 
 
 ## Simulation of the sequencer
 
-The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes that netlist both as transistors (`build/seq/balfilt_seq.spice`) and as the Liberty functions of the same cells, compiled for Icarus. The whole-filter benches run the second through ngspice's d_cosim, and its four outputs leave through sg13g2_buf_2 cells on transistors. On transistors the sequencer took about 70% of a whole-filter run (58 s of 83 s for 0.5 µs at tt), and ngspice stopped at MCLK edges with "timestep too small" in every whole-filter run that was tried. The design notes give the details.
+The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes that netlist both as transistors (`build/seq/balfilt_seq.spice`) and as the Liberty functions of the same cells, compiled for Icarus. The whole-filter benches run the second through ngspice's d_cosim, and its four outputs leave through sg13g2_buf_2 cells on transistors. On transistors the sequencer took about 70% of a whole-filter run (83 s against 25 s without it, in two runs of the function deck at tt cut to 0.5 µs, schematic), and ngspice stopped at MCLK edges with "timestep too small" in six of the seven whole-filter settings that were tried. The design notes give the details.
 
 ## Using it
 

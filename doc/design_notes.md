@@ -18,7 +18,7 @@ With the shunt, the floating virtual grounds solved near 0 V and the op-amp outp
 
 ### The sequencer on transistors stopped the transient
 
-With the synthesised sequencer as kit cells on transistors, ngspice stopped at MCLK edges with "timestep too small, trouble with node mclk". The sequencer alone showed the same with the gear method (it ran with the trapezoidal method, or with MCLK driven without its 50 Ω source), and the whole filter stopped at 0.2 to 1.1 µs with every method, tolerance and iteration limit tried. The sequencer also took about 70% of the CPU time of a run (83 s of 25 s + 58 s for 0.5 µs at tt). The plan's fallback therefore applies: the whole-filter benches run the same synthesised netlist through d_cosim in Icarus, as the Liberty functions of its kit cells, and its four outputs leave through sg13g2_buf_2 cells on transistors. `make seq` still writes the transistor netlist (`build/seq/balfilt_seq.spice`), for the sequencer's own bench.
+With the synthesised sequencer as kit cells on transistors, ngspice stopped at MCLK edges with "timestep too small, trouble with node mclk". The sequencer alone, with MCLK through its 50 Ω source, stopped the same way with the gear method, and ran with the trapezoidal method, with MCLK driven without the source, or with 500 fF on MCLK. Once the integrators started at VDD/2, the whole filter stopped at 0.16 to 0.95 µs in six of the seven 1.2 µs runs tried (gear or trapezoidal, reltol 1e-4 or the default, itl4=50, 500 fF on MCLK). The seventh, trapezoidal with the default reltol and itl4=50, reached 1.2 µs; it was not taken further, because the sequencer's CPU cost stayed and no corner or longer run was tried with it. The sequencer also took about 70% of the CPU time of a run. Two runs of the function deck at tt, cut to 0.5 µs (schematic, gear, default reltol), took 83 s with the transistor sequencer and 25 s with its four outputs driven by pulse sources instead. The plan's fallback therefore applies: the whole-filter benches run the same synthesised netlist through d_cosim in Icarus, as the Liberty functions of its kit cells, and its four outputs leave through sg13g2_buf_2 cells on transistors. `make seq` still writes the transistor netlist (`build/seq/balfilt_seq.spice`), for the sequencer's own bench.
 
 ### The sequencer counted every MCLK edge twice
 
@@ -26,15 +26,19 @@ Through d_cosim, the first runs showed P2 every four slots. The input bridge had
 
 ### THD read the start-up transient
 
-The first THD figures were -47.9, -44.6 and -50.5 dBc at tt, ss and ff, with a residual of 0.4 to 0.6 mV rms beside the fitted tone. Fitting the same ss run from 0.9, 1.25 and 1.6 µs gave "harmonics" of 8 to 17 mV, 2 to 3.6 mV and 0.7 to 1.1 mV, which fall by the slowest pole of the filter (radius 0.74 a period). They were the transient of the tone's start, not distortion. Every tone record now starts at 2.385 µs, 31 periods after the filter starts, where that transient is below 0.1 mV. The same fit of the earlier runs then gave -52.7, -47.2 and -52.5 dBc.
+The first THD figures of a sign-off run (schematic) were -47.9, -44.6 and -50.5 dBc at tt, ss and ff, with a residual of 0.4 to 0.6 mV rms beside the fitted tone. Fitting the samples of that ss run from 0.9, 1.25 and 1.6 µs gave "harmonics" of 8 to 17 mV, 2 to 3.6 mV and 0.7 to 1.1 mV, which fall by the slowest pole of the filter (radius 0.74 a period). They were the transient of the tone's start, not distortion. Every tone record now starts at 2.385 µs, 31 periods after the filter starts, where that transient is below 0.1 mV. The next sign-off run (schematic) gave -52.7, -47.2 and -52.5 dBc.
 
 ### The period check refused a whole cycle
 
 The sine fit first required the first and last sample to lie a whole period apart, which refuses a coherent record of exactly one cycle (14 samples span 13 intervals). It then required N sample intervals to cover the period to within 1e-9, which refused the simulated samples, whose instants are a few ps off. A record now counts N intervals and may fall 1% short of a period, which still refuses a record one sample short of a cycle of up to 100 samples.
 
+### The power benches read a supply they had not saved
+
+The power and duty decks computed power from `v(vdd)[0]` but saved only the supply currents, so the first sign-off run gave no power figure. Both decks now save the two supply voltages as well.
+
 ### Simulator tolerances
 
-ngspice sets the truncation tolerance to 1 when a circuit holds XSPICE devices, which made a run four times slower. The configuration sets it back to 7 (`xtrtol=7`) and leaves the relative tolerance at its default. The DC gain at tt moved by 0.005 dB against `reltol=1e-4` with the XSPICE setting (both runs with the sequencer at twice the rate, as above), and the run took 3.5 minutes in place of 13.6.
+ngspice sets the truncation tolerance to 1 when a circuit holds XSPICE devices, which made a run four times slower. The configuration sets it back to 7 (`xtrtol=7`) and leaves the relative tolerance at its default. In two runs of the function deck at tt (schematic, both with the sequencer at twice the rate, as above), the DC gain was 0.2077 dB with these settings and 0.2031 dB with `reltol=1e-4` and the XSPICE truncation tolerance of 1, and the run took 3.5 minutes in place of 13.6.
 
 ## CPU time
 

@@ -1,11 +1,12 @@
 # Sequencer and phase generator notes
 
-The sequencer `balfilt_seq` counts MCLK in eight slots and registers its four requests (P1R, P2R, SHR, HOLDR) on VDDD. Reset is synchronous and low active. Every MCLK edge with RSTN low parks the counter in slot 7 with only SHR high, and the first edge with RSTN high starts slot 0. HOLDR is also held low during reset. The RTL is synthesised to kit cells by `scripts/synth_seq.tcl`, and `scripts/vlog2spice.py` turns the netlist into a subcircuit of those cells on transistors. The whole-filter benches run the same netlist through d_cosim instead (see the design notes), and `scripts/flatten_seq.tcl` writes it for Icarus:
+The sequencer `balfilt_seq` counts MCLK in eight slots and registers its four requests (P1R, P2R, SHR, HOLDR) on VDDD. Reset is synchronous and low active. Every MCLK edge with RSTN low parks the counter in slot 7 with only SHR high, and the first edge with RSTN high starts slot 0. HOLDR is also held low during reset. The RTL is synthesised to kit cells by `scripts/synth_seq.tcl`, and `scripts/vlog2spice.py` turns the netlist into a subcircuit of those cells on transistors. The whole-filter benches run the same netlist through d_cosim instead (see the design notes), and `scripts/flatten_seq.tcl` and Icarus compile it for them (`make seq` runs all four steps):
 
 ```
 yosys -c scripts/synth_seq.tcl
 python3 scripts/vlog2spice.py build/seq/balfilt_seq.v build/seq/balfilt_seq.spice
 yosys -c scripts/flatten_seq.tcl
+iverilog -s balfilt_seq_cosim -o build/seq/balfilt_seq.vvp benches/seq_cosim.v build/seq/balfilt_seq_flat.v
 ```
 
 The netlist has 22 cells, six of them flip-flops. Because `sh_req` equals bit 2 of the slot counter, synthesis shares that flip-flop, and it still drives the SHR pin directly.
