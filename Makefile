@@ -2,12 +2,16 @@
 
 PYTHON ?= python3
 CONFIG := signoff/balfilt.toml
-FILTER_BENCHES := function tone_1m tone_4m tone_5m thd power duty
-CORNERS := tt ss ff
-MISMATCH_SAMPLES := 5
+CROSSING_CONFIG := benches/crossings.toml
+JOBS ?= $(shell nproc)
+FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
+BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
+CORNERS := tt,ss,ff
+CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
+SIM := signoff sim -j $(JOBS)
 export TMPDIR := /tmp
 
-.PHONY: all seq biquads typ corners mismatch positions test pytest signoff clean
+.PHONY: all seq biquads typ corners mismatch crossings positions test pytest signoff clean
 
 all: seq
 
@@ -31,27 +35,30 @@ build/seq/balfilt_seq.vvp: build/seq/balfilt_seq_flat.v benches/seq_cosim.v
 biquads:
 	$(PYTHON) scripts/gen_biquad.py
 
-# Whole filter at the typical corner
+# Whole filter at the typical corner, one ngspice run a core
 typ: seq
-	@for bench in $(FILTER_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	$(SIM) $(CONFIG) $(FILTER_BENCHES) --corner tt --out build/typ
+	@cat build/typ/spec/table.md
 
 corners: seq
-	@for corner in $(CORNERS); do \
-		for bench in $(FILTER_BENCHES); do \
-			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-		done; \
-	done
+	$(SIM) $(CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise --corner $(CORNERS) --out build/corners
+	@cat build/corners/spec/table.md
 
+# Fixed-seed mismatch at the typical corner
 mismatch: seq
-	@for bench in $(FILTER_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --samples $(MISMATCH_SAMPLES) || exit 1; \
-	done
+	$(SIM) $(CONFIG) opamp_wake opamp_loop startup --samples 20 --corner tt --out build/mismatch/blocks
+	$(SIM) $(CONFIG) tone_4m function --samples 5 --corner tt --out build/mismatch/filter
+	@cat build/mismatch/blocks/spec/table.md build/mismatch/filter/spec/table.md
+
+# Each block's shortest bench at the crossings, and the level shifters over VDDD
+crossings: seq
+	$(SIM) $(CROSSING_CONFIG) opamp_loop opamp_wake opamp_gain startup sh function --corner $(CROSSINGS) --out build/crossings/blocks
+	$(SIM) $(CROSSING_CONFIG) phasegen --corner $(CROSSINGS) --at vddd=1.08,1.32 --out build/crossings/phasegen
+	@cat build/crossings/blocks/spec/table.md
 
 # Loop gain of the op-amp at its lightest positions in the filter
 positions:
-	signoff sim $(CONFIG) opamp_positions --corner tt
+	$(SIM) $(CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
 
 test: pytest signoff
 

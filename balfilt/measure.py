@@ -5,15 +5,20 @@ Usage:
   python3 -m balfilt.measure tone FILE --step V --before T0 T1 --after T0 T1
                                        --freq F --amplitude V --window T0 T1
   python3 -m balfilt.measure thd  FILE --freq F --window T0 T1
+  python3 -m balfilt.measure psrr FILE --freq F --ripple V --window T0 T1
+  python3 -m balfilt.measure recovery FILE --settled T0 T1 [--tolerance V]
 
-FILE is written by `wrdata FILE v(vout) v(xdut.p2)`, so its columns are time,
-v(vout), time, v(xdut.p2), with one optional header line of names (set
-wr_vecnames). A plain file of time, vout and p2 is read as well. A relative
-FILE is taken from $SIGNOFF_DIR when that is set, because signoff starts post
-scripts in the project root, and from the current folder otherwise.
+FILE is written by `wrdata FILE v(vout) v(xdut.p2) v(mclk)`, so its columns
+are time, v(vout), time, v(xdut.p2), time, v(mclk), with one optional header
+line of names (set wr_vecnames). A plain file of time, vout, p2 and mclk is
+read as well. A relative FILE is taken from $SIGNOFF_DIR when that is set,
+because signoff starts post scripts in the project root, and from the current
+folder otherwise.
 
-VOUT is sampled at every falling edge of P2 (50% of its swing) less a guard of
-0.1 ns. A window T0 T1 (seconds) takes the samples with T0 <= t <= T1. Numbers
+VOUT is sampled where the chip reads it: at the rising MCLK edge that starts
+slot 4, the last one before each fall of P2 (edges at 50% of each signal's own
+swing). An instant at which P2 has already left 95% of its swing is refused.
+A window T0 T1 (seconds) takes the samples with T0 <= t <= T1. Numbers
 accept SPICE scale suffixes: f p n u m k meg g t (so 2u is 2e-6 and 4meg is 4e6;
 note that 4m is 4e-3). Give a negative value with an equals sign
 (--step=-100m), because argparse takes -100m for an option.
@@ -36,6 +41,15 @@ tone  The DC part as above, plus a sine fit (DC, tone and harmonics 2 to
 thd   A sine fit of the samples in --window at --freq. Prints thd_dbc (fitted
       harmonics 2 to --harmonics against the tone), fund_mv (fitted output peak
       amplitude in mV) and samples.
+psrr  As thd, on a file whose second column is VOUT - VCM under a supply
+      ripple of peak --ripple at --freq. Prints psrr_db (20 log10 of the
+      ripple over the fitted output ripple), ripple_mv (fitted output ripple
+      peak in mV) and samples.
+recovery  The settled output is the mean sample in --settled. Prints
+      recovery_us, the instant of the first sample from which every later
+      sample before that window lies within --tolerance (default 1 mV) of it,
+      start_error_mv, the first sample's distance from it, and samples. A
+      record that has not recovered by the window is an error.
 
 Only figures go to standard output, one `name = number` per line. Progress
 goes to standard error. Any input or fit that fails gives a message and exit
@@ -52,7 +66,7 @@ from pathlib import Path
 import numpy as np
 
 from balfilt import ideal
-from balfilt.samples import GUARD, WaveformError, pick_samples, read_waveform
+from balfilt.samples import WaveformError, pick_samples, read_waveform
 from balfilt.sinefit import FitError, fit_sine
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -183,6 +197,46 @@ def run_thd(instants, values, arguments):
     ]
 
 
+def run_psrr(instants, values, arguments):
+    if arguments.ripple <= 0:
+        raise MeasureError(f"supply ripple must be positive, got {arguments.ripple}")
+    _, fit = measure_tone(instants, values, arguments)
+    return [
+        ("psrr_db", 20.0 * math.log10(arguments.ripple / fit.amplitude)),
+        ("ripple_mv", fit.amplitude * 1e3),
+        ("samples", fit.samples),
+    ]
+
+
+def run_recovery(instants, values, arguments):
+    if arguments.tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, got {arguments.tolerance}")
+    _, settled = in_window(instants, values, arguments.settled, "settled", arguments.min_samples)
+    final = float(settled.mean())
+    start = arguments.settled[0]
+    before = instants < start
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"fewer than 2 samples before the settled window at {start:g} s")
+    times = instants[before]
+    errors = np.abs(values[before] - final)
+
+    # first sample after the last one outside the tolerance
+    outside = np.flatnonzero(errors > arguments.tolerance)
+    if outside.size and outside[-1] == times.size - 1:
+        raise MeasureError(
+            f"output is still {errors[-1] * 1e3:.3g} mV from its settled value "
+            f"at {times[-1]:g} s, before the settled window"
+        )
+    first = int(outside[-1]) + 1 if outside.size else 0
+    report(f"settled output {final:.6g} V, within {arguments.tolerance * 1e3:g} mV "
+           f"from {times[first]:g} s")
+    return [
+        ("recovery_us", times[first] * 1e6),
+        ("start_error_mv", errors[0] * 1e3),
+        ("samples", int(times.size)),
+    ]
+
+
 def parser():
     top = argparse.ArgumentParser(
         prog="python3 -m balfilt.measure",
@@ -193,8 +247,6 @@ def parser():
 
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("file", help="waveform written by wrdata")
-    common.add_argument("--guard", type=quantity, default=GUARD,
-                        help="time before the P2 edge at which VOUT is taken (default 0.1n)")
     common.add_argument("--min-samples", type=int, default=3,
                         help="fewest samples a window may hold (default 3)")
 
@@ -220,6 +272,16 @@ def parser():
     tone_mode.add_argument("--sample-rate", type=quantity, default=ideal.SAMPLE_RATE,
                            help="sampling rate of the ideal response (default 14.3meg)")
     modes.add_parser("thd", parents=[common, tone], help="THD of a tone")
+    psrr_mode = modes.add_parser("psrr", parents=[common, tone],
+                                 help="supply rejection from the output ripple")
+    psrr_mode.add_argument("--ripple", type=quantity, required=True,
+                           help="supply ripple peak amplitude (V)")
+    recovery_mode = modes.add_parser("recovery", parents=[common],
+                                     help="time until the output settles from a start state")
+    recovery_mode.add_argument("--settled", type=quantity, nargs=2, required=True,
+                               metavar=("T0", "T1"), help="window of the settled output")
+    recovery_mode.add_argument("--tolerance", type=quantity, default=1e-3,
+                               help="distance from the settled output (V, default 1m)")
     return top
 
 
@@ -231,12 +293,13 @@ def main(argv=None):
         waveform = read_waveform(path)
         report(f"{path}: {waveform.time.size} points to {waveform.time[-1] * 1e6:.4g} us")
         instants, values = pick_samples(
-            waveform.time, waveform.vout, waveform.p2, guard=arguments.guard
+            waveform.time, waveform.vout, waveform.p2, waveform.mclk
         )
-        report(f"{instants.size} samples at falling edges of P2")
+        report(f"{instants.size} samples at the MCLK edges that end P2")
 
         # measure
-        run = {"dc": run_dc, "tone": run_tone, "thd": run_thd}[arguments.mode]
+        run = {"dc": run_dc, "tone": run_tone, "thd": run_thd, "psrr": run_psrr,
+               "recovery": run_recovery}[arguments.mode]
         figures = run(instants, values, arguments)
 
         # Print nothing unless every figure is finite, so that a failed run

@@ -6,8 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-GUARD = 0.1e-9
 MIN_SWING = 1.0
+MIN_CLOCK_SWING = 0.5
+
+# P2 must still be this far up its swing at the sampling instant, or the
+# instant lies inside the edge and the output is already being kicked.
+SETTLED_FRACTION = 0.95
 
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 _NUMBER_TOKEN = re.compile(_NUMBER)
@@ -23,10 +27,11 @@ class Waveform:
     time: np.ndarray
     vout: np.ndarray
     p2: np.ndarray
+    mclk: np.ndarray
 
 
 def parse_waveform(text, source="waveform"):
-    """Read time, v(vout) and P2 from wrdata text (time, vout, time, p2) or from three columns."""
+    """Read time, VOUT, P2 and MCLK from wrdata text (time, vout, time, p2, time, mclk) or four columns."""
     lines = text.splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
@@ -62,16 +67,18 @@ def parse_waveform(text, source="waveform"):
         raise WaveformError(f"{source}:1: header names {len(header)} columns, the data has {width}")
 
     # pick the columns
-    if width == 3:
-        time, vout, p2 = data.T
-    elif width == 4:
-        time, vout, second_time, p2 = data.T
-        if not np.array_equal(time, second_time):
-            line = first + 1 + int(np.flatnonzero(time != second_time)[0])
-            raise WaveformError(f"{source}:{line}: the two time columns differ")
+    if width == 4:
+        time, vout, p2, mclk = data.T
+    elif width == 6:
+        time, vout, second_time, p2, third_time, mclk = data.T
+        for other in (second_time, third_time):
+            if not np.array_equal(time, other):
+                line = first + 1 + int(np.flatnonzero(time != other)[0])
+                raise WaveformError(f"{source}:{line}: the time columns differ")
     else:
         raise WaveformError(
-            f"{source}: {width} columns, expected time, vout, p2 or wrdata's time, vout, time, p2"
+            f"{source}: {width} columns, expected time, vout, p2, mclk "
+            "or wrdata's time, vout, time, p2, time, mclk"
         )
 
     if len(time) < 2:
@@ -82,7 +89,7 @@ def parse_waveform(text, source="waveform"):
     if np.any(steps <= 0):
         line = first + 2 + int(np.flatnonzero(steps <= 0)[0])
         raise WaveformError(f"{source}:{line}: time does not increase")
-    return Waveform(time=time, vout=vout, p2=p2)
+    return Waveform(time=time, vout=vout, p2=p2, mclk=mclk)
 
 
 def read_text(path, error_class):
@@ -98,25 +105,27 @@ def read_waveform(path):
     return parse_waveform(read_text(path, WaveformError), source=str(path))
 
 
-def falling_edges(time, p2, min_swing=MIN_SWING):
-    """Instants where P2 falls through half its own swing, interpolated."""
+def crossings(time, signal, rising, min_swing, name):
+    """Instants where signal crosses half its own swing in one direction, interpolated."""
     time = np.asarray(time, dtype=float)
-    p2 = np.asarray(p2, dtype=float)
-    low = float(p2.min())
-    high = float(p2.max())
+    signal = np.asarray(signal, dtype=float)
+    low = float(signal.min())
+    high = float(signal.max())
     swing = high - low
     if swing < min_swing:
-        raise WaveformError(f"P2 swings {swing:.3g} V, less than the {min_swing:g} V of a clock")
+        raise WaveformError(f"{name} swings {swing:.3g} V, less than the {min_swing:g} V of a clock")
+    if rising:
+        signal = high + low - signal
     middle = low + 0.5 * swing
     armed = low + 0.75 * swing
 
-    # Count a crossing only after P2 has been above 75% since the last one, so
-    # that ringing around the threshold gives no extra edge.
-    crossings = np.flatnonzero((p2[:-1] >= middle) & (p2[1:] < middle))
-    highs = np.cumsum(p2 > armed)
+    # Count a crossing only after the signal has been beyond 75% since the
+    # last one, so that ringing around the threshold gives no extra edge.
+    found = np.flatnonzero((signal[:-1] >= middle) & (signal[1:] < middle))
+    highs = np.cumsum(signal > armed)
     kept = []
     previous = None
-    for index in crossings:
+    for index in found:
         seen = highs[index] - (highs[previous] if previous is not None else 0)
         if seen > 0:
             kept.append(index)
@@ -124,22 +133,61 @@ def falling_edges(time, p2, min_swing=MIN_SWING):
     kept = np.array(kept, dtype=int)
 
     # interpolate each crossing
-    fraction = (p2[kept] - middle) / (p2[kept] - p2[kept + 1])
+    fraction = (signal[kept] - middle) / (signal[kept] - signal[kept + 1])
     return time[kept] + fraction * (time[kept + 1] - time[kept])
 
 
-def pick_samples(time, vout, p2, guard=GUARD, minimum=1, min_swing=MIN_SWING):
-    """VOUT at each falling edge of P2 less guard seconds; returns (instants, values)."""
+def falling_edges(time, p2, min_swing=MIN_SWING):
+    """Instants where P2 falls through half its own swing, interpolated."""
+    return crossings(time, p2, False, min_swing, "P2")
+
+
+def sample_instants(time, p2, mclk, min_swing=MIN_SWING):
+    """The MCLK rising edge that starts slot 4, one for each fall of P2.
+
+    That is the last rising edge of MCLK before P2 falls, because P2's request
+    drops on it. The chip reads VOUT there.
+    """
+    time = np.asarray(time, dtype=float)
+    p2 = np.asarray(p2, dtype=float)
+    falls = falling_edges(time, p2, min_swing)
+    clock = crossings(time, mclk, True, MIN_CLOCK_SWING, "MCLK")
+    if clock.size < 2:
+        raise WaveformError(f"found {clock.size} rising edges of MCLK, at least 2 needed")
+    clock_period = float(np.median(np.diff(clock)))
+
+    # the last MCLK edge before each fall, within one MCLK period of it
+    index = np.searchsorted(clock, falls) - 1
+    known = index >= 0
+    falls = falls[known]
+    instants = clock[index[known]]
+    late = falls - instants > clock_period
+    if np.any(late):
+        where = falls[np.flatnonzero(late)[0]]
+        raise WaveformError(
+            f"P2 falls at {where * 1e9:.4g} ns, more than one MCLK period "
+            f"({clock_period * 1e9:.4g} ns) after the last MCLK edge"
+        )
+
+    # refuse an instant at which P2 has started to fall
+    low = float(p2.min())
+    swing = float(p2.max()) - low
+    level = (np.interp(instants, time, p2) - low) / swing
+    inside = level < SETTLED_FRACTION
+    if np.any(inside):
+        first = int(np.flatnonzero(inside)[0])
+        raise WaveformError(
+            f"the sampling instant at {instants[first] * 1e9:.4g} ns lies inside the P2 edge "
+            f"(P2 at {level[first]:.0%} of its swing)"
+        )
+    return instants
+
+
+def pick_samples(time, vout, p2, mclk, minimum=1, min_swing=MIN_SWING):
+    """VOUT at the MCLK edge that ends each P2; returns (instants, values)."""
     time = np.asarray(time, dtype=float)
     vout = np.asarray(vout, dtype=float)
-    if guard < 0:
-        raise WaveformError(f"guard must not be negative, got {guard}")
-    edges = falling_edges(time, p2, min_swing)
-
-    # Drop an edge closer to the start than the guard, because VOUT before the
-    # record is unknown.
-    instants = edges - guard
-    instants = instants[instants >= time[0]]
+    instants = sample_instants(time, p2, mclk, min_swing)
     if instants.size < minimum:
-        raise WaveformError(f"found {instants.size} falling edges of P2, {minimum} needed")
+        raise WaveformError(f"found {instants.size} falls of P2, {minimum} needed")
     return instants, np.interp(instants, time, vout)

@@ -14,6 +14,9 @@ SLOT = PERIOD / 8
 VDD = 3.3
 VCM = VDD / 2
 EDGE = 0.2e-9
+MCLK_HIGH = 1.2
+# MCLK edge to the middle of P2's edge: sequencer, level shifter, NAND and driver
+PHASE_DELAY = 1.5e-9
 
 
 def filter_output(inputs):
@@ -24,63 +27,77 @@ def filter_output(inputs):
     return outputs + VCM
 
 
-def clock_waveform(outputs, floating=None, low=0.0, high=VDD):
-    """Time, VOUT and P2 of a filter whose output is outputs[n] at the end of P2 in period n.
+def clock_waveform(outputs, floating=None, low=0.0, high=VDD, delay=PHASE_DELAY):
+    """Time, VOUT, P2 and MCLK of a filter whose output is outputs[n] at the end of P2 in period n.
 
-    P2 is high in slots 2 and 3 and falls through its middle 0.1 ns before the
-    end of slot 3. VOUT settles from floating[n - 1] to outputs[n] early in P2
-    and drifts to floating[n] while the op-amps are off, so VOUT at the rising
-    edge of P2 differs from the sample.
+    MCLK rises through its middle at the start of every slot. P2 follows the
+    edges that start slots 2 and 4 by delay, and VOUT settles from
+    floating[n - 1] to outputs[n] early in P2, holds until EN falls 1 ns after
+    P2 and then drifts to floating[n] while the op-amps are off. VOUT at the
+    rising edge of P2 or after the fall therefore differs from the sample.
     """
     outputs = np.asarray(outputs, dtype=float)
     if floating is None:
         floating = 0.5 * (outputs - VCM) + VCM + 0.2
     previous = np.concatenate(([floating[0]], floating[:-1]))
+    rise = 2 * SLOT + delay
+    fall = 4 * SLOT + delay
+
+    # one period of each signal as corner points
+    clock_points = [(0.0, 0.5 * MCLK_HIGH)]
+    for slot in range(8):
+        start = slot * SLOT
+        if slot:
+            clock_points.append((start - EDGE / 2, 0.0))
+        clock_points += [(start + EDGE / 2, MCLK_HIGH), (start + SLOT / 2 - EDGE / 2, MCLK_HIGH),
+                         (start + SLOT / 2 + EDGE / 2, 0.0)]
+    clock_points += [(PERIOD - EDGE / 2, 0.0), (PERIOD, 0.5 * MCLK_HIGH)]
+    p2_points = [(0.0, low), (rise - EDGE / 2, low), (rise + EDGE / 2, high),
+                 (fall - EDGE / 2, high), (fall + EDGE / 2, low), (PERIOD, low)]
+    offsets = {offset for offset, _ in clock_points + p2_points}
+    offsets |= {rise + 2e-9, fall + 1e-9, 7.9 * SLOT}
+    offsets = np.array(sorted(offsets - {PERIOD}))
+    clock = np.interp(offsets, *zip(*clock_points))
+    p2_period = np.interp(offsets, *zip(*p2_points))
+
     times = []
     vout = []
     p2 = []
+    mclk = []
     for n, (held, before, after) in enumerate(zip(outputs, previous, floating)):
-        start = n * PERIOD
-        points = (
-            (0.0, before, low),
-            (2 * SLOT - EDGE / 2, before, low),
-            (2 * SLOT + EDGE / 2, before, high),
-            (2 * SLOT + 2e-9, held, high),
-            (4 * SLOT - EDGE, held, high),
-            (4 * SLOT, held, low),
-            (4 * SLOT + 1e-9, held, low),
-            (7.9 * SLOT, after, low),
-        )
-        for offset, level, clock in points:
-            times.append(start + offset)
-            vout.append(level)
-            p2.append(clock)
-    return np.array(times), np.array(vout), np.array(p2)
+        level_points = [(0.0, before), (rise + EDGE / 2, before), (rise + 2e-9, held),
+                        (fall + 1e-9, held), (7.9 * SLOT, after), (PERIOD, after)]
+        times.append(n * PERIOD + offsets)
+        vout.append(np.interp(offsets, *zip(*level_points)))
+        p2.append(p2_period)
+        mclk.append(clock)
+    return np.concatenate(times), np.concatenate(vout), np.concatenate(p2), np.concatenate(mclk)
 
 
 def sample_instants(count):
-    """Where the picker must take VOUT: 0.1 ns guard before the 50% point of the fall."""
-    return np.arange(count) * PERIOD + 4 * SLOT - EDGE / 2 - 0.1e-9
+    """Where the picker must take VOUT: the MCLK edge that starts slot 4."""
+    return np.arange(count) * PERIOD + 4 * SLOT
 
 
-def format_waveform(time, vout, p2, layout="wrdata", header=False):
-    """Text as ngspice wrdata writes it, or as three plain columns."""
+def format_waveform(time, vout, p2, mclk, layout="wrdata", header=False):
+    """Text as ngspice wrdata writes it, or as four plain columns."""
     lines = []
     if layout == "wrdata":
         if header:
-            lines.append(" time            v(vout)         time            v(xdut.p2)      ")
-        for t, v, p in zip(time, vout, p2):
-            lines.append(f" {t:.8e} {v: .8e}  {t:.8e} {p: .8e} ")
+            lines.append(" time            v(vout)         time            v(xdut.p2)      "
+                         " time            v(mclk)         ")
+        for t, v, p, m in zip(time, vout, p2, mclk):
+            lines.append(f" {t:.8e} {v: .8e}  {t:.8e} {p: .8e}  {t:.8e} {m: .8e} ")
     else:
         if header:
-            lines.append("time vout p2")
-        for t, v, p in zip(time, vout, p2):
-            lines.append(f"{t:.12e} {v:.12e} {p:.12e}")
+            lines.append("time vout p2 mclk")
+        for t, v, p, m in zip(time, vout, p2, mclk):
+            lines.append(f"{t:.12e} {v:.12e} {p:.12e} {m:.12e}")
     return "\n".join(lines) + "\n"
 
 
-def write_waveform(path, time, vout, p2, layout="wrdata", header=False):
-    path.write_text(format_waveform(time, vout, p2, layout, header))
+def write_waveform(path, time, vout, p2, mclk, layout="wrdata", header=False):
+    path.write_text(format_waveform(time, vout, p2, mclk, layout, header))
     return path
 
 
@@ -92,6 +109,10 @@ def step_and_tone(frequency, amplitude, step=0.1, phase=0.3):
     tone = n >= 150
     inputs[tone] += amplitude * np.sin(2 * np.pi * frequency * n[tone] * PERIOD + phase)
     return inputs
+
+
+def points_per_period():
+    return clock_waveform(np.full(2, VCM))[0].size // 2
 
 
 # windows of step_and_tone, in seconds of sample time
@@ -108,11 +129,13 @@ def synthetic():
         SLOT=SLOT,
         VDD=VDD,
         VCM=VCM,
+        EDGE=EDGE,
         BEFORE=BEFORE,
         AFTER=AFTER,
         WINDOW=WINDOW,
         filter_output=filter_output,
         clock_waveform=clock_waveform,
+        points_per_period=points_per_period,
         sample_instants=sample_instants,
         format_waveform=format_waveform,
         write_waveform=write_waveform,

@@ -39,8 +39,8 @@ def step_arguments(synthetic, step=0.1):
 
 
 def write(tmp_path, synthetic, outputs, name="vout.txt"):
-    time, vout, p2 = synthetic.clock_waveform(outputs)
-    return synthetic.write_waveform(tmp_path / name, time, vout, p2, header=True)
+    time, vout, p2, mclk = synthetic.clock_waveform(outputs)
+    return synthetic.write_waveform(tmp_path / name, time, vout, p2, mclk, header=True)
 
 
 def run(arguments, capsys):
@@ -62,7 +62,7 @@ def test_tone_end_to_end(tmp_path, synthetic):
         command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
     )
     assert result.returncode == 0, result.stderr
-    assert "samples at falling edges" in result.stderr
+    assert "samples at the MCLK edges" in result.stderr
     assert not any(FIGURE.match(line) for line in result.stderr.splitlines())
 
     values = figures(result.stdout)
@@ -153,6 +153,68 @@ def test_thd_of_a_known_tone(tmp_path, synthetic, capsys, second, third):
     assert values["samples"] == 100
 
 
+@pytest.mark.parametrize("ripple", [0.01, 0.02])
+def test_psrr_of_a_known_ripple(tmp_path, synthetic, capsys, ripple):
+    # 1 mV of output ripple against 10 or 20 mV on the supply
+    frequency = 14.3e6 / 14
+    angle = 2 * np.pi * frequency * synthetic.sample_instants(350)
+    outputs = 1e-3 * np.cos(angle - 0.7) + 2e-4 * np.cos(2 * angle)
+    path = write(tmp_path, synthetic, outputs)
+
+    status, out, err = run(
+        ["psrr", path, "--freq", frequency, "--ripple", ripple,
+         "--window", *seconds(synthetic.WINDOW)],
+        capsys,
+    )
+    assert status == 0, err
+    values = figures(out)
+    assert list(values) == ["psrr_db", "ripple_mv", "samples"]
+    assert values["psrr_db"] == pytest.approx(20 * math.log10(ripple / 1e-3), abs=1e-6)
+    assert values["ripple_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_psrr_without_ripple_fails(tmp_path, synthetic, capsys):
+    angle = 2 * np.pi * 1e6 * synthetic.sample_instants(350)
+    path = write(tmp_path, synthetic, 1e-3 * np.cos(angle))
+    status, out, err = run(
+        ["psrr", path, "--freq", "1meg", "--ripple", "0", "--window", *seconds(synthetic.WINDOW)],
+        capsys,
+    )
+    assert status == 1
+    assert out == ""
+    assert "ripple must be positive" in err
+
+
+@pytest.mark.parametrize("late, early", [(3e-3, 5e-3), (5e-3, 3e-3)])
+def test_recovery_from_the_last_sample_outside(tmp_path, synthetic, capsys, late, early):
+    # outside the tolerance at periods 10 and 40, in either order of size
+    outputs = np.full(350, synthetic.VCM)
+    outputs[0] += 0.4
+    outputs[10] += early
+    outputs[40] -= late
+    outputs[41] += 0.5e-3
+    path = write(tmp_path, synthetic, outputs)
+    status, out, err = run(
+        ["recovery", path, "--settled", *seconds(synthetic.WINDOW)], capsys
+    )
+    assert status == 0, err
+    values = figures(out)
+    assert values["recovery_us"] == pytest.approx(synthetic.sample_instants(42)[-1] * 1e6, abs=1e-6)
+    assert values["start_error_mv"] == pytest.approx(400, abs=1e-6)
+
+
+def test_record_that_never_recovers_fails(tmp_path, synthetic, capsys):
+    # a slow drift, 2.9 mV between the last sample and the settled mean
+    outputs = synthetic.VCM + 0.02 * (1 - np.arange(350) / 350)
+    path = write(tmp_path, synthetic, outputs)
+    status, out, err = run(
+        ["recovery", path, "--settled", *seconds(synthetic.WINDOW)], capsys
+    )
+    assert status == 1
+    assert out == ""
+    assert "still" in err
+
+
 def test_missing_file_fails(tmp_path, synthetic, capsys):
     status, out, err = run(
         ["thd", tmp_path / "absent.txt", "--freq", "500k", "--window", *seconds(synthetic.WINDOW)],
@@ -180,9 +242,10 @@ def test_truncated_waveform_fails(tmp_path, synthetic, capsys, kept_periods):
     inputs = synthetic.step_and_tone(500e3, 0.2)
     path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
 
-    # keep the header and 8 points of each period, then cut the next line in half
+    # keep the header and whole periods, then cut the next line in half
     lines = path.read_text().splitlines()
-    kept = lines[: 1 + 8 * kept_periods]
+    points = synthetic.points_per_period()
+    kept = lines[: 1 + points * kept_periods]
     path.write_text("\n".join(kept) + "\n")
     status, out, err = run(
         ["thd", path, "--freq", "500k", "--window", *seconds(synthetic.WINDOW)], capsys
@@ -191,7 +254,7 @@ def test_truncated_waveform_fails(tmp_path, synthetic, capsys, kept_periods):
     assert out == ""
     assert "needed" in err
 
-    cut = lines[1 + 8 * kept_periods]
+    cut = lines[1 + points * kept_periods]
     path.write_text("\n".join(kept + [cut[: len(cut) // 2]]) + "\n")
     status, out, err = run(
         ["thd", path, "--freq", "500k", "--window", *seconds(synthetic.WINDOW)], capsys

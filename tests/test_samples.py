@@ -9,6 +9,7 @@ from balfilt.samples import (
     parse_waveform,
     pick_samples,
     read_waveform,
+    sample_instants,
 )
 
 
@@ -23,26 +24,27 @@ def filtered(synthetic):
     [("wrdata", False), ("wrdata", True), ("plain", False), ("plain", True)],
 )
 def test_layouts_read_alike(tmp_path, synthetic, filtered, layout, header):
-    _, (time, vout, p2) = filtered
-    path = synthetic.write_waveform(tmp_path / "vout.txt", time, vout, p2, layout, header)
+    _, (time, vout, p2, mclk) = filtered
+    path = synthetic.write_waveform(tmp_path / "vout.txt", time, vout, p2, mclk, layout, header)
     waveform = read_waveform(path)
     assert np.allclose(waveform.time, time, rtol=1e-8, atol=0)
     assert np.allclose(waveform.vout, vout, rtol=1e-8, atol=0)
     assert np.allclose(waveform.p2, p2, rtol=1e-8, atol=0)
+    assert np.allclose(waveform.mclk, mclk, rtol=1e-8, atol=0)
 
 
 def test_samples_are_the_held_outputs(synthetic, filtered):
-    outputs, (time, vout, p2) = filtered
-    instants, values = pick_samples(time, vout, p2, minimum=40)
+    outputs, (time, vout, p2, mclk) = filtered
+    instants, values = pick_samples(time, vout, p2, mclk, minimum=40)
     assert np.allclose(instants, synthetic.sample_instants(40), rtol=0, atol=1e-15)
     assert np.allclose(values, outputs, rtol=0, atol=1e-12)
 
 
 def test_rising_edge_would_give_other_values(synthetic, filtered):
-    outputs, (time, vout, p2) = filtered
+    outputs, (time, vout, p2, mclk) = filtered
 
     # the falling edges of the inverted clock are the rising edges of P2
-    _, wrong = pick_samples(time, vout, synthetic.VDD - p2, minimum=40)
+    _, wrong = pick_samples(time, vout, synthetic.VDD - p2, mclk, minimum=40)
     assert abs(np.mean(wrong) - np.mean(outputs)) > 0.1
     assert np.std(wrong) < 0.75 * np.std(outputs)
 
@@ -53,12 +55,49 @@ def test_edge_at_half_of_its_own_swing():
     p2 = np.array([0.3, 0.3, 2.7, 2.7, 0.3, 0.3])
     assert falling_edges(time, p2) == pytest.approx([11e-9], abs=1e-18)
 
-    # VOUT rising 1 V/ns about the edge, taken 0.1 ns early
-    vout = np.array([0.0, 0.0, 0.0, 1.0, 3.0, 3.0])
-    _, values = pick_samples(time, vout, p2)
-    assert values == pytest.approx([1.9], abs=1e-12)
-    _, values = pick_samples(time, vout, p2, guard=0.5e-9)
-    assert values == pytest.approx([1.5], abs=1e-12)
+
+def test_sample_at_the_last_clock_edge_before_the_fall():
+    # MCLK from 0.2 V to 1.0 V rises through 0.6 V at 2, 6 and 14 ns; P2 falls at 16 ns
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9, 5e-9, 7e-9, 8e-9, 9.5e-9, 13e-9, 15e-9, 15.5e-9,
+                     16.5e-9, 20e-9])
+    mclk = np.array([0.2, 0.2, 1.0, 1.0, 0.2, 1.0, 1.0, 0.2, 0.2, 1.0, 1.0, 1.0, 1.0])
+    p2 = np.array([0.0, 0.0, 0.0, 0.0, 3.3, 3.3, 3.3, 3.3, 3.3, 3.3, 3.3, 0.0, 0.0])
+    vout = time * 1e8
+    instants, values = pick_samples(time, vout, p2, mclk)
+    assert instants == pytest.approx([14e-9], abs=1e-18)
+    assert values == pytest.approx([1.4], abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "delay, inside",
+    [(0.05e-9, True), (0.08e-9, True), (0.12e-9, False), (1.5e-9, False)],
+)
+def test_instant_inside_the_edge_fails(synthetic, delay, inside):
+    # P2's edge lasts 0.2 ns about its middle, so it has started to fall at the
+    # MCLK edge when it follows that edge by less than 0.1 ns.
+    outputs = synthetic.VCM + 0.1 * np.sin(np.arange(20) * 0.7)
+    time, vout, p2, mclk = synthetic.clock_waveform(outputs, delay=delay)
+    if inside:
+        with pytest.raises(WaveformError, match="inside the P2 edge"):
+            pick_samples(time, vout, p2, mclk)
+    else:
+        instants, values = pick_samples(time, vout, p2, mclk, minimum=20)
+        assert np.allclose(values, outputs, rtol=0, atol=1e-12)
+
+
+def test_stopped_clock_fails(synthetic, filtered):
+    _, (time, vout, p2, mclk) = filtered
+
+    # MCLK stops low after ten periods, so later falls of P2 have no edge of their own
+    stopped = np.where(time < 10 * synthetic.PERIOD, mclk, 0.0)
+    with pytest.raises(WaveformError, match="more than one MCLK period"):
+        sample_instants(time, p2, stopped)
+
+
+def test_clock_without_swing_fails_for_mclk(filtered):
+    _, (time, vout, p2, mclk) = filtered
+    with pytest.raises(WaveformError, match="MCLK swings"):
+        pick_samples(time, vout, p2, np.full(time.size, 1.2))
 
 
 @pytest.mark.parametrize("starts_high", [False, True])
@@ -92,9 +131,9 @@ def test_clock_without_swing_fails(high):
 
 
 def test_fewer_edges_than_asked_fail(filtered):
-    _, (time, vout, p2) = filtered
+    _, (time, vout, p2, mclk) = filtered
     with pytest.raises(WaveformError, match="41 needed"):
-        pick_samples(time, vout, p2, minimum=41)
+        pick_samples(time, vout, p2, mclk, minimum=41)
 
 
 def test_missing_file_fails(tmp_path):
@@ -102,7 +141,7 @@ def test_missing_file_fails(tmp_path):
         read_waveform(tmp_path / "absent.txt")
 
 
-@pytest.mark.parametrize("text", ["", "\n\n", " time v(vout) time v(xdut.p2)\n"])
+@pytest.mark.parametrize("text", ["", "\n\n", " time v(vout) time v(xdut.p2) time v(mclk)\n"])
 def test_empty_file_fails(tmp_path, text):
     path = tmp_path / "vout.txt"
     path.write_text(text)
@@ -111,8 +150,8 @@ def test_empty_file_fails(tmp_path, text):
 
 
 def good_text(synthetic, filtered):
-    _, (time, vout, p2) = filtered
-    return synthetic.format_waveform(time, vout, p2)
+    _, (time, vout, p2, mclk) = filtered
+    return synthetic.format_waveform(time, vout, p2, mclk)
 
 
 @pytest.mark.parametrize(
@@ -126,7 +165,7 @@ def good_text(synthetic, filtered):
         (lambda lines: lines[:-1] + [lines[-1][: lines[-1].rindex("e") + 1]], "numbers"),
         (lambda lines: lines[:5] + [lines[7], lines[6]] + lines[8:], "increase"),
         (lambda lines: lines[:5] + [lines[5]] + lines[5:], "increase"),
-        (lambda lines: [" time v(vout) v(xdut.p2)"] + lines, "header"),
+        (lambda lines: [" time v(vout) time v(xdut.p2)"] + lines, "header"),
     ],
     ids=[
         "message",
@@ -148,15 +187,17 @@ def test_garbled_file_fails(tmp_path, synthetic, filtered, damage, message):
         read_waveform(path)
 
 
-def test_time_columns_must_agree(synthetic, filtered):
-    _, (time, vout, p2) = filtered
-    shifted = np.column_stack([time, vout, time + 1e-12, p2])
+@pytest.mark.parametrize("column", [2, 4])
+def test_time_columns_must_agree(synthetic, filtered, column):
+    _, (time, vout, p2, mclk) = filtered
+    shifted = np.column_stack([time, vout, time, p2, time, mclk])
+    shifted[:, column] += 1e-12
     text = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in shifted)
     with pytest.raises(WaveformError, match="time columns"):
         parse_waveform(text)
 
 
-@pytest.mark.parametrize("width", [2, 5])
+@pytest.mark.parametrize("width", [2, 3, 5])
 def test_wrong_column_count_fails(width):
     text = "\n".join(" ".join([f"{row}e-9"] + ["1.0"] * (width - 1)) for row in range(5))
     with pytest.raises(WaveformError, match="columns"):

@@ -1,12 +1,14 @@
 # Sine-fit gain extractor
 
-The whole-filter benches write VOUT and the P2 phase with `wrdata`, and `python3 -m balfilt.measure` turns that file into figures. VOUT is sampled 0.1 ns before each falling edge of P2, where the edge is taken at half of the swing of P2 and both are linearly interpolated. A tone is fitted by least squares (DC, the tone and its harmonics 2 to 5 at once), so the record need not hold a whole number of tone cycles. The ideal response is H(z) of the specification at 14.3 MHz, evaluated on samples, so it has no sample-and-hold sinc term.
+The whole-filter benches write VOUT, the P2 phase and MCLK with `wrdata`, and `python3 -m balfilt.measure` turns that file into figures. VOUT is sampled where the chip reads it, at the rising MCLK edge that starts slot 4. That is the last MCLK edge before each fall of P2, because the sequencer drops P2's request on it and P2 follows about 1.5 ns later. Each edge is taken at half of its own signal's swing, and VOUT is linearly interpolated. An instant at which P2 has already left 95% of its swing is refused, because the output is kicked there. A tone is fitted by least squares (DC, the tone and its harmonics 2 to 5 at once), so the record need not hold a whole number of tone cycles. The ideal response is H(z) of the specification at 14.3 MHz, evaluated on samples, so it has no sample-and-hold sinc term.
 
 | Mode | Input | Figures |
 |---|---|---|
 | `dc` | input step, a window before and a window after it | `dc_gain_db`, `dc_gain` |
 | `tone` | as `dc`, plus tone frequency, input peak amplitude and a tone window | `gain_db`, `dc_gain_db`, `atten_db`, `ideal_db`, `gain_error_db`, `freq_mhz`, `samples` |
 | `thd` | tone frequency and a tone window | `thd_dbc`, `fund_mv`, `samples` |
+| `psrr` | as `thd`, on VOUT - VCM, plus the supply ripple's peak | `psrr_db`, `ripple_mv`, `samples` |
+| `recovery` | a window of settled output and a tolerance (1 mV) | `recovery_us`, `start_error_mv`, `samples` |
 
 `gain_error_db` is |(gain_db - dc_gain_db) - (ideal_db - ideal_dc_db)|, where ideal_dc_db is the ideal gain at DC (0.0005 dB). `fund_mv` is the fitted output peak amplitude. `python3 -m balfilt.measure --help` gives every argument. You give times in seconds, and numbers take SPICE suffixes (`2u`, `4meg`). Note that a negative value must be written with an equals sign (`--step=-100m`), because argparse takes `-100m` for an option. A relative file name is looked up in `$SIGNOFF_DIR` when that is set, because signoff starts post scripts in the project root.
 
@@ -15,7 +17,9 @@ The whole-filter benches write VOUT and the P2 phase with `wrdata`, and `python3
 The command prints no figure and exits with status 1 when:
 
 - the file is missing, empty or cut mid-line, a line is not all numbers, or time does not increase (only the first line may be a header of names, as `set wr_vecnames` writes it);
-- P2 swings less than 1 V, or a window holds fewer than 3 samples;
+- P2 swings less than 1 V, MCLK less than 0.5 V, or a window holds fewer than 3 samples;
+- a sampling instant lies inside the fall of P2, or P2 falls more than one MCLK period after the last MCLK edge;
+- in `recovery` mode, the output is still outside the tolerance at the last sample before the settled window;
 - a DC step comes out inverted, unless you give `--allow-inverting`;
 - the tone record covers less than one period (N samples cover N sample intervals), or has no more samples than unknowns;
 - a harmonic aliases onto another, onto DC or onto half the sampling rate;
@@ -23,5 +27,6 @@ The command prints no figure and exits with status 1 when:
 
 ## Failures met
 
+- The first picker took VOUT 0.1 ns before the middle of P2's fall. In a THD record of the first cut at ss (schematic), the fall had already started there, VOUT was kicked by about 32 mV, and the fitted amplitude of a THD record read 0.08 dB higher than at any instant from 0.3 to 3 ns earlier. The picker now takes the MCLK edge that starts slot 4 and refuses an instant inside the edge.
 - The cross-check of the ideal response against `scipy.signal.freqz` failed at 7 MHz at a relative tolerance of 1e-12. The expanded fourth-order polynomial loses precision where |H| is near 6e-8, while the response is computed section by section. The check now uses 1e-9.
 - The first draft printed each figure as it was computed, so a non-finite figure late in the list would have left a partial set behind for the bench to judge. Every figure is now checked before any is printed.
