@@ -2,6 +2,7 @@
 
 Usage:
   python3 -m balfilt.measure dc   FILE --step V --before T0 T1 --after T0 T1 [--allow-inverting]
+                                       [--input-level V]
   python3 -m balfilt.measure tone FILE --step V --before T0 T1 --after T0 T1
                                        --freq F --amplitude V --window T0 T1
   python3 -m balfilt.measure thd  FILE --freq F --window T0 T1
@@ -26,7 +27,9 @@ note that 4m is 4e-3). Give a negative value with an equals sign
 dc    --step is the input change from the --before window to the --after
       window. The DC gain is the change of the mean sample between the windows
       over --step. A negative gain is an error unless --allow-inverting.
-      Prints dc_gain_db = 20 log10 |gain| and dc_gain.
+      Prints dc_gain_db = 20 log10 |gain| and dc_gain. With --input-level
+      (volts, or a fraction of $SIGNOFF_VDD written as 0.5vdd) it also prints
+      offset_mv, the mean sample of the --before window less that level.
 tone  The DC part as above, plus a sine fit (DC, tone and harmonics 2 to
       --harmonics) of the samples in --window at --freq. --amplitude is the
       input peak amplitude. Prints
@@ -160,9 +163,33 @@ def check_rate(times, sample_rate):
         )
 
 
+def input_level(text):
+    """Volts, or a fraction of the corner's supply written as 0.5vdd."""
+    try:
+        if not text.endswith("vdd"):
+            return quantity(text)
+        supply = os.environ.get("SIGNOFF_VDD")
+        if supply is None:
+            raise MeasureError(f"input level {text} needs SIGNOFF_VDD, which is not set")
+        return float(text[:-3]) * float(supply)
+    except (argparse.ArgumentTypeError, ValueError) as error:
+        if isinstance(error, MeasureError):
+            raise
+        raise MeasureError(f"input level {text!r} is not a number of volts or of vdd") from error
+
+
 def run_dc(instants, values, arguments):
     gain = measure_dc(instants, values, arguments)
-    return [("dc_gain_db", 20.0 * math.log10(abs(gain))), ("dc_gain", gain)]
+    figures = [("dc_gain_db", 20.0 * math.log10(abs(gain))), ("dc_gain", gain)]
+
+    # output offset against the input before the step
+    if arguments.input_level is not None:
+        level = input_level(arguments.input_level)
+        _, before = in_window(instants, values, arguments.before, "offset", arguments.min_samples)
+        offset = before.mean() - level
+        report(f"output {before.mean():.6g} V at an input of {level:.6g} V")
+        figures.append(("offset_mv", offset * 1e3))
+    return figures
 
 
 def run_tone(instants, values, arguments):
@@ -264,7 +291,10 @@ def parser():
     tone.add_argument("--harmonics", type=int, default=5,
                       help="highest harmonic in the fit (default 5)")
 
-    modes.add_parser("dc", parents=[common, step], help="DC gain from an input step")
+    dc_mode = modes.add_parser("dc", parents=[common, step], help="DC gain from an input step")
+    dc_mode.add_argument("--input-level",
+                         help="input before the step, in volts or as a fraction of "
+                              "SIGNOFF_VDD (0.5vdd); prints the output offset")
     tone_mode = modes.add_parser("tone", parents=[common, step, tone],
                                  help="tone gain against DC and the ideal H(z)")
     tone_mode.add_argument("--amplitude", type=quantity, required=True,

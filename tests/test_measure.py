@@ -131,6 +131,30 @@ def test_inverted_dc_step_fails_unless_allowed(tmp_path, synthetic, capsys):
     assert values["dc_gain_db"] == pytest.approx(ideal.dc_gain_db(), abs=1e-5)
 
 
+@pytest.mark.parametrize("level", ["1.65", "0.5vdd"])
+def test_output_offset(tmp_path, synthetic, capsys, monkeypatch, level):
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.VDD))
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs) + 2.5e-3)
+    status, out, err = run(["dc", path, *step_arguments(synthetic), "--input-level", level],
+                           capsys)
+    assert status == 0, err
+    assert figures(out)["offset_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("level, message", [("0.5vdd", "SIGNOFF_VDD"), ("half", "not a number")])
+def test_offset_level_that_cannot_be_read_fails(tmp_path, synthetic, capsys, monkeypatch,
+                                                level, message):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    path = write(tmp_path, synthetic, synthetic.filter_output(inputs))
+    status, out, err = run(["dc", path, *step_arguments(synthetic), "--input-level", level],
+                           capsys)
+    assert status == 1
+    assert out == ""
+    assert message in err
+
+
 @pytest.mark.parametrize(
     "second, third", [(3e-3, 1e-3), (1e-3, 3e-3)], ids=["second_larger", "third_larger"]
 )
