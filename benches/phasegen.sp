@@ -17,16 +17,15 @@ RP1R p1r_src p1r 1k
 RP2R p2r_src p2r 1k
 RHOLDR holdr 0 1k
 
-XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb she vdd vddd 0 phasegen
+XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb vdd vddd 0 phasegen
 
 * Start the operating point in slot 7, because Newton alone does not settle
 * the NAND ring at cold corners
-.nodeset v(sh)={vdd} v(shb)=0 v(she)={vdd} v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
+.nodeset v(sh)={vdd} v(shb)=0 v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
 
 * Switch and gating loads
 XLSH sh 0 cparasitic c=0.15p
 XLSHB shb 0 cparasitic c=0.15p
-XLSHE she 0 cparasitic c=0.15p
 XLP1 p1 0 cparasitic c=1.5p
 XLP1B p1b 0 cparasitic c=1.5p
 XLP2 p2 0 cparasitic c=1.5p
@@ -34,7 +33,7 @@ XLP2B p2b 0 cparasitic c=1.5p
 XLEN en 0 cparasitic c=0.6p
 XLENB enb 0 cparasitic c=0.6p
 
-.save v(vdd) v(sh) v(shb) v(she) v(p1) v(p1b) v(p2) v(p2b) v(en) v(enb)
+.save v(vdd) v(sh) v(shb) v(p1) v(p1b) v(p2) v(p2b) v(en) v(enb)
 .tran 5p 120n 0 20p
 
 .control
@@ -55,15 +54,6 @@ let p2_fall = -1
 let sh_rise = -1
 let en_rise = -1
 let en_fall = -1
-let she_clear = -1
-let sh_start = -1
-let sh_low = -1
-let shb_high = -1
-let she_start = -1
-let she_high = -1
-let p2_start = -1
-let en_start = -1
-let she_low = -1
 
 * Measure crossings in the second period
 meas tran sh_fall when v(sh)=$&half fall=2 > /dev/null
@@ -77,26 +67,9 @@ meas tran en_fall when v(en)=$&half fall=2 > /dev/null
 let missing = (sh_fall lt 0) + (p1_rise lt 0) + (p1_fall lt 0) + (p2_rise lt 0)
 let missing = missing + (p2_fall lt 0) + (sh_rise lt 0) + (en_rise lt 0) + (en_fall lt 0)
 
-* Measure the early sample phase against the tracking gate and P2: the bottom
-* plate must be open before SH starts to fall, close only once SH is low and
-* SHB high, and be closed again before P2 starts
-meas tran she_clear when v(she)=$&low fall=2 > /dev/null
-meas tran sh_start when v(sh)=$&high fall=2 > /dev/null
-meas tran sh_low when v(sh)=$&low fall=2 > /dev/null
-meas tran shb_high when v(shb)=$&high rise=2 > /dev/null
-meas tran she_start when v(she)=$&low rise=2 > /dev/null
-meas tran she_high when v(she)=$&high rise=2 > /dev/null
-meas tran p2_start when v(p2)=$&low rise=2 > /dev/null
-meas tran en_start when v(en)=$&low rise=2 > /dev/null
-let missing = missing + (she_clear lt 0) + (sh_start lt 0) + (sh_low lt 0) + (shb_high lt 0)
-let missing = missing + (she_start lt 0) + (she_high lt 0) + (p2_start lt 0) + (en_start lt 0)
-let she_from = she_high + 0.5e-9
-meas tran she_low min v(she) from=$&she_from to=120e-9 > /dev/null
-let missing = missing + (she_low lt 0)
-
 * Take the slowest 10-90% edge of every output
 let edge = 0
-foreach node sh shb she p1 p1b p2 p2b en enb
+foreach node sh shb p1 p1b p2 p2b en enb
   let up = -1
   let down = -1
   meas tran up trig v($node) val=$&low rise=2 targ v($node) val=$&high rise=2 > /dev/null
@@ -120,17 +93,6 @@ if missing eq 0
   echo "en_after_sh_ns = $&en_after_sh"
   echo "en_after_p2_ns = $&en_after_p2"
   echo "edge_ns = $&edge_ns"
-  let she_lead = 1e9*(sh_start - she_clear)
-  let she_after_sh = 1e9*(she_start - sh_low)
-  let she_after_shb = 1e9*(she_start - shb_high)
-  let she_before_en = 1e9*(en_start - she_high)
-  let she_before_p2 = 1e9*(p2_start - she_high)
-  echo "she_lead_ns = $&she_lead"
-  echo "she_after_sh_ns = $&she_after_sh"
-  echo "she_after_shb_ns = $&she_after_shb"
-  echo "she_before_en_ns = $&she_before_en"
-  echo "she_before_p2_ns = $&she_before_p2"
-  echo "she_hold_min_v = $&she_low"
 else
   echo "phasegen: $&missing crossings not found, no figures printed"
 end

@@ -21,7 +21,7 @@ RP1R p1r_src p1r 1k
 RP2R p2r_src p2r 1k
 RHOLDR holdr 0 1k
 
-XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb she vdd vddd 0 phasegen
+XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb vdd vddd 0 phasegen
 
 * Phase loads as in the phase generator bench, S/H lines as at the top level
 XLP1 p1 0 cparasitic c=1.5p
@@ -32,7 +32,6 @@ XLEN en 0 cparasitic c=0.6p
 XLENB enb 0 cparasitic c=0.6p
 XWSH sh 0 cparasitic c=20f
 XWSHB shb 0 cparasitic c=20f
-XWSHE she 0 cparasitic c=20f
 
 * Input levels, each changed in slot 3 so that the next tracking starts from
 * the previous held value (VCM, then -0.3, +0.3, -0.15, +0.15, 0 V about VCM)
@@ -44,7 +43,7 @@ VIN vin_src 0 PWL(0 {vcm}
 + {start+4*period+3.5*slot} {vcm+0.15} {start+4*period+3.5*slot+1n} {vcm})
 RIN vin_src vin 50
 
-XSH vin held sh shb she vdd 0 sh
+XSH vin held sh shb vdd 0 sh
 
 * Section 1 capacitors and switches load the hold node as in the filter.
 * The sources on X1, X2, O1 and O2 stand in for the op-amps: X1 and X2 are
@@ -54,10 +53,10 @@ XBQ held vcm vcm vcm vcm vcm p1 p1b p2 p2b vdd 0 biquad1
 
 * Give the floating plates a DC path for the operating point
 .option rshunt=1e12
-.nodeset v(sh)={vdd} v(shb)=0 v(she)={vdd} v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
+.nodeset v(sh)={vdd} v(shb)=0 v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
 .ic v(held)={vcm}
 
-.save v(vdd) v(vin) v(held) v(sh) v(shb) v(she) v(p2) v(xsh.lower)
+.save v(vdd) v(vin) v(held) v(sh)
 .tran 5p {start+5*period+4*slot+1n} 0 20p
 
 .control

@@ -3,13 +3,13 @@
 
 * sequencer and phases
 Xseq MCLK RSTN DUTY0 DUTY1 HOLD p1r p2r shr holdr VDDD VSS balfilt_seq
-Xphase p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb she VDD VDDD VSS phasegen
+Xphase p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb VDD VDDD VSS phasegen
 
 * bias lines and VCM
 Xbias vbn vbnc vbp vbpc VCM VDD VSS biasgen
 
 * sample and hold
-Xsh VIN held sh shb she VDD VSS sh
+Xsh VIN held sh shb VDD VSS sh
 
 * section 1
 Xbq1 held x11 o11 x12 o12 VCM p1 p1b p2 p2b VDD VSS biquad1
@@ -31,7 +31,6 @@ XW5 en VSS cparasitic c=60f
 XW6 enb VSS cparasitic c=60f
 XW7 sh VSS cparasitic c=20f
 XW8 shb VSS cparasitic c=20f
-XW21 she VSS cparasitic c=20f
 * bias lines reach all four op-amps
 XW9 vbn VSS cparasitic c=40f
 XW10 vbnc VSS cparasitic c=40f

@@ -17,14 +17,6 @@ XMP2 Y B VDD VDD sg13_hv_pmos w={wp} l=0.5u as={wp*0.34e-6} ad={wp*0.34e-6} ps={
 XMP3 Y C VDD VDD sg13_hv_pmos w={wp} l=0.5u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
 .ends phasegen_nand3
 
-* Two-input NAND
-.subckt phasegen_nand2 A B Y VDD VSS wn=2u wp=2u
-XMN1 Y B N1 VSS sg13_hv_nmos w={wn} l=0.6u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
-XMN2 N1 A VSS VSS sg13_hv_nmos w={wn} l=0.6u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
-XMP1 Y A VDD VDD sg13_hv_pmos w={wp} l=0.5u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
-XMP2 Y B VDD VDD sg13_hv_pmos w={wp} l=0.5u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
-.ends phasegen_nand2
-
 * Level shifter from VDDD to VDD
 .subckt phasegen_ls IN OUT VDD VDDD VSS
 * input complement on VDDD, wide PMOS for 1.08 V cold
@@ -51,7 +43,7 @@ XC A2 C VDD VSS phasegen_inv wn={wn2} wp={wp2}
 XPB C PB VDD VSS phasegen_inv wn={wn3} wp={wp3}
 .ends phasegen_drive
 
-.subckt phasegen P1R P2R SHR HOLDR SH SHB P1 P1B P2 P2B EN ENB SHE VDD VDDD VSS
+.subckt phasegen P1R P2R SHR HOLDR SH SHB P1 P1B P2 P2B EN ENB VDD VDDD VSS
 
 * Level shifters
 XLSSH SHR SHRH VDD VDDD VSS phasegen_ls
@@ -62,22 +54,10 @@ XWSHR SHRH VSS cparasitic c=10f
 XWP1R P1RH VSS cparasitic c=10f
 XWP2R P2RH VSS cparasitic c=10f
 
-* Early sample phase
-* SH takes its request from SHA, after SHE, so SHE falls first at every corner.
-* SHE rises again four stages after SHB: the bottom plate must stay open until
-* the tracking PMOS is off at the top of the input range.
-XSEA SHRH SHAB VDD VSS phasegen_inv wn=2u wp=5u
-XSEB SHAB SHA VDD VSS phasegen_inv wn=1u wp=2.5u
-XSEC SHB SHBD1 VDD VSS phasegen_inv wn=1u wp=2.5u
-XSED SHBD1 SHBD2 VDD VSS phasegen_inv wn=1u wp=2.5u
-XSEF SHBD2 SHBI VDD VSS phasegen_inv wn=1u wp=2.5u
-XSEN SHAB SHBI SHE VDD VSS phasegen_nand2 wn=8u wp=6u
-XWSHA SHA VSS cparasitic c=5f
-
 * Cross-coupled NANDs on the released complements
 * The SH NAND and first SH stage are small to lengthen the P2 to SH gap,
 * the shortest one at ff, -20 C.
-XNSH SHA P1B P2B XSH VDD VSS phasegen_nand3 wn=1u wp=0.8u
+XNSH SHRH P1B P2B XSH VDD VSS phasegen_nand3 wn=1u wp=0.8u
 XNP1 P1RH P2B SHB XP1 VDD VSS phasegen_nand3
 XNP2 P2RH SHB P1B XP2 VDD VSS phasegen_nand3
 

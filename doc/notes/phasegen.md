@@ -30,6 +30,29 @@ At the weak level-shifter case the shifters still work with VDDD lowered to 0.90
 
 The sequencer netlist was run once on transistors at tt (VDDD 1.2 V, MCLK at 114.4 MHz through 50 ohm with 1 ns edges, RSTN low for the first period, DUTY = 2, HOLD high for one period). Its outputs matched the slot table at every edge, and the first edge after the release of RSTN started slot 0. With a 20 ps maximum step, one sampling period of the sequencer costs about 11 s of CPU time, against about 4 s for the phase generator alone.
 
+## S/H lines
+
+SH and SHB each drive one 12 µm device of the S/H's tracking gate and one 6 µm dummy, about 27 fF of gate capacitance at tt (run explore), plus about 20 fF of wire. The bench's 0.15 pF on each covers this. The gaps were rerun with the S/H of this revision (runs pg_B at tt, ss and ff, pg_B_cross at the crossings), at 50% of VDD as above.
+
+| Figure | tt | ss | ff | sf, -20 C, VDD 3.6 V, VDDD 1.08 V | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
+|---|---|---|---|---|---|
+| gap_sh_p1_ns | 1.147 | 1.269 | 1.093 | 0.942 | 0.861 |
+| gap_p2_sh_ns | 0.976 | 1.082 | 0.928 | 0.778 | 0.711 |
+| edge_ns | 0.487 | 0.586 | 0.448 | 0.408 | 0.350 |
+
+Sweeping VDDD between 1.08 and 1.32 V at both crossings moved no gap by more than 0.2 ps.
+
+An early phase SHE for a lower-plate switch on the hold capacitor was built (commit 58c8b7f) and removed again, because it did not remove the S/H's signal-dependent charge (see the S/H notes). SHE was a two-input NAND of the inverted SH request and SHB delayed by three inverters, and SH took its request two inverters later, so SHE fell first by construction. Its figures, with 0.15 pF on SHE, 10% and 90% crossings as named, were these (runs pg_tt, pg_ssff and pg_cross):
+
+| Figure | tt | ss | ff | sf, -20 C, 3.6 V, VDDD 1.08 V | ff, -20 C, 3.6 V, VDDD 1.32 V |
+|---|---|---|---|---|---|
+| SHE at 10% before SH at 90%, falling | 0.432 ns | 0.474 ns | 0.422 ns | 0.351 ns | 0.340 ns |
+| SHE at 10% rising after SHB at 90% | 0.303 ns | 0.290 ns | 0.317 ns | 0.266 ns | 0.233 ns |
+| SHE at 90% before P2 at 10% | 16.88 ns | 16.76 ns | 16.94 ns | 17.00 ns | 17.08 ns |
+| SHE at 90% before EN at 10% | -0.77 ns | -0.94 ns | -0.68 ns | -0.62 ns | -0.53 ns |
+
+SHE closed the lower plate in the first nanosecond of P1, after EN had started to rise. Nothing reads the hold node there, and its charge is kept while the lower plate floats.
+
 ## Design failures met
 
 - Yosys could not map plain flip-flops, because the kit has only flip-flops with reset. The script now turns them into reset flip-flops with RESET_B tied high through a tie cell.

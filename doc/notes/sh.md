@@ -1,29 +1,27 @@
 # Sample-and-hold notes
 
-The sample-and-hold `sh` is a CMOS transmission gate (12 µm n and p devices, L = 0.6 µm) onto a 3 pF hold capacitor of four cmim cells. The capacitor's lower plate goes to VSS through its own 12 µm NMOS switch, driven by the early sample phase SHE. Two half-size dummies sit on the hold node: an NMOS on SHB and a PMOS on SH, each with source and drain tied to HOLD. Section 1 reads the hold node through G1 (in P2) and I1 (unswitched), as the architecture describes.
+The sample-and-hold `sh` is a CMOS transmission gate (12 µm n and p devices, L = 0.6 µm) onto a 3 pF hold capacitor of four cmim cells to VSS. Two half-size dummies sit on the hold node, an NMOS driven by SHB and a PMOS driven by SH, each with its source and drain tied to HOLD. Section 1 reads the hold node through G1 (in P2) and I1 (unswitched), as the architecture describes.
 
 | Port | Direction | Use |
 |---|---|---|
 | VIN | input | signal, from the 50 Ω source |
 | HOLD | output | hold node (`held` at the top level), read by G1 and I1 of section 1 |
-| SH, SHB | input | tracking gate, high (low) while the S/H tracks in slots 4 to 7 |
-| SHE | input | lower-plate switch, low from just before SH falls until the tracking gate is off |
+| SH, SHB | input | tracking gate, SH high and SHB low while the S/H tracks in slots 4 to 7 |
 | VDD, VSS | supply | |
 
-## Sampling sequence
+## Charge injection
 
-At the start of slot 0 the phase generator produces these edges in this order at every corner:
+The hold node is isolated from the moment the tracking gate turns off at the start of slot 0, and its charge at that moment is what section 1 reads in P1 and P2. Each device of the gate leaves about half of its channel charge on HOLD. The NMOS channel shrinks and the PMOS channel grows as the input rises, and because they carry charges of opposite sign, both signal-dependent parts raise the gain. Equal n and p devices cancel only the fixed part, at one input level. In the first cut this gave +1.12% of gain at tt (run sh_firstcut), which matched the filter's positive DC gain.
 
-1. SHE falls and opens the lower-plate switch. The capacitor's charge is frozen at that instant by a switch whose terminals sit at VSS, so the instant does not depend on the input level.
-2. SH falls and SHB rises one stage later, which turns off the tracking gate. The dummy on SHB turns on after the main NMOS is off and the dummy on SH after the main PMOS has started to turn off.
-3. SHE rises four stages after SHB and grounds the lower plate again.
-4. EN and P1 rise. G1 joins the hold node in P2, about 17 ns after SHE has closed.
+Each dummy is half the size of its main device and is driven by the opposite phase. It turns on as its main device turns off, and its channel, formed entirely from HOLD, takes back a charge that follows the input level in the same way as the half channel that the main device left. The S/H gain error falls to +0.07% at tt and +0.10% at ff, and the offset of the held value to below 0.4 mV.
 
-The hold node is isolated from the moment the tracking gate opens. Its charge at that moment is what section 1 later reads, and the lower plate adds only a constant, because it is grounded again before G1 reads. While the lower plate floats, early in P1, the wake of op-amp 12 moves X2 and, through I1, the hold node and the lower plate together. Nothing reads the hold node then and its charge is kept, so this overlap with EN and the start of P1 does no harm. The overlap with P2 is what would matter, and there is none.
+The S/H now presents about 27 fF of gate capacitance on SH and on SHB, a third of it from the dummies (a gate-charge run of the four devices at tt, run explore), or about 47 fF on each line with its wire. The phase generator bench loads each with 0.15 pF, so its gaps still hold.
 
-The charge of the tracking gate is the part that depends on the signal. Each device leaves about half of its channel on HOLD as it turns off. The NMOS channel shrinks and the PMOS channel grows as the input rises, and since they carry charges of opposite sign, both contributions raise the gain. Together they give about W·L·Cox / Ch, which is +1.1% of gain at tt. Each dummy is half the size of its main device and turns on after it, so it takes the same, signal-dependent half-channel back from HOLD.
+## Lower-plate sampling, tried and removed
 
-Note that the lower-plate switch on its own does not remove this charge. The charge that section 1 reads is that of the hold node. Grounding the lower plate again restores the capacitor's voltage to whatever that charge gives, and the tracking gate's charge is included. With the lower-plate switch and no dummies, the S/H bench gave +1.126% at tt (run sh_nodummy_tt), against +1.117% for the first cut's S/H (run sh_firstcut, tt). The lower-plate switch is kept because it fixes the sampling instant, and the dummies do the cancelling.
+A switch from the capacitor's lower plate to VSS, opened by an early phase SHE before SH falls and closed again once the tracking gate was off, was built and measured (commit 58c8b7f, with SHE made in `phasegen`). It fixes the sampling instant with a switch that sits at VSS, but it does not make the held charge independent of the signal. The charge that section 1 reads is that of the hold node, and grounding the lower plate again returns the capacitor to the voltage that this charge gives, tracking-gate charge included. The lower-plate switch alone gave +1.126% at tt against +1.117% without it (runs sh_nodummy_tt and sh_firstcut). With the dummies it gave +0.188% at tt and +0.308% at ff (run sh_lowerplate) against +0.073% and +0.102% for the dummies alone (run sh_B), and it added an offset of 8 to 16 mV and 150 Ω in series with the hold capacitor. The filter's DC gain with it was +0.0147 dB at tt, +0.0265 dB at ss and -0.0268 dB at ff (runs function_ttss and function_ff).
+
+The sampling instant of the transmission gate moves with the input level by a few tens of picoseconds, because each device turns off when its gate passes the input by a threshold. At 510 kHz and 0.3 V this is an error of about 0.05 mV, below -70 dBc, which did not justify a fifth phase. The SHE timing figures from that commit are kept in the phase generator notes.
 
 ## Bench
 
@@ -37,63 +35,65 @@ Note that the lower-plate switch on its own does not remove this charge. The cha
 | sh_gain_error_pct | least-squares slope of the pedestal against the input level, in percent |
 | hold_droop | slope of HOLD at the end of P2 against HOLD in P1, which is the droop a of the architecture |
 
-The bench differs from the filter in one way. X1, X2, O1 and O2 of section 1 sit on an ideal VCM source, whereas in the filter X2 floats in slots 4 to 7 and is pulled back by op-amp 12 when EN rises. The hold node therefore takes the wake step of X2 through I1 in the filter and not in the bench (see the cross-check below).
+The bench differs from the filter in one way. X1, X2, O1 and O2 of section 1 sit on an ideal VCM source, whereas in the filter X2 floats in slots 4 to 7 and is pulled back by op-amp 12 when EN rises. In the filter the hold node therefore also takes the wake step of X2 through I1.
 
 ## Results
 
-All runs are of the schematic and of this revision unless the run name says `firstcut`, which is the S/H of the first cut in the same bench.
+All runs are of the schematic. Runs named `firstcut` hold the first cut's S/H in this bench or the current main in the function bench.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| track_error_mv | 0.005 | 0.733 | 0.000 | sh_final |
-| pedestal_0_mv | 11.47 | 8.19 | 15.77 | sh_final |
-| pedestal_span_mv | 1.065 | 0.392 | 1.818 | sh_final |
-| sh_gain_error_pct | 0.188 | -0.038 | 0.308 | sh_final |
-| hold_droop | 0.85415 | 0.85561 | 0.85266 | sh_final |
+| track_error_mv | 0.001 | 0.400 | 0.000 | sh_B |
+| pedestal_0_mv | -0.11 | -0.08 | -0.10 | sh_B |
+| pedestal_span_mv | 0.440 | 0.224 | 0.610 | sh_B |
+| sh_gain_error_pct | 0.073 | 0.029 | 0.102 | sh_B |
+| hold_droop | 0.85415 | 0.85565 | 0.85266 | sh_B |
 | sh_gain_error_pct, first cut | 1.117 | 0.855 | 1.325 | sh_firstcut |
 | pedestal_span_mv, first cut | 6.68 | 5.01 | 7.94 | sh_firstcut |
 | hold_droop, first cut | 0.85244 | 0.85437 | 0.85062 | sh_firstcut |
 
-The tracking error at ss grew from 0.39 mV to 0.73 mV for a 0.6 V step, because the lower-plate switch (about 150 Ω) is in series with the 420 to 810 Ω gate. It is a linear memory of the previous sample, which leaves the DC gain unchanged.
+At the crossings (run sh_B_cross) the gain error was +0.117% at ff, -20 C, 3.6 V, +0.087% at sf, -20 C, 3.6 V with VDDD at 1.08 V, and -0.001% at ss, 85 C, 3.0 V, where the tracking error was largest (0.91 mV for a 0.6 V step).
 
-The whole filter's DC gain (`function` bench, run folders function_ttss and function_ff for this revision, function_main_ttss and function_firstcut_ff for the first cut on the current main):
+The whole filter's DC gain (`function` bench):
 
 | Corner | First cut | This revision |
 |---|---|---|
-| tt | 0.0643 dB | 0.0147 dB |
-| ss | 0.0726 dB | 0.0265 dB |
-| ff | 0.0206 dB | -0.0268 dB |
+| tt | 0.0643 dB (function_main_ttss) | -0.0067 dB (function_B_ttss) |
+| ss | 0.0726 dB (function_main_ttss) | +0.0092 dB (function_B_ttss) |
+| ff | 0.0206 dB (function_firstcut_ff) | -0.0619 dB (function_B_ff) |
 
 ## DC gain budget
 
-The filter's DC gain is set by G/C in each section, because at DC both integrators settle to zero net charge per period, and finite op-amp gain enters only through the error on the virtual grounds, which is the other integrator's output divided by A. In section 1, G1 reads the drooped hold node, so its gain is G1 · a / C1 with G1 drawn larger by 1/a as designed. The terms below are in dB. S/H is the bench's sh_gain_error_pct, droop is the measured a against the design's a = 0.42292 / 0.49338 = 0.85719, the capacitor ratio comes from the drawn cells with the kit's area capacitance at the corner and its fixed perimeter capacitance, and the rest is the measured gain less the sum.
+The filter's DC gain is set by G/C in each section, because at DC both integrators settle to zero net charge per period. Finite op-amp gain enters only through the error on each virtual ground, which is the other integrator's output divided by the gain, so it comes in squared. In section 1, G1 reads the drooped hold node, and its gain is G1 · a / C1 with G1 drawn larger by 1/a. The terms below are in dB. The S/H term is the bench's sh_gain_error_pct, and the droop term is the measured a against the design's a = 0.42292 / 0.49338 = 0.85719. The capacitor ratio is calculated, not simulated, from the drawn cells with the kit's area capacitance at the corner and its fixed perimeter capacitance. The rest is the measured gain less the sum.
 
 | Term | tt | ss | ff |
 |---|---|---|---|
-| S/H charge (sh_final) | +0.0163 | -0.0033 | +0.0267 |
-| hold droop against the design (sh_final) | -0.0309 | -0.0160 | -0.0460 |
+| S/H charge (sh_B) | +0.0064 | +0.0025 | +0.0089 |
+| hold droop against the design (sh_B) | -0.0309 | -0.0156 | -0.0460 |
 | capacitor ratio G/C, both sections | +0.0002 | -0.0004 | +0.0008 |
-| H(z) at DC from the rounded coefficients | +0.0005 | +0.0005 | +0.0005 |
+| H(z) at DC with the rounded coefficients | +0.0005 | +0.0005 | +0.0005 |
 | finite op-amp gain, 48 dB or more | below 0.001 | below 0.001 | below 0.001 |
-| sum | -0.0138 | -0.0192 | -0.0180 |
-| measured (function) | +0.0147 | +0.0265 | -0.0268 |
-| rest | +0.0285 | +0.0457 | -0.0088 |
+| sum | -0.0238 | -0.0130 | -0.0358 |
+| measured (function_B_ttss, function_B_ff) | -0.0067 | +0.0092 | -0.0619 |
+| rest | +0.0170 | +0.0222 | -0.0261 |
 
-For the first cut, the same terms give S/H +0.0965, droop -0.0483 and rest +0.0154 dB at tt, and S/H +0.0740, droop -0.0286 and rest +0.0271 dB at ss. The rest holds what the S/H bench does not see (the wake step of X2 on the hold node, the split of the tracking gate's charge with X2 floating) and settling.
+For the first cut the same terms give +0.0965, +0.0740 and +0.1143 dB for the S/H and leave a rest of +0.0154, +0.0271 and -0.0282 dB at tt, ss and ff, so the rest does not come from the S/H.
 
-As a cross-check, HOLD was saved in the function runs (run folders function_insitu_ttss and function_insitu_firstcut, tt and ss). Its step at the end of P1 over the 0.3 V input step was 0.99734 (tt) and 0.99764 (ss) for this revision and 1.00527 and 1.00548 for the first cut. The S/H change seen in the filter is therefore -0.79% at tt and -0.78% at ss, against -0.93% and -0.89% in the S/H bench. The droop read in the filter (0.85427 at tt, 0.85793 at ss) agrees with the bench to 0.3%.
+The rest holds what the S/H bench does not see (the wake step of X2 on the hold node, and the split of the tracking gate's charge while X2 floats) and settling.
 
-The measured droop lies 0.2 to 0.5% below the design's a at every corner, worth -0.016 to -0.046 dB. The junctions and gate overlaps of the dummies raised it by about 0.2% (0.85244 to 0.85415 at tt). `scripts/gen_biquad.py` was left as it is, because its hold-node estimate is already below what the bench measures, and the gap points to the G1 plate estimate (Cpn = 35 fF) in section 1, which would have to be about 15 fF larger.
+As a cross-check, HOLD was saved in the function runs at tt and ss (runs function_insitu_B and function_insitu_firstcut, the same decks with two more nodes written out). Its step at the end of P1 over the 0.3 V input step was 0.99474 at tt and 0.99631 at ss, against 1.00527 and 1.00548 for the first cut. The change of -1.05% at tt and -0.92% at ss matches the S/H bench (-1.04% and -0.83%). In both designs HOLD moves less in the filter than in the bench, by about 0.6% at tt and 0.3 to 0.4% at ss, most likely through the wake step of X2 on I1. The rest of the budget is far smaller than that, which fits with that charge coming back through I1 once X2 is a virtual ground again. The droop read in the filter (0.85441 at tt, 0.85785 at ss) agrees with the bench to 0.3%.
+
+The measured droop lies 0.2 to 0.5% below the design's a at every corner, worth -0.02 to -0.05 dB. The dummies' junctions and gate overlaps raised it by about 0.2% (0.85244 to 0.85415 at tt). `scripts/gen_biquad.py` was left as it is, because its hold-node estimate (3048 fF) is already below the capacitance on the node, so the gap points to the G1 plate of section 1. With the generator's hold-node estimate, its Cpn of 35 fF would have to be about 13 fF larger.
 
 ## Design failures met
 
-- The n and p charges of the tracking gate added instead of cancelling (+1.117% of gain at tt, run sh_firstcut), which matched the filter's positive DC gain. Half-size dummies now take the same charge back (+0.188% at tt, run sh_final).
-- The lower-plate switch with an early SHE did not change the gain error (+1.126% at tt, run sh_nodummy_tt), because the hold node, not the capacitor, keeps the tracking gate's charge once the lower plate is grounded again. The switch stays for the sampling instant, and the dummies carry the cancellation.
-- SHE first rose two stages after SHB, which gave 0.13 ns between SHB reaching 90% and SHE reaching 10% at ff, -20 C (run pg_try1_cross). At the top of the input range the tracking PMOS is not fully off until SHB is near 90%, and closing the lower plate earlier makes a normal sample out of what is left. Two more inverters give 0.23 ns or more at every corner and crossing.
-- The bench first took the pedestal against VIN at the SH edge, where the switching kicks VIN through the 50 Ω source by up to 10 mV, so the pedestal read 13 mV too high at tt. It is now taken against the settled input at the end of slot 7.
+- The n and p charges of the tracking gate added instead of cancelling (+1.117% of gain at tt, run sh_firstcut). Half-size dummies now take the same charge back.
+- A lower-plate switch on an early phase SHE did not change the gain error (+1.126% at tt, run sh_nodummy_tt), because the hold node, not the capacitor, keeps the tracking gate's charge once the lower plate is grounded again. With the dummies it left more error than the dummies alone, so it was removed (see above).
+- In that attempt SHE first rose two stages after SHB, and its 10% crossing came only 0.13 ns after SHB's 90% crossing at ff, -20 C (run pg_try1_cross). Two more inverters widened this to 0.23 ns or more at every corner and crossing (run pg_cross).
+- The bench first took the pedestal against VIN at the SH edge, where the switching kicks VIN through the 50 Ω source by up to 10 mV, so the pedestal read 9 mV too high at tt. It is now taken against the settled input at the end of slot 7.
 
 ## Open items
 
-- The dummies cancel only as far as each main device leaves half its channel on HOLD. The remaining gain error is +0.31% at ff, so a change of switch edges or of the hold node's capacitance should be followed by a rerun of the S/H bench at every corner.
-- The bench's input levels are DC. The sampling instant set by SHE is not measured against a moving input.
-- The wire loads (30 fF on HOLD, 10 fF on the lower plate) and the 31 fF of the lower plate to the substrate are estimates until the S/H is drawn.
+- The dummies cancel only as far as each main device leaves half its channel on HOLD, which depends on the edge rate of SH and SHB and on the capacitance of the hold node. A change of either should be followed by a rerun of the S/H bench at every corner.
+- The bench's input levels are DC. The sampling instant is not measured against a moving input.
+- The wire loads (30 fF on HOLD, 20 fF on SH and SHB) are estimates until the S/H is drawn.
