@@ -2,10 +2,16 @@
 .subckt sh VIN HOLD SH SHB VDD VSS
 
 * tracking gate
-* equal n and p devices, so that their channel charges cancel to first order at the sampling edge
 * 12 um each: about 400 ohm at mid-supply, tt, so 3 pF tracks to 12 bits inside slots 4 to 7 at ss
 XM1 VIN SH HOLD VSS sg13_hv_nmos w=12u l=0.6u as=3.72p ad=3.72p ps=24.62u pd=24.62u
 XM2 VIN SHB HOLD VDD sg13_hv_pmos w=12u l=0.6u as=3.72p ad=3.72p ps=24.62u pd=24.62u
+
+* half-size dummies
+* The n and p channel charges both grow with the input level, so they add
+* instead of cancelling. Each dummy turns on as its main device turns off and
+* takes back from HOLD the half channel that the main device leaves there.
+XM3 HOLD SHB HOLD VSS sg13_hv_nmos w=6u l=0.6u as=1.86p ad=1.86p ps=12.62u pd=12.62u
+XM4 HOLD SH HOLD VDD sg13_hv_pmos w=6u l=0.6u as=1.86p ad=1.86p ps=12.62u pd=12.62u
 
 * hold capacitor to VSS
 * 3 pF keeps the injection of the gate small, and takes G1 and I1 with a known droop
