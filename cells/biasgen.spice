@@ -38,6 +38,77 @@ XRP switch_p VSS VDD VDD sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u
 XDPC VBPC VBPC switch_pc VDD sg13_hv_pmos w=1.2u l=1.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XRPC switch_pc VSS VDD VDD sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
+* power-up boost, ten copies of each line branch while the timer runs
+* Each copy scales a line's source and its diode by ten, so the boosted line aims at its own
+* operating point with eleven times the current. A source copy is switched in its drain, where
+* the switch drop costs only output conductance, and a diode copy at its source like the diode.
+
+* source copies, 10 x XPM1, XPM2, XNM1, XNM2, switches for about 0.1 V at 0.2 mA
+XBPN boost_drain_n boost_gate_p VDD VDD sg13_hv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+XBSN boost_drain_n boost_late VBN VSS sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XBPNC boost_drain_nc boost_gate_p VDD VDD sg13_hv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+XBSNC boost_drain_nc boost_late VBNC VSS sg13_hv_nmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XBNP boost_drain_p boost_gate_n VSS VSS sg13_hv_nmos w=200u l=2u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XBNPC boost_drain_pc boost_gate_n VSS VSS sg13_hv_nmos w=200u l=2u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XBSPC boost_drain_pc boost_late VBPC VSS sg13_hv_nmos w=24u l=0.6u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+
+* VBP sits 1.3 V below VDD, so its switch has its own well on VBP to keep its threshold low.
+XBSP boost_drain_p boost_late_b VBP VBP sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+
+* diode copies, 10 x the line diodes with their switches
+XBDN VBN VBN boost_switch_n VSS sg13_hv_nmos w=26u l=0.6u ng=10 as=5.72p ad=4.94p ps=35.6u pd=29.8u
+XBRN boost_switch_n boost_late VSS VSS sg13_hv_nmos w=6u l=0.6u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u
+XBDNC VBNC VBNC boost_switch_nc VSS sg13_hv_nmos w=8u l=1.8u ng=10 as=1.76p ad=1.52p ps=14u pd=11.8u
+XBRNC boost_switch_nc boost_late VSS VSS sg13_hv_nmos w=6u l=0.6u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u
+XBDP VBP VBP boost_switch_p VDD sg13_hv_pmos w=18u l=0.5u ng=10 as=3.96p ad=3.42p ps=26u pd=21.8u
+XBRP boost_switch_p boost_late_b VDD VDD sg13_hv_pmos w=12u l=0.5u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u
+XBDPC VBPC VBPC boost_switch_pc VDD sg13_hv_pmos w=12u l=1.4u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u
+XBRPC boost_switch_pc boost_late_b VDD VDD sg13_hv_pmos w=12u l=0.5u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u
+
+* Hold every node that the switches leave behind at a rail or its line once the boost has
+* run, because a floating node stops the operating point of a bench without a shunt.
+XKN boost_drain_n boost_late VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKNC boost_drain_nc boost_late VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKP boost_drain_p boost_late_b VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKPC boost_drain_pc boost_late_b VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKDN boost_switch_n boost_late_b VBN VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKDNC boost_switch_nc boost_late_b VBNC VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKDP boost_switch_p boost_late_b VBP VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKDPC boost_switch_pc boost_late_b VBPC VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* copy gates, cut from the core first and pulled off after the drain switches
+* The gates float for the few nanoseconds between, so a copy's channel charge reaches
+* neither the core nor a line. Minimum gates keep the cut's own charge off the core, and
+* the long pull devices let the drain switches open first.
+XBGP1 core_p boost boost_gate_p VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBGP2 core_p boost_b boost_gate_p VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBGN1 core_n boost boost_gate_n VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBGN2 core_n boost_b boost_gate_n VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBUP boost_gate_p boost_late VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBUN boost_gate_n boost_late_b VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* boost timer, 1/40 of a core branch out of 0.38 pF, about 2.7 us after the ramp at tt
+* The cap hangs from VDD, so the ramp carries the timer up and the boost runs until the core
+* current has discharged it. Note that the operating point then has the timer at VSS, where
+* the gmin steps also pull it. A timer charged towards VDD made the whole filter's operating
+* point fail.
+XCT VDD timer cap_cmim w=16u l=16u
+XTS timer core_n VSS VSS sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* long first stage, for little crossover current on the slow timer edge
+XT1P timer_a timer VDD VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1N timer_a timer VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sharpen the edge, then delay the switches behind the gate cut by two stages
+XT2P boost timer_a VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT2N boost timer_a VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3P boost_b boost VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT3N boost_b boost VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT4P boost_late boost_b VDD VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT4N boost_late boost_b VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT5P boost_late_b boost_late VDD VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT5N boost_late_b boost_late VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * VCM divider, 21 uA
 XRV1 VDD VCM VSS rppd w=0.5u l=150u b=0
 XRV2 VCM VSS VSS rppd w=0.5u l=150u b=0
@@ -73,13 +144,22 @@ XCPC5 VBPC VDD cap_cmim w=70u l=70u
 XCPC6 VBPC VDD cap_cmim w=70u l=70u
 XCPC7 VBPC VDD cap_cmim w=70u l=70u
 XCPC8 VBPC VDD cap_cmim w=70u l=70u
-XCV1 VCM VSS cap_cmim w=70u l=70u
-XCV2 VCM VSS cap_cmim w=70u l=70u
+
+* VCM decoupled equally to both rails, so it follows (VDD + VSS)/2 above the divider's
+* 140 kHz corner as it does below
+XCV1 VCM VDD cap_cmim w=70u l=70u
+XCV2 VCM VDD cap_cmim w=70u l=70u
 XCV3 VCM VSS cap_cmim w=70u l=70u
+XCV4 VCM VSS cap_cmim w=70u l=70u
 
 * estimated wire loads
 XW1 core_n VSS cparasitic c=10f
 XW2 core_p VSS cparasitic c=10f
 XW3 startup VSS cparasitic c=5f
+XW4 timer VSS cparasitic c=5f
+XW5 boost_gate_p VSS cparasitic c=10f
+XW6 boost_gate_n VSS cparasitic c=10f
+XW7 boost_late VSS cparasitic c=10f
+XW8 boost_late_b VSS cparasitic c=10f
 
 .ends biasgen

@@ -1,0 +1,75 @@
+# Bias generator notes
+
+The bias generator `biasgen` is a self-biased constant-gm core (10 µA a branch, K = 4, rppd degeneration) with a start-up injector that turns off once the core runs. Four always-on line branches of 20 µA set VBN, VBNC, VBP and VBPC through diodes that copy the op-amp's tail, cascodes and top sources together with their series switches. Each line is decoupled with cmim to its own rail, so the NMOS lines hold their gate voltage against VSS and the PMOS lines against VDD. An rppd divider of 21 µA sets VCM, which is decoupled equally to VDD and VSS. VCM therefore follows (VDD + VSS)/2 below the divider's 140 kHz corner through the resistors and above it through the capacitors.
+
+The line decoupling (about 22 to 73 pF a line) keeps the wake kick of four op-amps below 5 mV, but on its own it would take the lines 14 to 20 µs to charge after a supply ramp. A power-up boost shortens this.
+
+## Power-up boost
+
+While the boost runs, every line branch has ten copies in parallel: a copy of its current source (ten times XPM1, XPM2, XNM1 or XNM2) and a copy of its diode with its switch. Source and diode scale together, so each boosted line aims at its own operating point with eleven times the current. A source copy is switched in its drain, where the switch drop changes only the copy's drain voltage, and a diode copy is switched at its source as the diode is.
+
+The timer is a 0.38 pF cmim from VDD to the node `timer`, discharged by a sink of 1/40 of a core branch. The supply ramp carries the timer up with VDD, and it is discharged once the core runs. A long-channel inverter and four fast stages turn the slow timer edge into two sharp pairs of signals:
+
+| Signal | During the boost | After | Drives |
+|---|---|---|---|
+| `boost`, `boost_b` | VDD, VSS | VSS, VDD | gate cut between the core and the copy gates |
+| `boost_late`, `boost_late_b` | VDD, VSS | VSS, VDD | drain switches, diode copy switches, gate pull-off, keepers |
+
+At the end of the boost, the copy gates are cut from the core first and float for a few nanoseconds. The drain switches and the diode switches then open, and only after that are the copy gates pulled to their rails. A copy's channel charge therefore reaches neither the core nor a line. Small keepers then hold each node that the switches leave behind at a rail or at its line.
+
+The boost ends 3.7 µs after the start of the ramp at tt, 4.5 µs at ss and 3.0 µs at ff (run blocks_final). Once it has ended, nothing in it draws current. The supply current of the start-up bench at its operating point equals the first cut's within 0.1 µA at every corner (7962.59 µA against 7962.63 µA at tt, runs blocks_final and startup_noboost). The whole filter's operating point also finds the boost off, and at tt the power bench reads 14.64 mW and the function bench -0.035 dB of DC gain with it (run filter_final).
+
+## Start-up
+
+`benches/startup.sp` ramps VDD from zero in 1 µs with four enabled op-amps on the lines. They are followers of VCM into 2 pF, which gives the lines the filter's gate load. The bench reads the tail (XMT) and one top source (XP1) of op-amp 1 as device currents, and `settle_us` is the last instant at which either lies outside 5% of its value at the operating point. This is the time from the start of the ramp until the op-amps are ready. The bench also prints, outside the row, the last instant at which each line lies outside 5 mV of its operating point (`lines_us` is the worst line).
+
+The bench names devices inside the op-amp schematic. If you replace the op-amp by an extracted netlist, you must rename `@n.xu1.xmt.nsg13_hv_nmos` and `@n.xu1.xp1.nsg13_hv_pmos` to the extracted devices for the bench to read the currents.
+
+| Figure | Circuit | Run | tt | ss | ff |
+|---|---|---|---|---|---|
+| settle_us (row, at most 10) | first cut, no boost | startup_noboost | 8.97 µs | 11.80 µs | 6.86 µs |
+| lines_us | first cut, no boost | startup_noboost | 16.52 µs | 19.80 µs | 13.96 µs |
+| settle_us (row, at most 10) | with boost | blocks_final | 1.66 µs | 1.89 µs | 1.56 µs |
+| lines_us | with boost | blocks_final | 3.74 µs | 2.72 µs | 3.02 µs |
+| settle_us, planted fault no_startup_injector | with boost | fault_final | 20 µs (missed) | 20 µs (missed) | 20 µs (missed) |
+
+The ready time of the boosted design is therefore 1.9 µs for the currents (ss) and 3.7 µs for the slowest line (VBN at tt, which the end of the boost moves by just over 5 mV), both from the start of the ramp. When the boost ends, the lines move by at most 5.3 mV at tt, 3.5 mV at ss and 5.0 mV at ff, and the tail current by at most 2.5%, 1.9% and 1.6% (run blocks_final, read from a copy of the bench that saves the waveforms). With the injector left out, the core stays at zero current and the boost has nothing to copy, so the row still fails at every corner.
+
+The boost depends on the ramp carrying the timer up. With a 5 µs ramp at tt it still runs (currents ready at 3.98 µs, lines at 6.48 µs). With a 20 µs ramp the timer reaches only 0.93 V, the boost ends at 7.7 µs, and the lines are ready 4.5 µs after the end of the ramp (24.5 µs). These two runs are diagnostics outside CI (run folder ramps_final, tt).
+
+## Supply rejection
+
+`benches/psrr.sp` runs the whole filter with the fixture, sequencer and clocks of the function bench. VIN takes its level from VCM through the fixture's 50 Ω, VDD carries 10 mV peak at 1.0214286 MHz, and the post fits the ripple of VOUT - VCM in the samples from 2.385 to 4.343 µs (two cycles, 28 samples).
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| psrr_db | psrr_final | 21.77 dB | 21.77 dB | 21.03 dB |
+| ripple_mv (peak) | psrr_final | 0.815 mV | 0.816 mV | 0.888 mV |
+
+The remaining ripple is the sum of several terms of about 1 mV that partly cancel. Four diagnostic runs at tt took one path out at a time (run folders diag/dA to diag/dD, on the circuit before the keepers were added, whose own run psrr_b7_tt gave the same 0.815 mV). Each term below is the difference between the full run and the run without it, as a phasor:
+
+| Path taken out | Output ripple without it | Term |
+|---|---|---|
+| none | 0.815 mV | |
+| op-amps and bias lines on a clean supply, VCM still on VDD | 0.622 mV | 0.25 mV |
+| phase generator on a clean supply | 1.635 mV | 0.88 mV, against the others |
+| hold capacitor to VCM instead of VSS | 1.525 mV | 1.07 mV |
+| A branches sampling and delivering against VCM | 1.146 mV | 1.61 mV |
+
+The two largest terms belong to the sample-and-hold and the biquads. The hold node samples VIN against VSS at the fall of SH and is read against VCM in P2, and each A branch samples against VSS at the end of P2 and delivers against VDD in the next P1. Both compare the supply at two instants 25 to 35 ns apart. Note that the 20 dB row is met through their partial cancellation, so you must rerun the bench after any change to the sample-and-hold, the A branches or the phase generator.
+
+## Design failures met
+
+- Start-up was judged on the total supply current, which is constant while the line branches charge their decoupling, so the old bench saw about 2 µs while the lines needed 14.0 to 19.8 µs (run startup_noboost). The bench now reads the tail and a top source of an enabled op-amp, and the boost brings both within 5% by 1.9 µs at the worst corner.
+- VCM was decoupled to VSS only, so it stayed still while VDD moved and the A branches put the whole supply ripple into the filter (11.3 mV at tt in the design review, section Review of the first cut). VCM is now decoupled equally to both rails, and the supply-rejection bench takes VIN's level from VCM as the chip's source must.
+- The boost copies of the first try were switched at their sources. The switch drop weakened the copies, the boosted lines sat 50 to 130 mV from their operating point, and the lines were not within 5 mV until 6.7 µs (run startup_boost0b_tt, a diagnostic). The source copies are now switched in their drains.
+- With one inverter after the timer, the boost fell over about 1 µs. The NMOS drain switches, whose sources sit on the lines, opened long before the diode switches, and VBNC fell by 0.3 V. The timer edge now passes through five stages.
+- When the drain switches opened with the copy gates still on the core, the copy drains went to the rails, the copies entered triode, and their gate charge pulled core_n down by 55 mV. The lines then stood 40 mV off for about 1.5 µs. The copy gates are now cut from the core before the drain switches open.
+- The VBP drain switch with its body on VDD dropped 1.25 V, which left its copy near triode and the boosted VBP 19 mV high. Its well is now tied to VBP.
+- A timer charged towards VDD, by a copy of the core current or by a resistor, made the operating point of the whole filter fail, because the gmin steps pull the timer to VSS and the stages after it then switch the copies in and out. The timer now hangs from VDD and is discharged, so its operating point is at VSS, where the gmin steps also pull it.
+- The nodes that the open switches leave floating stopped the operating point of the op-amp benches, which have no shunt resistors. Keepers now hold each of them at a rail or at its line.
+
+## Open items
+
+- The supply rejection has about 1 dB of margin at ff, and its largest terms lie outside the bias generator (see above).
+- None of these figures come from an extracted layout. The crossings outside CI have not been run for this block.
