@@ -86,9 +86,15 @@ XMEP2 ENX SHB EN2 VDD sg13_hv_pmos w=15u l=0.5u as=5.1e-12 ad=5.1e-12 ps=30.68u 
 XMEP3 EN3 NS EN2 VDD sg13_hv_pmos w=30u l=0.5u as=10.2e-12 ad=10.2e-12 ps=60.68u pd=60.68u
 XMEP4 ENX P2 EN3 VDD sg13_hv_pmos w=30u l=0.5u as=10.2e-12 ad=10.2e-12 ps=60.68u pd=60.68u
 
-* Enable drivers, 0.5 ns edges into 0.6 pF
-XEN ENX EN VDD VSS phasegen_inv wn=12u wp=32u
+* Enable drivers, into the gates of four op-amps (1.0 pF on EN, 1.8 pF on ENB)
+* EN is a NAND of ENX and ENB, so it cannot fall before ENB has risen. The stack is sized so that
+* every op-amp's top sources and sinks are cut together, and no output is charged toward VDD with
+* its sinks off. EN still rises one stage after ENX, ahead of ENB.
 XE1 ENX EN4 VDD VSS phasegen_inv wn=4u wp=9u
 XENB EN4 ENB VDD VSS phasegen_inv wn=12u wp=32u
+XMEN5 EN ENB EN5 VSS sg13_hv_nmos w=40u l=0.6u as=13.6e-12 ad=13.6e-12 ps=80.68u pd=80.68u
+XMEN6 EN5 ENX VSS VSS sg13_hv_nmos w=40u l=0.6u as=13.6e-12 ad=13.6e-12 ps=80.68u pd=80.68u
+XMEN7 EN ENX VDD VDD sg13_hv_pmos w=32u l=0.5u as=10.88e-12 ad=10.88e-12 ps=64.68u pd=64.68u
+XMEN8 EN ENB VDD VDD sg13_hv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
 
 .ends phasegen

@@ -2,17 +2,91 @@
 
 The op-amp is a single-ended folded cascode with an NMOS input pair, PMOS folding cascodes and a cascoded NMOS mirror. Its tail, its two top sources and its two mirror sinks are cut by series switches at the rails (EN on the NMOS switches, ENB on the PMOS switch), and every current-source gate stays on its bias line. The bias generator keeps its four line branches and the VCM divider on at all times. Each line is decoupled with cmim to its own rail, and every op-amp carries four small cmim capacitors from EN or ENB to the lines, which cancel most of the channel charge that its sources take at each edge.
 
+The output cascode (XPC2, XNC2) is long for output resistance, and the mirror-side NMOS cascode stays short because its output resistance does not count and its pole is in the signal path. A 0.7 pF load behind about 300 ohm (XCOUT, XRZ) sits on the output inside the cell. It sets the margin at the lightest filter positions, where the unity-gain frequency would otherwise reach the fold-node pole.
+
+| Device | Size | Current at tt |
+|---|---|---|
+| input pair XM1, XM2 | 200/0.6 um | 0.42 mA each |
+| tail XMT | 150/0.6 um | 0.83 mA |
+| top sources XP1, XP2 | 100/0.5 um | 0.98 mA each |
+| folding cascodes XPC1, XPC2 | 240/0.8 um | 0.57 mA each |
+| NMOS cascodes XNC1, XNC2 | 80/0.6 um, 160/1.2 um | 0.57 mA each |
+| sinks XN1, XN2 | 120/1 um | 0.57 mA each |
+| output load XRZ, XCOUT | rppd 2/2 um, cmim 21.6/21.6 um | |
+
+## Enable order
+
+The phase generator's complex gate makes ENX, the complement of the bias enable. ENB is ENX after two inverters, and EN is a NAND of ENX and ENB. EN therefore rises one stage after ENX, before ENB falls, and it cannot fall before ENB has risen. At the end of slot 4 the top sources are cut together with the tail and sinks: ENB reaches 80% of VDD within 15 ps of EN falling to 20% of VDD at tt, ss and ff (wake bench, final_tt, final_ss, final_ff). At the wake edge the tail and sinks come on 0.27 to 0.31 ns before the top sources, so no node is driven toward VDD while its sink is still off, and the mirror gives the sinks no current until the top sources are on. EN now falls 1.04 to 1.35 ns after P2 on the phase generator bench (0.48 to 0.79 ns before), and still rises 0.26 ns before P1 at every corner (phasegen_tt, phasegen_ss, phasegen_ff).
+
+The wake bench (`benches/opamp_wake.sp`) drives EN and ENB through the filter's own phase generator, with four op-amps on one enable pair and the 60 fF enable wires of the top level. The requests come from sources through 1 kohm, and P1, P2 and SH carry the phase generator bench's load estimates (1.5 pF and 0.15 pF). HOLDR keeps the bias on for the set-up and for a 200 ns on-phase after each wake, which gives the settled value, and each wake follows a normal off half. The input steps by 0.5 V in the middle of that off half, up before the first wake and down before the second. `error_mv` is the worse of the two errors 15 ns after the wake edge, and `drift_up_mv` and `drift_down_mv` give the output's move during the off half before the step.
+
+## Figures
+
+Every figure is from the schematic. Run folders are under /tmp/h-opamp/.
+
+| Figure | Limit | tt | ss | ff | Runs |
+|---|---|---|---|---|---|
+| gain_min_db, VCM ± 0.35 V | 60 dB | 67.4 | 67.5 | 61.5 | final_tt, final_ss, final_ff |
+| gain_low_end_db | | 71.6 | 69.5 | 71.6 | final_* |
+| gain_high_end_db | | 67.4 | 67.5 | 61.5 | final_* |
+| pm_deg, feedback factor 0.5, 2 pF | 55 deg | 76.4 | 79.0 | 73.3 | final_* |
+| ugf_mhz, same loop | | 90.1 | 71.3 | 111.2 | final_* |
+| error_mv, wake | 2 mV | 0.099 | 0.438 | 0.276 | final_* |
+| error_up_mv / error_down_mv | | 0.069 / 0.099 | 0.438 / 0.418 | 0.130 / 0.276 | final_* |
+| drift_up_mv / drift_down_mv | | -61.5 / -60.6 | -57.7 / -57.0 | -75.3 / -73.7 | final_* |
+| bias_kick_mv | | 13.6 | 10.0 | 19.4 | final_* |
+| pm_min_deg, every position | 45 deg | 56.6 | 62.5 | 50.5 | final_* |
+
+The first cut gave gain_min_db of 54.0, 54.3 and 49.2 dB at tt, ss and ff (gain_base_tt, gain_base_ss, gain_base_ff), and 0.082 mV of wake error at ss on the earlier wake bench (wake_base_ss).
+
 ## Loop gain at the filter positions
 
-`benches/opamp_positions.sp` breaks the loop at INN (voltage and current injection) for each of the three lightest positions. The feedback factor counts 0.16 pF of op-amp input capacitance. The load is the total at the output, so the bench places the total less Cf(1 - beta) as a separate capacitor, and the op-amp's own drain capacitance comes on top. The schematic gave these margins, and each must be at least 45 degrees.
+`benches/opamp_positions.sp` holds two copies of the filter, one in P1 and one in P2, each with its own bias generator, S/H and both biquads, and breaks the loop of one op-amp at a time at INN (voltage and current injection). Every op-amp therefore sees the filter's own loads and feedback networks, the open switch gates and the wire estimates of the biquads included. The phases are DC sources at the rails.
 
-| Position | Feedback factor | Load | tt | ss | ff |
-|---|---|---|---|---|---|
-| op-amp 21 in P1 | 0.6 | 0.6 pF | 53.5 deg | 57.5 deg | 49.9 deg |
-| op-amp 11 in P1 | 0.5 | 0.7 pF | 60.4 deg | 64.3 deg | 56.5 deg |
-| op-amp 12 in P2 | 0.74 | 2.4 pF | 73.8 deg | 76.4 deg | 70.7 deg |
+| Position | tt | ss | ff |
+|---|---|---|---|
+| op-amp 11 in P1 | 66.7 deg | 72.2 deg | 60.8 deg |
+| op-amp 11 in P2 | 97.0 deg | 101.3 deg | 93.6 deg |
+| op-amp 12 in P1 | 89.8 deg | 94.5 deg | 85.3 deg |
+| op-amp 12 in P2 | 78.2 deg | 82.5 deg | 73.4 deg |
+| op-amp 21 in P1 | 56.6 deg | 62.5 deg | 50.5 deg |
+| op-amp 21 in P2 | 98.8 deg | 103.8 deg | 94.9 deg |
+| op-amp 22 in P1 | 87.1 deg | 90.2 deg | 84.2 deg |
+| op-amp 22 in P2 | 76.9 deg | 80.1 deg | 73.3 deg |
 
-No compensation capacitor was needed. Note that ff is the tightest corner, and that wider PMOS cascodes or more fold-node capacitance will take margin from op-amp 21 first.
+The runs are final_tt, final_ss and final_ff. Before the output load was added, op-amp 21 in P1 had 42.7 degrees at ff with the first-cut op-amp on this bench.
+
+Op-amps 21 and 11 in P1 are the lightest positions and the tightest margins, and ff is the tightest corner.
+
+## Whole filter
+
+THD at about 500 kHz and 0.6 Vpp (`thd` bench, sign-off instant). Target -49 dBc at every corner, limit -46 dBc.
+
+| Corner | First cut | This design | Runs |
+|---|---|---|---|
+| tt | not run | -53.98 dBc | thd_after_tt |
+| ss | -47.82 dBc | -48.78 dBc | thd_base_ss, thd_after_ss |
+| ff | not run | -52.00 dBc | thd_after_ff |
+
+A diagnostic copy of the ss deck, outside CI, saved the S/H output, every op-amp output and every virtual ground, and fitted each at the instants that VOUT is sampled.
+
+| Node | First cut (diag_thd_base_ss) | This design (diag_thd_after_ss) |
+|---|---|---|
+| held (S/H output), 257 mV | HD2 -49.4 dBc, HD3 -64.8 dBc | HD2 -52.5 dBc, HD3 -66.2 dBc |
+| o12 (section 1), 288 mV | HD2 -54.9 dBc, HD3 -67.9 dBc | HD2 -55.3 dBc, HD3 -64.2 dBc |
+| VOUT, 301 mV | HD2 -48.4 dBc, HD3 -58.2 dBc, THD -47.82 dBc | HD2 -49.4 dBc, HD3 -59.4 dBc, THD -48.78 dBc |
+| x22 (virtual ground of op-amp 22) | 0.41 mV tone, 0.59 mV HD2 | 0.37 mV tone, 0.55 mV HD2 |
+
+The virtual ground of op-amp 22 carries the same HD2 with 13 dB more DC gain, so the HD2 that section 2 adds does not come from the op-amp's DC gain. Much of VOUT's HD2 is already on the S/H output.
+
+The off-half drift was taken from diagnostic copies of the function deck at ss (input at VDD/2 then 0.3 V above it), as the move of each node from 1 ns before EN falls to 0.2 ns before EN rises, over the settled windows.
+
+| Node | First cut (diag_func_base_ss) | This design, new op-amp and enable drivers (diag_func_after_ss) |
+|---|---|---|
+| x11, x12, x21, x22 | +835, +681, +782, +694 mV | -113, -76, -111, -101 mV |
+| o11, o12, o21, VOUT | +931, +828, +891, +731 mV | -145, -122, -140, -135 mV |
+
+The figures are the mean over the five off halves from 3.0 to 3.4 us, and the first window (1.2 to 1.6 us) agrees within 130 mV before and 5 mV after.
 
 ## Design failures met
 
@@ -22,11 +96,17 @@ No compensation capacitor was needed. Note that ff is the tightest corner, and t
 - The cancellation leaves a short glitch at the edge, and the output step of four op-amps reaches VBNC and VBPC through the cascode Cgd, so the kick still reached 6 to 9 mV at ff. VBNC, VBP and VBPC now carry 40 to 60 times their gate load (30 cmim units of 70 um by 70 um, about 0.15 mm2 with VCM), which gives 3.3 mV at tt and 5.0 mV at ff.
 - With a 60 um core resistor, the start-up sense device could not pull the injector gate below 0.6 V, so the injector stayed partly on. The sense device was widened to 8 um.
 - The DC gain fell from 58.7 dB to 45.5 dB at VCM + 0.5 V at ss, because the output conductance of the PMOS cascode rises well before its saturation voltage. Cascodes of 90 um instead of 60 um bring this to 48.7 dB, and the low end keeps 58.7 dB.
+- The DC gain over VCM ± 0.35 V was 49.2 dB at ff (54.3 dB at ss). The output PMOS cascode is only VBPC + |Vt| - VOUT above saturation, about 0.15 V at VCM + 0.35 V at ff, whatever its width, and at 0.45 um it had a gm/gds of 13 there. The top source (0.5 um, gm/gds of 16) and the input device (0.45 um) loaded the fold node as well. The cascodes are now 0.8 um long, the output NMOS cascode 1.2 um, the input pair 0.6 um, and the tail is 25% wider (0.83 mA at tt), which lowers the cascode current to 0.57 mA. The top sources and their switch were kept, because their sizes set the currents against the bias generator's replicas.
+- The long cascodes moved the fold-node pole down to the unity-gain frequency of the lightest positions, and op-amp 21 in P1 fell to 10 degrees at ff. A plain 1.2 pF output capacitor restored 50 degrees but slowed the wake at ss to 1.97 mV against the 2 mV row. The output load is now 0.7 pF behind about 300 ohm, which gives the same margin with less load at the heavy positions, and the mirror-side NMOS cascode was kept short.
+- In the phase generator EN was one stage after ENX and ENB two, so at the end of slot 4 the top sources charged every floating output for one stage with the sinks off. In the filter at ss every op-amp output and virtual ground rose by 0.65 to 0.93 V in the off half. EN is now a NAND of ENX and ENB (see Enable order).
+- The earlier wake bench switched ENB first from its own inverter pair, with one step sign, so it did not see that wake. It now drives EN and ENB through the phase generator and takes both step signs.
+- With the resized cascodes the wake kick on VBPC and VBNC rose to 16 and 22 mV at tt and ff. XCK2 and XCK4 were enlarged to 7 um and 3 um, which settles VBPC within 3 mV by 15 ns. The rest of the VBNC kick comes from the output step through the long output cascode's Cgd and follows the step's sign, so no fixed capacitor cancels it.
 
 ## Open items
 
-- The DC gain at the top of the output range (48.7 dB at 2.0 V at ss, 48.0 dB at 2.15 V at tt) is below the 60 dB target. You should expect the filter's linearity to depend on it, because the internal nodes swing to VCM ± 0.5 V.
-- The on-current tracks the constant-gm core and the rppd corner. It is 1.96 mA at tt, about 1.5 mA at ss and 2.63 mA at ff.
-- When EN falls, the output drops by about 0.1 V before it floats. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
-- The kick cancellation capacitors (XCK1 to XCK4) are sized to the source devices. If you resize a source or a cascode, rerun `benches/opamp_wake.sp` at every corner and resize them.
+- THD at ss is -48.8 dBc against the -49 dBc target. At the VOUT sampling instants the S/H output already carries HD2 at -52.5 dBc (the charge injection of the S/H), and the virtual ground of op-amp 22 carries more HD2 than fundamental, which points at incomplete settling in P2 rather than DC gain.
+- The on-current tracks the constant-gm core and the rppd corner.
+- When EN falls, every output now moves down by 0.05 to 0.14 V before it floats, because the sinks stay on until the mirror node collapses. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
+- The kick cancellation capacitors (XCK1 to XCK4) are sized to the source and cascode devices. If you resize one of them, rerun `benches/opamp_wake.sp` at every corner and resize them.
+- The planted fault `tests/faults/narrow_top_switch.patch` applies with a fuzz of one line, because its last context line is the old XPC1.
 - None of these figures come from an extracted layout. The crossings outside CI have not been run for this block.
