@@ -37,6 +37,8 @@ Every figure is from the schematic. Run folders are under /tmp/h-opamp/.
 | bias_kick_mv | | 13.6 | 10.0 | 19.4 | final_* |
 | pm_min_deg, every position | 45 deg | 56.6 | 62.5 | 50.5 | final_* |
 
+The whole-filter rows that the op-amp bears on were rerun at tt (pn_tt): average power is 14.76 mW (14.64 mW for the first cut, limit 20 mW), and the output noise estimate is 653.5 uV against the stretch row of 300 uV (786.2 uV for the first cut), with a feedback factor of 0.340 on the noise bench.
+
 The first cut gave gain_min_db of 54.0, 54.3 and 49.2 dB at tt, ss and ff (gain_base_tt, gain_base_ss, gain_base_ff), and 0.082 mV of wake error at ss on the earlier wake bench (wake_base_ss).
 
 ## Loop gain at the filter positions
@@ -77,7 +79,7 @@ A diagnostic copy of the ss deck, outside CI, saved the S/H output, every op-amp
 | VOUT, 301 mV | HD2 -48.4 dBc, HD3 -58.2 dBc, THD -47.82 dBc | HD2 -49.4 dBc, HD3 -59.4 dBc, THD -48.78 dBc |
 | x22 (virtual ground of op-amp 22) | 0.41 mV tone, 0.59 mV HD2 | 0.37 mV tone, 0.55 mV HD2 |
 
-The virtual ground of op-amp 22 carries the same HD2 with 13 dB more DC gain, so the HD2 that section 2 adds does not come from the op-amp's DC gain. Much of VOUT's HD2 is already on the S/H output.
+The virtual ground of op-amp 22 carries the same HD2 with 13 dB more DC gain, so the HD2 that section 2 adds does not come from the op-amp's DC gain. Nor does it come from settling: a what-if copy of the same deck with a 0.5 pF output load in place of 0.7 pF (whatif_cout05_ss, which misses 45 degrees at ff and is not the design) gave -48.94 dBc and the same HD2 on that virtual ground. Much of VOUT's HD2 is already on the S/H output.
 
 The off-half drift was taken from diagnostic copies of the function deck at ss (input at VDD/2 then 0.3 V above it), as the move of each node from 1 ns before EN falls to 0.2 ns before EN rises, over the settled windows.
 
@@ -104,7 +106,7 @@ The figures are the mean over the five off halves from 3.0 to 3.4 us, and the fi
 
 ## Open items
 
-- THD at ss is -48.8 dBc against the -49 dBc target. At the VOUT sampling instants the S/H output already carries HD2 at -52.5 dBc (the charge injection of the S/H), and the virtual ground of op-amp 22 carries more HD2 than fundamental, which points at incomplete settling in P2 rather than DC gain.
+- THD at ss is -48.78 dBc against the -49 dBc target (thd_after_ss). The S/H output already carries HD2 at -52.5 dBc, and the HD2 on the virtual ground of op-amp 22 did not change when the DC gain rose by 13 dB, so the rest comes neither from the op-amp's DC gain nor from its settling (see Whole filter).
 - The on-current tracks the constant-gm core and the rppd corner.
 - When EN falls, every output now moves down by 0.05 to 0.14 V before it floats, because the sinks stay on until the mirror node collapses. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
 - The kick cancellation capacitors (XCK1 to XCK4) are sized to the source and cascode devices. If you resize one of them, rerun `benches/opamp_wake.sp` at every corner and resize them.
