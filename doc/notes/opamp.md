@@ -2,7 +2,7 @@
 
 The op-amp is a single-ended folded cascode with an NMOS input pair, PMOS folding cascodes and a cascoded NMOS mirror. Its tail, its two top sources and its two mirror sinks are cut by series switches at the rails (EN on the NMOS switches, ENB on the PMOS switch), and every current-source gate stays on its bias line. The bias generator keeps its four line branches and the VCM divider on at all times. Each line is decoupled with cmim to its own rail, and every op-amp carries four small cmim capacitors from EN or ENB to the lines, which cancel most of the channel charge that its sources take at each edge.
 
-The output cascode (XPC2, XNC2) is long for output resistance, and the mirror-side NMOS cascode stays short because its output resistance does not count and its pole is in the signal path. A 0.7 pF load behind about 300 ohm (XCOUT, XRZ) sits on the output inside the cell. It sets the margin at the lightest filter positions, where the unity-gain frequency would otherwise reach the fold-node pole.
+The folding cascodes and the output NMOS cascode are long for output resistance. The mirror-side NMOS cascode stays short, because its output resistance does not count and its pole is in the signal path. A 0.7 pF load behind about 300 ohm (XCOUT, XRZ) sits on the output inside the cell. It sets the margin at the lightest filter positions, where the unity-gain frequency would otherwise reach the fold-node pole.
 
 | Device | Size | Current at tt |
 |---|---|---|
@@ -18,7 +18,9 @@ The output cascode (XPC2, XNC2) is long for output resistance, and the mirror-si
 
 The phase generator's complex gate makes ENX, the complement of the bias enable. ENB is ENX after two inverters, and EN is a NAND of ENX and ENB. EN therefore rises one stage after ENX, before ENB falls, and it cannot fall before ENB has risen. At the end of slot 4 the top sources are cut together with the tail and sinks: ENB reaches 80% of VDD within 15 ps of EN falling to 20% of VDD at tt, ss and ff (wake bench, final_tt, final_ss, final_ff). At the wake edge the tail and sinks come on 0.27 to 0.31 ns before the top sources, so no node is driven toward VDD while its sink is still off, and the mirror gives the sinks no current until the top sources are on. EN now falls 1.04 to 1.35 ns after P2 on the phase generator bench (0.48 to 0.79 ns before), and still rises 0.26 ns before P1 at every corner (phasegen_tt, phasegen_ss, phasegen_ff).
 
-The wake bench (`benches/opamp_wake.sp`) drives EN and ENB through the filter's own phase generator, with four op-amps on one enable pair and the 60 fF enable wires of the top level. The requests come from sources through 1 kohm, and P1, P2 and SH carry the phase generator bench's load estimates (1.5 pF and 0.15 pF). HOLDR keeps the bias on for the set-up and for a 200 ns on-phase after each wake, which gives the settled value, and each wake follows a normal off half. The input steps by 0.5 V in the middle of that off half, up before the first wake and down before the second. `error_mv` is the worse of the two errors 15 ns after the wake edge, and `drift_up_mv` and `drift_down_mv` give the output's move during the off half before the step.
+The wake bench (`benches/opamp_wake.sp`) drives EN and ENB through the filter's own phase generator, with four op-amps on one enable pair and the 60 fF enable wires of the top level. The requests come from sources through 1 kohm, and P1, P2 and SH carry the phase generator bench's load estimates (1.5 pF and 0.15 pF). HOLDR keeps the bias on for the set-up and for a 200 ns on-phase after each wake, which gives the settled value, and each wake follows a normal off half. The input steps by 0.5 V in the middle of that off half, so the output must rise by 0.5 V after the first wake and fall by 0.5 V after the second. `error_mv` is the worse of the two errors 15 ns after the wake edge (`error_up_mv`, `error_down_mv`), and `drift_up_mv` and `drift_down_mv` give the output's move during the off half before the step.
+
+With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources.
 
 ## Figures
 
@@ -37,7 +39,7 @@ Every figure is from the schematic. Run folders are under /tmp/h-opamp/.
 | bias_kick_mv | | 13.6 | 10.0 | 19.4 | final_* |
 | pm_min_deg, every position | 45 deg | 56.6 | 62.5 | 50.5 | final_* |
 
-The whole-filter rows that the op-amp bears on were rerun at tt (pn_tt): average power is 14.76 mW (14.64 mW for the first cut, limit 20 mW), and the output noise estimate is 653.5 uV against the stretch row of 300 uV (786.2 uV for the first cut), with a feedback factor of 0.340 on the noise bench.
+The whole-filter rows that the op-amp bears on were rerun at tt (pn_tt): average power is 14.76 mW (14.64 mW for the first cut, limit 20 mW), and the output noise estimate is 653.5 uV against the stretch row of 300 uV (786.2 uV for the first cut), with a feedback factor of 0.340 on the noise bench. At ss and ff the noise estimate is 576.8 and 752.9 uV (noise_ss, noise_ff; 699.2 and 897.5 uV for the first cut).
 
 The first cut gave gain_min_db of 54.0, 54.3 and 49.2 dB at tt, ss and ff (gain_base_tt, gain_base_ss, gain_base_ff), and 0.082 mV of wake error at ss on the earlier wake bench (wake_base_ss).
 
