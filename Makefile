@@ -56,7 +56,7 @@ crossings: seq
 	$(SIM) $(CROSSING_CONFIG) phasegen --corner $(CROSSINGS) --at vddd=1.08,1.32 --out build/crossings/phasegen
 	@cat build/crossings/blocks/spec/table.md
 
-# Loop gain of the op-amp at its lightest positions in the filter
+# Loop gain of each op-amp in its place in the filter, in P1 and P2
 positions:
 	$(SIM) $(CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
 

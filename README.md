@@ -68,7 +68,7 @@ You need ngspice, Yosys (with read_slang), Python 3.11 with numpy and scipy, the
 | `make typ` | runs the whole filter at the typical corner and prints its figures |
 | `make test` | runs the product tests, then `signoff run` on each configuration in `signoff/` |
 | `make corners`, `make mismatch` | the whole-filter benches over the corners, and a fixed-seed mismatch run |
-| `make positions` | loop gain of the op-amp at its lightest positions in the filter |
+| `make positions` | loop gain of each op-amp in its place in the filter, in P1 and P2 |
 | `make seq` | synthesises the sequencer and writes its transistor netlist to `build/seq/` |
 | `make biquads` | regenerates both biquad netlists from `scripts/gen_biquad.py` |
 

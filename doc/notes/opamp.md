@@ -112,5 +112,4 @@ The figures are the mean over the five off halves from 3.0 to 3.4 us, and the fi
 - The on-current tracks the constant-gm core and the rppd corner.
 - When EN falls, every output now moves down by 0.05 to 0.14 V before it floats, because the sinks stay on until the mirror node collapses. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
 - The kick cancellation capacitors (XCK1 to XCK4) are sized to the source and cascode devices. If you resize one of them, rerun `benches/opamp_wake.sp` at every corner and resize them.
-- The planted fault `tests/faults/narrow_top_switch.patch` applies with a fuzz of one line, because its last context line is the old XPC1.
 - None of these figures come from an extracted layout. The crossings outside CI have not been run for this block.
