@@ -41,7 +41,7 @@ typ: seq
 	@cat build/typ/spec/table.md
 
 corners: seq
-	$(SIM) $(CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise --corner $(CORNERS) --out build/corners
+	$(SIM) $(CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise recovery --corner $(CORNERS) --out build/corners
 	@cat build/corners/spec/table.md
 
 # Fixed-seed mismatch at the typical corner

@@ -40,7 +40,8 @@ set vbpc_reference = $&vbpc
 echo "reference tail $&tail_final_ua uA, top source $&top_final_ua uA from the operating point"
 
 * ramp from zero
-tran 2n 20u 0 2n
+* A 2 ns step limit stopped one mismatch sample at the end of the boost (timestep too small).
+tran 2n 20u 0 1n
 let run_us = 1e6 * vecmax(time)
 if run_us < 19.99
   echo "error: the transient stopped at $&run_us us of 20 us"

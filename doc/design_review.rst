@@ -51,3 +51,49 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - Ships a bias that may stay off at power-up
      - The start-up bench takes its final current from a separately solved conducting operating point at the same corner, and prints the run length when the current never reaches it.
      - ``startup``, and a planted fault that removes the start-up branch
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists and benches, with one THD record at ss and the supply and start-up cases simulated. Each failing case below got a repair on the schematic and a bench or run. Figures are from the schematic, and the design notes name the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - THD at ss was -47.2 dBc against -46, with too little room for layout. The op-amp's DC gain fell to 49 dB at the top of the swing (ff) and 54 dB (ss).
+     - Risks the THD row once drawn
+     - The op-amp's cascodes, output cascode and input pair are longer, and the gain over VCM ± 0.35 V is 61.5 dB or more. The THD breakdown showed most of the HD2 on the S/H output, which the S/H repair below removed. THD is now -51.8 dBc at ss.
+     - ``opamp_gain`` with the project's row of 60 dB, ``thd`` with the project's row of -49 dBc, and the breakdown in the design notes
+   * - VCM was decoupled to VSS only, so 10 mV on VDD gave 11.3 mV at VOUT - VCM.
+     - Largest error of the product on a camera chip's supply
+     - VCM is decoupled equally to VDD and VSS, and the source takes its level from VCM. The rest is about 0.9 mV, several terms that partly cancel.
+     - ``psrr`` with the project's row of 20 dB
+   * - VOUT was taken 0.1 ns before P2's 50% point, inside the edge at ss, which read the amplitude 0.08 dB high.
+     - Wrong figures in every whole-filter row
+     - VOUT is taken at the MCLK edge that starts slot 4, where the chip reads it.
+     - ``tests/test_samples.py`` fails on an instant inside the P2 edge
+   * - EN fell before ENB rose, so the top sources charged every floating node by about 0.8 V at ss, and the wake bench switched in the opposite order.
+     - Every wake started from a large error, unseen by the wake row
+     - EN is a NAND of ENX and ENB, so the top sources are cut together with the sinks. The wake bench drives EN and ENB through the phase generator with four op-amps' load, with both step signs.
+     - ``opamp_wake``, and the planted fault on the top-source switch
+   * - Start-up was judged on the total supply current, while the bias lines took 14 to 20 µs to settle.
+     - Misses the start-up row once judged on the op-amp
+     - The bench reads an enabled op-amp's tail and top source. A power-up boost runs ten copies of each line branch until a timer ends, and the currents are within 5% by 1.9 µs at ss.
+     - ``startup``, and the planted fault that removes the start-up injector
+   * - The position bench loaded op-amps 21 and 11 in P1 with 0.2 pF where the filter has about 40 fF, and op-amp 21 fell to 44.4 degrees at ff with the right load.
+     - Risk to stability in the filter
+     - The bench holds two copies of the filter, one in each phase, and breaks one op-amp's loop at a time. The op-amp's output carries 0.7 pF behind about 300 ohm, and the smallest margin is 50.5 degrees (op-amp 21 in P1 at ff).
+     - ``make positions``
+   * - The n and p charges of the S/H gate add with the input level, about +1.1% of gain.
+     - Uses the DC gain budget before layout
+     - Half-size dummies on the hold node take the same charge back (+0.07% at tt). Lower-plate sampling with an early phase was built and measured first, and removed, because section 1 reads the hold node itself, so the tracking gate's charge stays in what it reads. No phase, block or reference was added.
+     - ``sh``, and the DC gain budget in the S/H notes
+   * - The benches start the integrators at VDD/2, and no run showed recovery from another state.
+     - Unknown ready time after power-up
+     - The filter was started with every integrator at a rail, at tt and ss, and VOUT was within 1 mV of its settled samples after 2.42 µs at both.
+     - ``recovery``, in the design notes
