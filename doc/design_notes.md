@@ -10,7 +10,11 @@ The first whole-filter run railed VOUT at 0.1 V. The top level named the S/H nod
 
 ### The operating point had no solution
 
-The cross-coupled NANDs of the phase generator have no unique operating point, and every capacitor plate between two open switches floats. ngspice's gmin and source stepping both failed. The benches now preset the phases to their slot-7 values with `.nodeset`, and give every node a 1 TΩ shunt (`.option rshunt=1e12`). The shunt leaks about 2 pA from a node at mid-supply, which moves a 1 pF node by 0.1 µV in a period.
+The cross-coupled NANDs of the phase generator have no unique operating point, and every capacitor plate between two open switches floats. ngspice's gmin and source stepping both failed. The benches now preset the phases to their slot-7 values with `.nodeset`, and give every node a shunt to ground (`.option rshunt`).
+
+The shunt is 1 TΩ. It leaks about 2 pA from a node at mid-supply, which moves a 1 pF node by 0.1 µV in a period.
+
+Under mismatch the operating point still failed in two of five samples of the whole filter (seeds 3 and 5, run `build/mismatch/filter`), with every gmin and source step failing. In the slot-7 state all four op-amps are off, so their internal nodes are set only by leakage and the shunt, and the solution is badly conditioned. A shunt of 100 GΩ solved seed 3 but not seed 5, and one of 10 GΩ still failed in 5 of 20 samples of a diagnostic deck outside CI that only solves the operating point (run `/tmp/lead/optest_mc`). With the first cut's bias generator in those five samples, two still failed, so the boost is not the cause. ngspice's own fallback, an operating point found by a short transient, failed with its default 100 ns step. With 1 ns steps over 1 µs it solved seeds 3 and 5 at 1 TΩ and three of the failing samples at 10 GΩ, the only ones tried. The shunt stays at 1 TΩ, and the configuration sets `optran 1 1 1 1n 1u 0`, which keeps the normal iteration, gmin and source stepping first, so a circuit that solved before solves as it did. Note that in a sample that falls back to the transient, the integrators start from that transient's state and not from the `.ic` values (VOUT started at 1.21 V in place of 1.65 V in the three samples at 10 GΩ), so the filter takes its recovery time from there.
 
 ### The integrators started full
 
