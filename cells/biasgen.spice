@@ -34,8 +34,10 @@ XRNC switch_nc VDD VSS VSS sg13_hv_nmos w=0.6u l=0.6u as=0.204p ad=0.204p ps=1.8
 XDP VBP VBP switch_p VDD sg13_hv_pmos w=1.8u l=0.5u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XRP switch_p VSS VDD VDD sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* PMOS cascode bias, sized for 0.4 V on the top sources at ss
-XDPC VBPC VBPC switch_pc VDD sg13_hv_pmos w=1.2u l=1.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* PMOS cascode bias, sized for the gain at VCM + 0.35 V at 85 C and 3.0 V
+* It leaves the top sources near the edge of saturation at every corner, because the output
+* cascode needs the rest of the headroom there.
+XDPC VBPC VBPC switch_pc VDD sg13_hv_pmos w=3u l=1.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRPC switch_pc VSS VDD VDD sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * power-up boost, ten copies of each line branch while the timer runs
@@ -62,7 +64,7 @@ XBDNC VBNC VBNC boost_switch_nc VSS sg13_hv_nmos w=8u l=1.8u ng=10 as=1.76p ad=1
 XBRNC boost_switch_nc boost_late VSS VSS sg13_hv_nmos w=6u l=0.6u ng=10 as=1.32p ad=1.14p ps=11.6u pd=9.8u
 XBDP VBP VBP boost_switch_p VDD sg13_hv_pmos w=18u l=0.5u ng=10 as=3.96p ad=3.42p ps=26u pd=21.8u
 XBRP boost_switch_p boost_late_b VDD VDD sg13_hv_pmos w=12u l=0.5u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u
-XBDPC VBPC VBPC boost_switch_pc VDD sg13_hv_pmos w=12u l=1.4u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u
+XBDPC VBPC VBPC boost_switch_pc VDD sg13_hv_pmos w=30u l=1.4u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
 XBRPC boost_switch_pc boost_late_b VDD VDD sg13_hv_pmos w=12u l=0.5u ng=10 as=2.64p ad=2.28p ps=18.8u pd=15.8u
 
 * Hold every node that the switches leave behind at a rail or its line once the boost has

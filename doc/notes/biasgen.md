@@ -33,7 +33,7 @@ The bench names devices inside the op-amp schematic. If you replace the op-amp b
 | lines_us | with boost | blocks_final | 3.74 µs | 2.72 µs | 3.02 µs |
 | settle_us, planted fault no_startup_injector | with boost | fault_final | 20 µs (missed) | 20 µs (missed) | 20 µs (missed) |
 
-The ready time of the boosted design is therefore 1.9 µs for the currents (ss) and 3.7 µs for the slowest line (VBN at tt, which the end of the boost moves by just over 5 mV), both from the start of the ramp. When the boost ends, the lines move by at most 5.3 mV at tt, 3.5 mV at ss and 5.0 mV at ff, and the tail current by at most 2.5%, 1.9% and 1.6% (run blocks_final, read from a copy of the bench that saves the waveforms). With the injector left out, the core stays at zero current and the boost has nothing to copy, so the row still fails at every corner.
+The ready time of the boosted design is therefore 1.9 µs for the currents (ss) and 3.7 µs for the slowest line (VBN at tt, which the end of the boost moves by just over 5 mV), both from the start of the ramp. When the boost ends, the lines move by at most 5.3 mV at tt, 3.5 mV at ss and 5.0 mV at ff, and the tail current by at most 2.5%, 1.9% and 1.6% (run blocks_final, read from a copy of the bench that saves the waveforms). With the injector left out, the core stays at zero current and the boost has nothing to copy, so the row still fails at every corner. With the VBPC diode at 3/1.4 um the planted fault still gave 20 µs at tt (run fault_injector_tt under /tmp/h-opamp2/), and the design gave 1.51 to 2.20 µs at tt, ss, ff and the crossings ss_hot_low, ff_hot_low, sf_hot, fs_hot and ss_bcs (run a1_rows, figures in the op-amp notes, section Gain at 85 C and 3.0 V).
 
 The boost depends on the ramp carrying the timer up. With a 5 µs ramp at tt it still runs (currents ready at 3.98 µs, lines at 6.48 µs). With a 20 µs ramp the timer reaches only 0.93 V, the boost ends at 7.7 µs, and the lines are ready 4.5 µs after the end of the ramp (24.5 µs). These two runs are diagnostics outside CI (run folder ramps_final, tt).
 
@@ -67,9 +67,10 @@ The two largest terms belong to the sample-and-hold and the biquads. The hold no
 - When the drain switches opened with the copy gates still on the core, the copy drains went to the rails, the copies entered triode, and their gate charge pulled core_n down by 55 mV. The lines then stood 40 mV off for about 1.5 µs. The copy gates are now cut from the core before the drain switches open.
 - The VBP drain switch with its body on VDD dropped 1.25 V, which left its copy near triode and the boosted VBP 19 mV high. Its well is now tied to VBP.
 - A timer charged towards VDD, by a copy of the core current or by a resistor, made the operating point of the whole filter fail, because the gmin steps pull the timer to VSS and the stages after it then switch the copies in and out. The timer now hangs from VDD and is discharged, so its operating point is at VSS, where the gmin steps also pull it.
+- The VBPC diode (XDPC, 1.2/1.4 um) was sized for the top sources at ss, so at 85 C and 3.0 V it left the op-amp's output cascode in triode at the top of the swing. XDPC is now 3/1.4 um and its boost copy 30 um (see the op-amp notes, section Gain at 85 C and 3.0 V).
 - The nodes that the open switches leave floating stopped the operating point of the op-amp benches, which have no shunt resistors. Keepers now hold each of them at a rail or at its line.
 
 ## Open items
 
 - The supply rejection has about 1 dB of margin at ff, and its largest terms lie outside the bias generator (see above).
-- None of these figures come from an extracted layout. The crossings outside CI have not been run for this block.
+- None of these figures come from an extracted layout. Of the crossings outside CI, only the start-up bench has been run for this block (ss_hot_low, ff_hot_low, sf_hot, fs_hot and ss_bcs).

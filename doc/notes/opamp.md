@@ -20,7 +20,7 @@ The phase generator's complex gate makes ENX, the complement of the bias enable.
 
 The wake bench (`benches/opamp_wake.sp`) drives EN and ENB through the filter's own phase generator, with four op-amps on one enable pair and the 60 fF enable wires of the top level. The requests come from sources through 1 kohm, and P1, P2 and SH carry the phase generator bench's load estimates (1.5 pF and 0.15 pF). HOLDR keeps the bias on for the set-up and for a 200 ns on-phase after each wake, which gives the settled value, and each wake follows a normal off half. The input steps by 0.5 V in the middle of that off half, so the output must rise by 0.5 V after the first wake and fall by 0.5 V after the second. `error_mv` is the worse of the two errors 15 ns after the wake edge (`error_up_mv`, `error_down_mv`), and `drift_up_mv` and `drift_down_mv` give the output's move during the off half before the step.
 
-With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources.
+With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources. With the VBPC diode of the section Gain at 85 C and 3.0 V, the same fault gave 50.7 mV and 0.43 mV at tt (run fault_narrow_tt under /tmp/h-opamp2/).
 
 ## Figures
 
@@ -104,7 +104,52 @@ The figures are the mean over the five off halves from 3.0 to 3.4 us, and the fi
 - The long cascodes moved the fold-node pole down to the unity-gain frequency of the lightest positions, and op-amp 21 in P1 fell to 10 degrees at ff. A plain 1.2 pF output capacitor restored 50 degrees but slowed the wake at ss to 1.97 mV against the 2 mV row. The output load is now 0.7 pF behind about 300 ohm, which gives the same margin with less load at the heavy positions, and the mirror-side NMOS cascode was kept short.
 - In the phase generator EN was one stage after ENX and ENB two, so at the end of slot 4 the top sources charged every floating output for one stage with the sinks off. In the filter at ss every op-amp output and virtual ground rose by 0.65 to 0.93 V in the off half. EN is now a NAND of ENX and ENB (see Enable order).
 - The earlier wake bench switched ENB first from its own inverter pair, with one step sign, so it did not see that wake. It now drives EN and ENB through the phase generator and takes both step signs.
+- The gain at VCM + 0.35 V fell to 38.7 to 46.6 dB at the hot, low-supply crossings (base_gain), because the VBPC diode was sized at ss and gave the top sources more voltage than they need at 85 C, which left the output cascode in triode. The diode is now 3/1.4 um, which moves VBPC up by about 0.35 V at ff_hot_low and gives 57.9 dB there (a1_gain). The row is still missed at four crossings (see Gain at 85 C and 3.0 V).
 - With the resized cascodes the wake kick on VBPC and VBNC rose to 16 and 22 mV at tt and ff. XCK2 and XCK4 were enlarged to 7 um and 3 um, which settles VBPC within 3 mV by 15 ns. The rest of the VBNC kick comes from the output step through the long output cascode's Cgd and follows the step's sign, so no fixed capacitor cancels it.
+
+## Gain at 85 C and 3.0 V
+
+At the top of the swing the output PMOS cascode (XPC2) is VBPC + |Vt| - VOUT above saturation, and the top source (XP2) sits below it with VDD - VBPC - VSG(XPC2) less the switch drop. At 85 C and 3.0 V only about 1.0 V lies between the switch and VCM + 0.35 V, while the saturation voltages of XP2 and XPC2 rise with temperature and with the current of the constant-gm core (0.46 V and 0.35 V at ff_hot_low, as PSP reports them). The first diode (XDPC, 1.2/1.4 um) gave XP2 0.78 V and left XPC2 at 0.24 V, in triode, so the gain at VCM + 0.35 V was 38.7 dB at ff_hot_low (run base_gain).
+
+A diagnostic copy of the gain deck moved VBPC at the op-amp by a fixed step from its line (folder diag/sweep, outside CI). The best step gave these top-end gains, which are the ceiling of any VBPC for the present op-amp:
+
+| Corner | First diode | Best step | Gain there |
+|---|---|---|---|
+| ff_hot_low | 38.7 dB | +0.5 V | 57.9 dB |
+| fs_hot | 41.8 dB | +0.4 V | 57.9 dB |
+| sf_hot | 44.5 dB | +0.4 V | 59.2 dB |
+| ss_hot_low | 46.6 dB | +0.4 V | 59.8 dB |
+| ss (-20 C, 3.0 V) | 67.5 dB | +0.1 V | 67.4 dB |
+
+The same sweep with the top sources doubled to 200 um (replica doubled) reached 60.0 dB at ff_hot_low, 61.2 dB at fs_hot and 62.6 dB at ss_hot_low at the best step (folder diag/sweepc6), so even an ideal bias leaves no margin there.
+
+No VBPC therefore reaches 60 dB at the hot, low-supply crossings, because the two devices run out of headroom together. At the best step XP2 had 0.43 to 0.57 V at every corner, while a diode gives it a voltage that grows with the overdrive (0.28 V at ss and 0.43 V at ff_hot_low with attempt 1). A bias that holds the fold node a fixed 0.5 V or so below the switch, such as a replica of the cascode under a fixed drop, would come closer to the best step at every corner, but not above it. Widening XPC1 and XPC2 to 360 um did not help (their saturation voltage moved by less than 10 mV), and a wider top-source switch raised the top-source current against its replica.
+
+The three attempts, each on `opamp_gain` at every corner below (gain_min_db):
+
+| Attempt | Change | Runs | tt | ss | ff | ss_hot_low | ff_hot_low | sf_hot | fs_hot | ss_bcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before | XDPC 1.2/1.4 um | base_gain | 67.4 | 67.5 | 61.5 | 46.6 | 38.7 | 44.5 | 41.8 | 59.0 |
+| 1 | XDPC 3/1.4 um, boost copy 30 um | a1_gain | 65.0 | 63.8 | 64.6 | 59.9 | 57.9 | 59.7 | 58.9 | 62.7 |
+| 2 | as 1 with XDPC 4/1.4 um, XP1 and XP2 200 um, XDP 3.6 um, XBDP 36 um | a2_gain | 63.9 | 62.3 | 64.0 | 60.3 | 59.1 | 60.1 | 59.7 | 62.1 |
+| 3 | as 2 with XDPC 5/1.4 um | a3_gain | 61.8 | 60.4 | 62.0 | 58.7 | 57.8 | 58.6 | 58.3 | 60.2 |
+
+Attempt 1 is the design. It changes only the bias generator and raises the worst gain from 38.7 dB to 57.9 dB. Attempt 2 gains 1.1 dB more at ff_hot_low and still misses the row, and it doubles the top sources' gate and drain capacitance, so the kick cancellation (XCK1) and the fold-node pole would have to be redone. It was run on `opamp_gain` only, in a copy of the tree.
+
+The runs of attempt 1 are under /tmp/h-opamp2/. The other rows of the op-amp and the bias generator stay met at every corner of the table, as the whole-filter THD does at ss and ff_hot_low:
+
+| Figure | Limit | tt | ss | ff | ss_hot_low | ff_hot_low | sf_hot | fs_hot | ss_bcs | Run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_mv, wake | 2 mV | 0.135 | 1.466 | 0.165 | 0.738 | 0.135 | 0.075 | 0.082 | 0.107 | a1_rows |
+| pm_deg, feedback factor 0.5 | 55 deg | 77.9 | 80.4 | 74.8 | 78.8 | 75.0 | 77.2 | 77.0 | 76.7 | a1_rows |
+| settle_us, start-up | 10 us | 1.61 | 1.83 | 1.51 | 2.20 | 1.78 | 2.00 | 1.88 | 1.64 | a1_rows |
+| lines_us, start-up | | 2.06 | 2.25 | 3.02 | 9.18 | 5.64 | 8.22 | 4.69 | 3.39 | a1_rows |
+| thd_dbc | -46 dBc (target -49) | | -51.03 | | | -51.50 | | | | a1_thd |
+| pm_min_deg, every position | 45 deg | | | 53.5 | | | | | | a1_positions |
+
+Before the change the same THD runs gave -51.76 dBc at ss and -50.00 dBc at ff_hot_low (base_thd). Op-amp 21 in P1 is still the tightest position at ff (53.5 deg, against 50.5 deg in the table of Loop gain at the filter positions).
+
+The wake error at ss rose from 0.43 mV to 1.47 mV (base_rows, a1_rows), because the top sources now sit below the saturation voltage that PSP reports (0.28 V against 0.34 V at the top of the swing). Their lower drain voltage also takes 8% off their current at ss (702 uA against 761 uA on the start-up bench), while the tail keeps its current, so the cascodes carry about 13% less. A diode of 2.5/1.4 um gives 1.02 mV there (run x25_wake, ss) and 57.0 dB at ff_hot_low (diag/sweepx2.5), so the gain at the crossings is traded against the wake at ss. The slowest line at the hot crossings is VBNC, outside the row, and it was as slow before the change (9.18 us at ss_hot_low and 8.23 us at sf_hot, base_rows).
 
 ## Open items
 
@@ -112,4 +157,5 @@ The figures are the mean over the five off halves from 3.0 to 3.4 us, and the fi
 - The on-current tracks the constant-gm core and the rppd corner.
 - When EN falls, every output now moves down by 0.05 to 0.14 V before it floats, because the sinks stay on until the mirror node collapses. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
 - The kick cancellation capacitors (XCK1 to XCK4) are sized to the source and cascode devices. If you resize one of them, rerun `benches/opamp_wake.sp` at every corner and resize them.
-- None of these figures come from an extracted layout. The crossings outside CI have not been run for this block.
+- The gain row misses at the hot, low-supply crossings by up to 2.1 dB (57.9 dB at ff_hot_low, run a1_gain). Reaching 60 dB there needs more headroom at the top of the swing than this op-amp has at 3.0 V, for example lower saturation voltages in the top source and cascode at the same current.
+- None of these figures come from an extracted layout.
