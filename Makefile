@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/balfilt.toml
 CROSSING_CONFIG := benches/crossings.toml
+RECORD_CONFIG := benches/records.toml
 JOBS ?= $(shell nproc)
 FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
 BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
@@ -41,7 +42,7 @@ typ: seq
 	@cat build/typ/spec/table.md
 
 corners: seq
-	$(SIM) $(CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise recovery --corner $(CORNERS) --out build/corners
+	$(SIM) $(RECORD_CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise recovery --corner $(CORNERS) --out build/corners
 	@cat build/corners/spec/table.md
 
 # Fixed-seed mismatch at the typical corner
@@ -58,7 +59,7 @@ crossings: seq
 
 # Loop gain of each op-amp in its place in the filter, in P1 and P2
 positions:
-	$(SIM) $(CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
+	$(SIM) $(RECORD_CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
 
 test: pytest signoff
 

@@ -21,7 +21,7 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - ``function``, ``tone_1m``
    * - EN stayed high across the gap between P2 and SH, and the wake recharge and always-on currents were not counted, so the duty-ratio budget was spent.
      - Breaks the duty-ratio stretch row
-     - EN falls one gate delay after P2 falls. The phase generator still draws about 0.56 mA at tt against its 0.3 mA budget, and the ratio comes to 54.0 to 54.4% on the schematic.
+     - EN falls about 1 ns after P2 falls. The phase generator still draws about 0.56 mA at tt against its 0.3 mA budget, and the ratio comes to 53.8 to 54.8% on the schematic.
      - ``duty``
    * - Phase margin was judged only at the bench load (feedback factor 0.5, 2 pF). Op-amps 21 and 11 in P1 and op-amp 12 in P2 see lighter loads and higher feedback factors.
      - Risk to stability in the filter
@@ -37,7 +37,7 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - ``tests/test_gate_length.py`` fails on any shorter rail-driven HV device in ``cells/``
    * - The noise budget was a typical figure. At ff the kT/C and sampled op-amp noise add to about the stretch limit.
      - Risks the noise stretch row
-     - Not fixed yet. The op-amp's noise factor is about 3.6, not 2, and the estimate gives 699 to 898 uV on the schematic, so the stretch row is on the pending list.
+     - Not fixed yet. The op-amp's noise factor is about 3.6, not 2, and the estimate gives 574 to 750 uV on the schematic, so the stretch row is on the pending list.
      - ``noise`` at every corner
    * - The CPU time of the longest whole-filter run was not measured, and the number of runs was undercounted.
      - Risk to CI time
@@ -87,7 +87,7 @@ The first whole circuit was read as netlists and benches, with one THD record at
      - ``startup``, and the planted fault that removes the start-up injector
    * - The position bench loaded op-amps 21 and 11 in P1 with 0.2 pF where the filter has about 40 fF, and op-amp 21 fell to 44.4 degrees at ff with the right load.
      - Risk to stability in the filter
-     - The bench holds two copies of the filter, one in each phase, and breaks one op-amp's loop at a time. The op-amp's output carries 0.7 pF behind about 300 ohm, and the smallest margin is 50.5 degrees (op-amp 21 in P1 at ff).
+     - The bench holds two copies of the filter, one in each phase, and breaks one op-amp's loop at a time. The op-amp's output carries 0.7 pF behind about 300 ohm, and the smallest margin is 50.4 degrees (op-amp 21 in P1 at ff).
      - ``make positions``
    * - The n and p charges of the S/H gate add with the input level, about +1.1% of gain.
      - Uses the DC gain budget before layout
@@ -95,5 +95,5 @@ The first whole circuit was read as netlists and benches, with one THD record at
      - ``sh``, and the DC gain budget in the S/H notes
    * - The benches start the integrators at VDD/2, and no run showed recovery from another state.
      - Unknown ready time after power-up
-     - The filter was started with every integrator at a rail, at tt and ss, and VOUT was within 1 mV of its settled samples after 2.42 µs at both.
+     - The filter was started with every integrator at a rail, at tt and ss, and VOUT was within 1 mV of its settled samples after 2.42 µs at both (and at ff).
      - ``recovery``, in the design notes

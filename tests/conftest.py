@@ -15,8 +15,9 @@ VDD = 3.3
 VCM = VDD / 2
 EDGE = 0.2e-9
 MCLK_HIGH = 1.2
-# MCLK edge to the middle of P2's edge: sequencer, level shifter, NAND and driver
-PHASE_DELAY = 1.5e-9
+# MCLK edge to the middle of P2's edge (sequencer, buffer, level shifter, NAND and driver),
+# 4.1 ns in the function bench at tt
+PHASE_DELAY = 4.1e-9
 
 
 def filter_output(inputs):

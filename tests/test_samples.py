@@ -70,7 +70,7 @@ def test_sample_at_the_last_clock_edge_before_the_fall():
 
 @pytest.mark.parametrize(
     "delay, inside",
-    [(0.05e-9, True), (0.08e-9, True), (0.12e-9, False), (1.5e-9, False)],
+    [(0.05e-9, True), (0.08e-9, True), (0.12e-9, False), (4.1e-9, False)],
 )
 def test_instant_inside_the_edge_fails(synthetic, delay, inside):
     # P2's edge lasts 0.2 ns about its middle, so it has started to fall at the

@@ -15,26 +15,35 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 ## Results
 
-All figures come from one run of `signoff run signoff/balfilt.toml` on this revision, on the schematic (no block is drawn or extracted yet), at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+All figures come from one run of `make corners` on this revision (`signoff sim` of every bench at tt, ss and ff, run folder `build/corners`), on the schematic (no block is drawn or extracted yet), at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). `signoff run` judges the same benches at the same corners. The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| DC gain | ±0.5 dB | 0.041 dB | 0.090 dB | 0.176 dB | met, schematic |
-| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.71 dB | 33.24 dB | 32.54 dB | met, schematic |
-| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 50.84 dB | 52.03 dB | 50.51 dB | met, schematic |
-| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.034 dB | 0.034 dB | 0.014 dB | met, schematic |
-| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -52.7 dBc | -47.2 dBc | -52.5 dBc | met, schematic |
-| op-amp wake error 15 ns after EN | ≤ 2 mV | 0.129 mV | 0.082 mV | 0.322 mV | met on the schematic; the row asks for the extracted op-amp |
-| op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 80.3° | 82.0° | 78.1° | met on the schematic; the row asks for the extracted op-amp |
-| average power, 50% bias duty | ≤ 20 mW | 14.64 mW | | | met, schematic |
-| bias start-up after a 1 µs ramp | ≤ 10 µs | 1.89 µs | 2.25 µs | 1.58 µs | met, schematic |
-| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 786 µV | 699 µV | 898 µV | not met |
-| power against bias held on (stretch) | ≤ 55% | 54.0% | 54.4% | 53.6% | met, schematic |
+| DC gain | ±0.5 dB | 0.016 dB | 0.037 dB | -0.029 dB | met, schematic |
+| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.64 dB | 33.22 dB | 32.35 dB | met, schematic |
+| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 50.71 dB | 52.29 dB | 50.33 dB | met, schematic |
+| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.048 dB | 0.052 dB | 0.006 dB | met, schematic |
+| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -53.97 dBc | -51.76 dBc | -53.45 dBc | met, schematic |
+| op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.047 mV | 0.428 mV | 0.160 mV | met on the schematic; the row asks for the extracted op-amp |
+| op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 76.4° | 79.0° | 73.2° | met on the schematic; the row asks for the extracted op-amp |
+| average power, 50% bias duty | ≤ 20 mW | 14.76 mW | | | met, schematic (the row is at tt) |
+| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.67 µs | 1.89 µs | 1.56 µs | met, schematic |
+| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 651 µV | 574 µV | 750 µV | not met |
+| power against bias held on (stretch) | ≤ 55% | 54.3% | 54.8% | 53.8% | met, schematic |
+| op-amp DC gain over VCM ± 0.35 V (project's row) | ≥ 60 dB | 67.4 dB | 67.5 dB | 61.5 dB | met, schematic; missed at 85 C and 3.0 V (pending) |
+| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.63 dB | 21.21 dB | 20.64 dB | met, schematic |
+| THD with room for layout (project's row) | ≤ -49 dBc | -53.97 dBc | -51.76 dBc | -53.45 dBc | met, schematic |
 | attenuation at 4 MHz under mismatch, model | ≥ 28 dB | | | | not built (pending) |
 | model against transistors at 4 MHz | ≤ 1.5 dB | | | | not built (pending) |
 | sequencer bench, reset test, flow slack and violations | 0 | | | | not built (pending) |
 
 The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. The attenuation rows and the op-amp rows name the extracted op-amp, which is not drawn yet, and `signoff/pending` lists it. Everything that is not met or not built is on that list, which `make test` prints.
+
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is 10.3, 9.0 and 14.1 mV at tt, ss and ff, and 5 mismatch samples at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`).
+
+### Ready time
+
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs at the worst corner and the bias lines within 5 mV after 2.8 µs, helped by a power-up boost in the bias generator. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff. You should therefore allow about 5.5 µs after the supply ramp starts before you use VOUT (the sum of the two runs, `build/corners`). Under mismatch the op-amp currents took up to 3.9 µs and the lines up to 8.0 µs (run `build/mismatch/startup`), so allow 10 µs where that matters.
 
 ## Ports
 
@@ -51,7 +60,9 @@ The tone frequencies are the nearest ones that put a whole number of cycles in a
 | VDDD | supply | 1.08 to 1.32 V | sequencer supply |
 | VSS | supply | 0 V | ground |
 
-The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. EN falls one gate delay after P2, so every output is still driven when it is read.
+The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge and EN about 1.1 ns after P2 (tt), so every output is still driven when it is read.
+
+VIN must take its DC level from VCM. VCM is decoupled equally to VDD and VSS, so it follows (VDD + VSS)/2, and the filter's supply rejection holds only when the input moves with it.
 
 Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The design keeps those devices at the rated lengths (0.6 µm NMOS, 0.5 µm PMOS), but you should treat operation between 3.3 and 3.6 V as a stress condition.
 
@@ -67,10 +78,14 @@ You need ngspice, Yosys (with read_slang), Python 3.11 with numpy and scipy, the
 |---|---|
 | `make typ` | runs the whole filter at the typical corner and prints its figures |
 | `make test` | runs the product tests, then `signoff run` on each configuration in `signoff/` |
-| `make corners`, `make mismatch` | the whole-filter benches over the corners, and a fixed-seed mismatch run |
+| `make corners` | every whole-filter and block bench at tt, ss and ff |
+| `make crossings` | each block's shortest bench and the whole filter at the crossings outside the sign-off corners (`benches/crossings.toml`) |
+| `make mismatch` | fixed-seed mismatch: 20 samples of the op-amp and start-up benches, 5 of the whole filter |
 | `make positions` | loop gain of each op-amp in its place in the filter, in P1 and P2 |
 | `make seq` | synthesises the sequencer and writes its transistor netlist to `build/seq/` |
 | `make biquads` | regenerates both biquad netlists from `scripts/gen_biquad.py` |
+
+The simulation targets run one ngspice run a core (set `JOBS=N` to change that), write their runs under `build/`, and end by printing the table of their figures.
 
 `signoff` is required: the filter is signed off only when the last line of `signoff run signoff/balfilt.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and this release is not signed off.
 
@@ -80,7 +95,7 @@ You need ngspice, Yosys (with read_slang), Python 3.11 with numpy and scipy, the
 |---|---|
 | `cells/` | one block a file: `sh`, `opamp`, `biasgen`, `biquad1`, `biquad2` (generated), `phasegen`, and the top `balfilt` |
 | `rtl/balfilt_seq.sv` | the sequencer |
-| `benches/` | plain ngspice decks, one for each row of the specification |
+| `benches/` | plain ngspice decks, one for each row of the specification and a few for the design notes, and the configurations of the crossings and of the benches without a row |
 | `balfilt/` | the measurement code (sine fit, sample picker, ideal response, noise estimate) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, and the notes of each block in `doc/notes/` |

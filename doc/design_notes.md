@@ -1,6 +1,6 @@
 # balfilt design notes
 
-These notes keep what was learned while the first whole circuit was built: the failures met, with their cause and fix, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and bias generator (`opamp.md`), the sequencer and phase generator (`phasegen.md`), the sine fit (`measure.md`) and the noise estimate (`noise.md`).
+These notes keep what was learned while the whole circuit was built and repaired: the failures met, with their cause and fix, the figures over corners, crossings and mismatch, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and its bias lines (`opamp.md`), the bias generator's boost, start-up and supply rejection (`biasgen.md`), the sequencer and phase generator (`phasegen.md`), the sample-and-hold (`sh.md`), the sine fit (`measure.md`) and the noise estimate (`noise.md`).
 
 ## Whole filter
 
@@ -18,7 +18,7 @@ Under mismatch the operating point still failed in two of five samples of the wh
 
 ### The integrators started full
 
-With the shunt, the floating virtual grounds solved near 0 V and the op-amp outputs near 3 V, so each integrating capacitor started with almost 3 V on it. The outputs railed and took the first microseconds of the run to recover. The benches now set the virtual grounds, the op-amp outputs and the hold node to VDD/2 with `.ic`, which is the state after a long idle at VIN = VDD/2. A real chip starts from any state, so you should not read VOUT in the first 2 µs after power-up and reset.
+With the shunt, the floating virtual grounds solved near 0 V and the op-amp outputs near 3 V, so each integrating capacitor started with almost 3 V on it. The outputs railed and took the first microseconds of the run to recover. The benches now set the virtual grounds, the op-amp outputs and the hold node to VDD/2 with `.ic`, which is the state after a long idle at VIN = VDD/2. A real chip starts from any state, and the section on start-up and ready time below gives the time that the filter needs to forget it.
 
 ### The sequencer on transistors stopped the transient
 
@@ -43,6 +43,91 @@ The power and duty decks computed power from `v(vdd)[0]` but saved only the supp
 ### Simulator tolerances
 
 ngspice sets the truncation tolerance to 1 when a circuit holds XSPICE devices, which made a run four times slower. The configuration sets it back to 7 (`xtrtol=7`) and leaves the relative tolerance at its default. In two runs of the function deck at tt (schematic, both with the sequencer at twice the rate, as above), the DC gain was 0.2077 dB with these settings and 0.2031 dB with `reltol=1e-4` and the XSPICE truncation tolerance of 1, and the run took 3.5 minutes in place of 13.6.
+
+## Repairs after the first cut
+
+The design review lists each repair with its fix. This section keeps the measurements behind them. Every figure is from the schematic.
+
+### THD
+
+THD at ss was the thinnest margin of the first cut. Diagnostic copies of the `thd` deck at ss, outside CI, saved the hold node, every op-amp output and every virtual ground, and each node was fitted at the instants where VOUT is sampled (run folders under /tmp/h-opamp/ for the first two columns and /tmp/lead/diag_thd_ss for the last).
+
+| Node | First cut (diag_thd_base_ss) | New op-amp (diag_thd_after_ss) | New op-amp and S/H dummies (diag_thd_ss) |
+|---|---|---|---|
+| held, hold node | HD2 -49.4 dBc, HD3 -64.8 dBc | HD2 -52.5 dBc, HD3 -66.2 dBc | HD2 -52.5 dBc, HD3 -67.2 dBc |
+| o12, section 1 | HD2 -54.9 dBc, HD3 -67.9 dBc | HD2 -55.3 dBc, HD3 -64.2 dBc | HD2 -63.7 dBc, HD3 -63.9 dBc |
+| VOUT, section 2 | THD -47.82 dBc (HD2 -48.4) | THD -48.78 dBc (HD2 -49.4) | THD -51.76 dBc (HD2 -52.8, HD3 -59.6) |
+
+The review took the HD2 for op-amp 22's finite gain at the top of its swing. It was not: the HD2 on that op-amp's virtual ground stayed at about 0.55 mV when its gain rose by 13 dB, and a faster output did not change it either (op-amp notes). The HD2 came with the hold node, and the S/H's dummies took section 1's HD2 down by 8 dB and VOUT's THD by 3.0 dB. What remains at VOUT is about the HD2 of the hold node as the filter loads it. The S/H bench, which holds section 1's inner nodes on an ideal VCM, gives a pedestal that varies by only 0.22 mV over the input range at ss, so the rest most likely comes from section 1's own load on the hold node (X2 floats in slots 4 to 7 and steps when op-amp 12 wakes, and I1 couples that step to the hold node). It was not taken further, because THD now meets the project's -49 dBc row at every corner.
+
+### Start-up and ready time
+
+The op-amp currents are within 5% of their final values 1.56 to 1.89 µs after the supply ramp starts, and the slowest bias line is within 5 mV after 2.4 to 2.8 µs (run build/corners). From there the integrators must work off whatever charge they hold. Started with every integrator at a rail (`recovery` bench, integrators of each section charged in opposite senses, hold node empty), VOUT came within 1 mV of its settled samples after 2.42 µs at tt, ss and ff (run build/corners). You should therefore allow about 5.5 µs after the supply ramp starts, or after any disturbance that leaves the integrators full, before you use VOUT. This sum of the two runs is an estimate, because no single run took the whole filter from a supply ramp to its settled output.
+
+### Supply rejection
+
+With VCM decoupled equally to both rails and VIN's level taken from VCM, 10 mV at 1.021 MHz on VDD leaves 0.87 to 0.93 mV peak, a rejection of 20.6 to 21.2 dB at VOUT - VCM (run build/corners). The remaining terms, from the hold capacitor and the A branches, partly cancel (bias generator notes), so you must rerun `psrr` after any change to the S/H, the branches or the phase generator.
+
+### Loop gain in the filter
+
+The position bench now carries the filter's own loads (two copies of the filter, one in each phase). The smallest margin is op-amp 21 in P1, 50.4 degrees at ff (run build/corners). The op-amp notes hold the whole table.
+
+## Corners, crossings and mismatch
+
+### Sign-off corners
+
+`make corners` (run build/corners) gave the figures of the README's results table. The figures outside the rows:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| output offset, VOUT less VIN at VIN = VDD/2 | 10.3 mV | 9.0 mV | 14.1 mV |
+| op-amp gain at VCM - 0.35 V and VCM + 0.35 V | 71.6 dB, 67.4 dB | 69.5 dB, 67.5 dB | 71.6 dB, 61.5 dB |
+| op-amp unity-gain frequency, feedback factor 0.5 | 90.2 MHz | 71.4 MHz | 111.4 MHz |
+| smallest loop margin in the filter (op-amp 21 in P1) | 56.5° | 62.5° | 50.4° |
+| S/H gain error, signal-dependent pedestal | +0.073%, 0.44 mV | +0.029%, 0.22 mV | +0.102%, 0.61 mV |
+| smallest phase gap (P2 to SH) | 0.98 ns | 1.08 ns | 0.93 ns |
+| EN falling after P2 | 1.15 ns | 1.35 ns | 1.04 ns |
+| recovery from integrators at the rails, to 1 mV | 2.42 µs | 2.42 µs | 2.42 µs |
+
+The recovery time is the same at every corner because it is counted in whole sampling periods.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench and the whole filter's DC gain at corners outside the sign-off set (`benches/crossings.toml`): ss at 85 C and 3.0 V (ss_hot_low) and at -20 C and 3.6 V (ss_cold_high), ff at 85 C and 3.0 V and at -20 C and 3.6 V, sf and fs at -20 C with 3.6 V and at 85 C with 3.0 V, and slow devices with fast passives (ss_bcs) and the reverse (ff_wcs), these two at 27 C and 3.3 V. The phase generator ran at each crossing with VDDD at 1.08 V and at 1.32 V. The figures are from runs build/crossings/blocks, build/crossings/startup (the start-up bench with its 1 ns step limit, see below) and build/crossings/phasegen.
+
+| Crossing | DC gain | offset | wake error | phase margin | op-amp gain | start-up | S/H gain error | S/H tracking error | smallest phase gap |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 0.023 dB | 9.9 mV | 0.187 mV | 77.3° | 46.6 dB | 2.27 µs | -0.001% | 0.91 mV | 1.39 ns |
+| ss_cold_high | 0.030 dB | 9.6 mV | 0.278 mV | 78.9° | 70.6 dB | 1.66 µs | +0.068% | 0.00 mV | 0.91 ns |
+| ff_hot_low | -0.026 dB | 12.0 mV | 0.131 mV | 73.4° | 38.7 dB | 1.84 µs | +0.083% | 0.00 mV | 1.11 ns |
+| ff_cold_high | -0.005 dB | 13.2 mV | 0.125 mV | 75.4° | 70.7 dB | 1.19 µs | +0.117% | 0.00 mV | 0.71 ns |
+| sf_cold | 0.003 dB | 10.5 mV | 0.055 mV | 77.4° | 70.9 dB | 1.49 µs | +0.087% | 0.00 mV | 0.78 ns |
+| sf_hot | -0.010 dB | 10.1 mV | 0.028 mV | 75.7° | 44.5 dB | 2.06 µs | +0.056% | 0.10 mV | 1.21 ns |
+| fs_cold | 0.016 dB | 11.9 mV | 0.055 mV | 77.3° | 70.5 dB | 1.33 µs | +0.091% | 0.00 mV | 0.82 ns |
+| fs_hot | 0.004 dB | 11.5 mV | 0.046 mV | 75.5° | 41.8 dB | 1.95 µs | +0.059% | 0.05 mV | 1.26 ns |
+| ss_bcs | 0.012 dB | 11.8 mV | 0.116 mV | 75.0° | 59.0 dB | 1.70 µs | +0.075% | 0.00 mV | 1.07 ns |
+| ff_wcs | 0.009 dB | 9.6 mV | 0.141 mV | 77.6° | 70.4 dB | 1.64 µs | +0.075% | 0.00 mV | 0.90 ns |
+
+Every block works at every crossing, and every row of the specification that these benches carry is met. VDDD moved no phase gap by more than 0.3 ps. The one miss is the project's own row on the op-amp's gain over VCM ± 0.35 V, at 85 C and 3.0 V (and at ss_bcs by 1 dB). At the top of the swing the top source and the output cascode share too little headroom there. Three attempts on the cascode bias reached 57.9 dB at best and raised the wake error at ss from 0.43 to 1.47 mV against the 2 mV row, so the bias was kept and the case is on the pending list (op-amp notes, section Gain at 85 C and 3.0 V). THD at ff_hot_low was -50.0 dBc with this bias (run base_thd of those attempts).
+
+Two start-up runs of the first crossing run (ff_cold_high and fs_cold) stopped with "timestep too small" where the boost ends. The same failure stopped one sample of the mismatch run. With the time step of the start-up bench limited to 1 ns instead of 2 ns, every crossing and every sample ran.
+
+### Mismatch
+
+`make mismatch` runs 20 fixed seeds of the op-amp and start-up benches and 5 of the whole filter's `tone_4m` and `function` benches, at tt. The start-up samples were rerun after the step limit above (run build/mismatch/startup), and the filter samples after the operating-point fallback of the section on the operating point (run build/mismatch/filter). The op-amp figures are from build/mismatch/blocks.
+
+| Figure | Samples | Nominal | Worst | Spread (sigma) |
+|---|---|---|---|---|
+| op-amp wake error | 20 | 0.047 mV | 0.063 mV | 0.005 mV |
+| op-amp phase margin | 20 | 76.4° | 75.7° | 0.40° |
+| op-amp DC gain, feedback factor 0.5 bench | 20 | 71.7 dB | 70.5 dB | 0.69 dB |
+| start-up, op-amp currents within 5% | 20 | 1.67 µs | 3.93 µs | 0.86 µs |
+| start-up, slowest line within 5 mV | 20 | 2.51 µs | 7.96 µs | 1.24 µs |
+| DC gain | 5 | 0.016 dB | 0.022 dB | 0.004 dB |
+| output offset, VOUT less VIN at VIN = VDD/2 | 5 | 10.3 mV | -3.9 to 20.0 mV | 9.8 mV |
+| attenuation at 3.972 MHz | 5 | 32.64 dB | 32.53 dB | 0.06 dB |
+
+The start-up spread most likely comes from the boost copies, whose own mismatch leaves a boosted line a few millivolts off its branch's point for the 20 µA branch to work off. This was not traced further, and the currents stay within 5% by 3.9 µs in every sample. The nominal output offset of about 10 mV is systematic, and its source was not traced. Five samples give only a rough sigma, so treat the 9.8 mV as an estimate.
 
 ## CPU time
 

@@ -1,6 +1,6 @@
 # Sine-fit gain extractor
 
-The whole-filter benches write VOUT, the P2 phase and MCLK with `wrdata`, and `python3 -m balfilt.measure` turns that file into figures. VOUT is sampled where the chip reads it, at the rising MCLK edge that starts slot 4. That is the last MCLK edge before each fall of P2, because the sequencer drops P2's request on it and P2 follows about 1.5 ns later. Each edge is taken at half of its own signal's swing, and VOUT is linearly interpolated. An instant at which P2 has already left 95% of its swing is refused, because the output is kicked there. A tone is fitted by least squares (DC, the tone and its harmonics 2 to 5 at once), so the record need not hold a whole number of tone cycles. The ideal response is H(z) of the specification at 14.3 MHz, evaluated on samples, so it has no sample-and-hold sinc term.
+The whole-filter benches write VOUT, the P2 phase and MCLK with `wrdata`, and `python3 -m balfilt.measure` turns that file into figures. VOUT is sampled where the chip reads it, at the rising MCLK edge that starts slot 4. That is the last MCLK edge before each fall of P2, because the sequencer drops P2's request on it and P2 falls about 4.1 ns later (function bench at tt, run build/corners). Each edge is taken at half of its own signal's swing, and VOUT is linearly interpolated. An instant at which P2 has already left 95% of its swing is refused, because the output is kicked there. A tone is fitted by least squares (DC, the tone and its harmonics 2 to 5 at once), so the record need not hold a whole number of tone cycles. The ideal response is H(z) of the specification at 14.3 MHz, evaluated on samples, so it has no sample-and-hold sinc term.
 
 | Mode | Input | Figures |
 |---|---|---|

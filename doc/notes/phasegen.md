@@ -26,6 +26,16 @@ The phase generator `phasegen` shifts each request to VDD with a cross-coupled H
 | en_after_p2_ns | 0.672 | 0.787 | 0.606 | 0.554 | 0.478 |
 | edge_ns | 0.486 | 0.585 | 0.448 | 0.407 | 0.349 |
 
+The table above was taken before the enable order was changed. EN is now a NAND of ENX and ENB (op-amp notes, section Enable order), so it cannot fall before ENB has risen, and it falls later after P2:
+
+| Figure | tt | ss | ff | sf, -20 C, VDD 3.6 V, VDDD 1.08 V | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
+|---|---|---|---|---|---|
+| en_after_sh_ns | 0.884 | 0.998 | 0.835 | 0.710 | 0.642 |
+| en_after_p2_ns | 1.149 | 1.348 | 1.043 | 0.928 | 0.817 |
+| edge_ns | 0.550 | 0.686 | 0.472 | 0.426 | 0.380 |
+
+These come from runs build/corners and build/crossings/phasegen. The gaps between the phases moved by 3 ps or less.
+
 At the weak level-shifter case the shifters still work with VDDD lowered to 0.90 V and fail at 0.85 V, so the pull-downs have about four times the current that they need. In every run EN rises 0.33 to 0.43 ns before P1.
 
 The sequencer netlist was run once on transistors at tt (VDDD 1.2 V, MCLK at 114.4 MHz through 50 ohm with 1 ns edges, RSTN low for the first period, DUTY = 2, HOLD high for one period). Its outputs matched the slot table at every edge, and the first edge after the release of RSTN started slot 0. With a 20 ps maximum step, one sampling period of the sequencer costs about 11 s of CPU time, against about 4 s for the phase generator alone.
@@ -58,7 +68,7 @@ SHE closed the lower plate in the first nanosecond of P1, after EN had started t
 - Yosys could not map plain flip-flops, because the kit has only flip-flops with reset. The script now turns them into reset flip-flops with RESET_B tied high through a tie cell.
 - Without the Liberty cells read as black boxes, Yosys did not know the cell pin directions and reported the outputs as undriven. The script now reads the Liberty file first.
 - The latch node of each level shifter rises through a deliberately weak PMOS, so the first cut took 1.6 ns for one edge at tt. Wider pull-downs allowed stronger latch loads at the same ratio, and a small buffer and the removal of the unused complement buffer lightened the latch nodes.
-- In the first cut EN fell 1.0 ns after P2, because a small complex gate drove three inverters. The gate is now sized to drive the EN driver in one stage, and SHR and HOLDR enter it from the fast edge of their shifters, which gives 0.48 to 0.79 ns.
+- In the first cut EN fell 1.0 ns after P2, because a small complex gate drove three inverters. The gate is now sized to drive the EN driver in one stage, and SHR and HOLDR enter it from the fast edge of their shifters, which gave 0.48 to 0.79 ns. The enable order of the review repairs later moved it to 0.82 to 1.35 ns.
 - The P2 to SH gap was the shortest, because the SH chain is light. A smaller SH NAND and first stage lengthened it to 0.71 ns at ff, -20 C.
 - The operating point did not converge at the sf crossing once the complement buffer was removed. Newton, gmin stepping and source stepping all failed in the NAND ring. The bench now sets the outputs to their slot-7 values with `.nodeset`.
 - The bench first printed an edge of 0 when a crossing was missing, and the ngspice measure lines leaked into the figures. Every crossing is now preset and counted, no figure is printed unless all were found, and measure output is discarded.
