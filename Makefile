@@ -10,6 +10,8 @@ BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
 CORNERS := tt,ss,ff
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 SIM := signoff sim -j $(JOBS)
+# Print one table from several, keeping the first header only
+JOIN_TABLES := awk 'FNR <= 2 && NR > FNR { next } { print }'
 export TMPDIR := /tmp
 
 .PHONY: all seq biquads typ corners mismatch crossings positions test pytest signoff clean
@@ -38,24 +40,26 @@ biquads:
 
 # Whole filter at the typical corner, one ngspice run a core
 typ: seq
-	$(SIM) $(CONFIG) $(FILTER_BENCHES) --corner tt --out build/typ
-	@cat build/typ/spec/table.md
+	@$(SIM) $(CONFIG) $(FILTER_BENCHES) --corner tt --out build/typ; status=$$?; \
+	cat build/typ/spec/table.md; exit $$status
 
 corners: seq
-	$(SIM) $(RECORD_CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise recovery --corner $(CORNERS) --out build/corners
-	@cat build/corners/spec/table.md
+	@$(SIM) $(RECORD_CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise recovery --corner $(CORNERS) --out build/corners; status=$$?; \
+	cat build/corners/spec/table.md; exit $$status
 
 # Fixed-seed mismatch at the typical corner
 mismatch: seq
-	$(SIM) $(CONFIG) opamp_wake opamp_loop startup --samples 20 --corner tt --out build/mismatch/blocks
-	$(SIM) $(CONFIG) tone_4m function --samples 5 --corner tt --out build/mismatch/filter
-	@cat build/mismatch/blocks/spec/table.md build/mismatch/filter/spec/table.md
+	@status=0; \
+	$(SIM) $(CONFIG) opamp_wake opamp_loop startup --samples 20 --corner tt --out build/mismatch/blocks || status=1; \
+	$(SIM) $(CONFIG) tone_4m function --samples 5 --corner tt --out build/mismatch/filter || status=1; \
+	$(JOIN_TABLES) build/mismatch/blocks/spec/table.md build/mismatch/filter/spec/table.md; exit $$status
 
 # Each block's shortest bench at the crossings, and the level shifters over VDDD
 crossings: seq
-	$(SIM) $(CROSSING_CONFIG) opamp_loop opamp_wake opamp_gain startup sh function --corner $(CROSSINGS) --out build/crossings/blocks
-	$(SIM) $(CROSSING_CONFIG) phasegen --corner $(CROSSINGS) --at vddd=1.08,1.32 --out build/crossings/phasegen
-	@cat build/crossings/blocks/spec/table.md
+	@status=0; \
+	$(SIM) $(CROSSING_CONFIG) opamp_loop opamp_wake opamp_gain startup sh function --corner $(CROSSINGS) --out build/crossings/blocks || status=1; \
+	$(SIM) $(CROSSING_CONFIG) phasegen --corner $(CROSSINGS) --at vddd=1.08,1.32 --out build/crossings/phasegen || status=1; \
+	$(JOIN_TABLES) build/crossings/blocks/spec/table.md build/crossings/phasegen/spec/table.md; exit $$status
 
 # Loop gain of each op-amp in its place in the filter, in P1 and P2
 positions:

@@ -40,8 +40,8 @@ set vbpc_reference = $&vbpc
 echo "reference tail $&tail_final_ua uA, top source $&top_final_ua uA from the operating point"
 
 * ramp from zero
-* A 2 ns step limit stopped one mismatch sample at the end of the boost (timestep too small).
-tran 2n 20u 0 1n
+* Step limits of 2 ns and 1 ns each stopped one mismatch sample where the boost ends (timestep too small).
+tran 2n 20u 0 0.5n
 let run_us = 1e6 * vecmax(time)
 if run_us < 19.99
   echo "error: the transient stopped at $&run_us us of 20 us"

@@ -47,7 +47,9 @@ XRPC switch_pc VSS VDD VDD sg13_hv_pmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.0
 XBPN boost_drain_n boost_gate_p VDD VDD sg13_hv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 XBSN boost_drain_n boost_late VBN VSS sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XBPNC boost_drain_nc boost_gate_p VDD VDD sg13_hv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-XBSNC boost_drain_nc boost_late VBNC VSS sg13_hv_nmos w=16u l=0.6u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+* VBNC sits too high for an NMOS switch at 3.0 V and 85 C, where one dropped 1.1 V and left
+* its copy in triode, so VBNC takes a PMOS switch from the copy's side.
+XBSNC boost_drain_nc boost_late_b VBNC VDD sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XBNP boost_drain_p boost_gate_n VSS VSS sg13_hv_nmos w=200u l=2u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 XBNPC boost_drain_pc boost_gate_n VSS VSS sg13_hv_nmos w=200u l=2u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 XBSPC boost_drain_pc boost_late VBPC VSS sg13_hv_nmos w=24u l=0.6u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u

@@ -97,3 +97,7 @@ The first whole circuit was read as netlists and benches, with one THD record at
      - Unknown ready time after power-up
      - The filter was started with every integrator at a rail, at tt and ss, and VOUT was within 1 mV of its settled samples after 2.42 µs at both (and at ff).
      - ``recovery``, in the design notes
+   * - Found by one reviewer with no part in the repairs, who read the boost, the S/H dummies and the enable order against the specification. At ss, 85 C and 3.0 V the boost's NMOS drain switch on VBNC worked as a source follower and dropped 1.1 V, so VBNC sat 100 mV low for the whole boost and took 9.2 µs to come within 5 mV, against the 2.8 µs stated.
+     - Wrong ready time at the hot, low-supply end of the range, no row failed
+     - VBNC's drain switch is a PMOS on the copy's side. The slowest line is now within 5 mV after 4.3 µs at every sign-off corner and crossing, and the README's ready time covers the crossings and states what a supply dip does. The reviewer found no fault to show in the S/H dummies or the enable order.
+     - ``startup`` at the crossings (``lines_us``), in the design notes

@@ -15,7 +15,7 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 ## Results
 
-All figures come from one run of `make corners` on this revision (`signoff sim` of every bench at tt, ss and ff, run folder `build/corners`), on the schematic (no block is drawn or extracted yet), at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). `signoff run` judges the same benches at the same corners. The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+All figures come from one run of `make corners` (`signoff sim` of every bench at tt, ss and ff, run folder `build/corners`), except the start-up row, which was rerun after the last change to the bias generator's boost (run `/tmp/lead/su_c2`). That change is off at the operating point that every other bench starts from. The figures are on the schematic (no block is drawn or extracted yet), at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). `signoff run` judges the same benches at the same corners. The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ All figures come from one run of `make corners` on this revision (`signoff sim` 
 | op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.047 mV | 0.428 mV | 0.160 mV | met on the schematic; the row asks for the extracted op-amp |
 | op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 76.4° | 79.0° | 73.2° | met on the schematic; the row asks for the extracted op-amp |
 | average power, 50% bias duty | ≤ 20 mW | 14.76 mW | | | met, schematic (the row is at tt) |
-| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.67 µs | 1.89 µs | 1.56 µs | met, schematic |
+| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.66 µs | 1.88 µs | 1.55 µs | met, schematic |
 | output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 651 µV | 574 µV | 750 µV | not met |
 | power against bias held on (stretch) | ≤ 55% | 54.3% | 54.8% | 53.8% | met, schematic |
 | op-amp DC gain over VCM ± 0.35 V (project's row) | ≥ 60 dB | 67.4 dB | 67.5 dB | 61.5 dB | met, schematic; missed at 85 C and 3.0 V (pending) |
@@ -43,7 +43,7 @@ The output offset (VOUT less VIN at VIN = VDD/2, no row) is 10.3, 9.0 and 14.1 m
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs at the worst corner and the bias lines within 5 mV after 2.8 µs, helped by a power-up boost in the bias generator. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff. You should therefore allow about 5.5 µs after the supply ramp starts before you use VOUT (the sum of the two runs, `build/corners`). Under mismatch the op-amp currents took up to 3.9 µs and the lines up to 8.0 µs (run `build/mismatch/startup`), so allow 10 µs where that matters.
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator. At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs (start-up runs in the design notes), because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt, so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover.
 
 ## Ports
 

@@ -62,7 +62,7 @@ The review took the HD2 for op-amp 22's finite gain at the top of its swing. It 
 
 ### Start-up and ready time
 
-The op-amp currents are within 5% of their final values 1.56 to 1.89 µs after the supply ramp starts, and the slowest bias line is within 5 mV after 2.4 to 2.8 µs (run build/corners). From there the integrators must work off whatever charge they hold. Started with every integrator at a rail (`recovery` bench, integrators of each section charged in opposite senses, hold node empty), VOUT came within 1 mV of its settled samples after 2.42 µs at tt, ss and ff (run build/corners). You should therefore allow about 5.5 µs after the supply ramp starts, or after any disturbance that leaves the integrators full, before you use VOUT. This sum of the two runs is an estimate, because no single run took the whole filter from a supply ramp to its settled output.
+The op-amp currents are within 5% of their final values 1.55 to 1.88 µs after the supply ramp starts, and the slowest bias line is within 5 mV after 2.37 to 2.76 µs, at tt, ss and ff. At the crossings these grow to 2.17 µs and 4.29 µs (ss, 85 C, 3.0 V). The figures are from run /tmp/lead/su_c2, with the bias generator of this revision. From there the integrators must work off whatever charge they hold. Started with every integrator at a rail (`recovery` bench, integrators of each section charged in opposite senses, hold node empty), VOUT came within 1 mV of its settled samples after 2.42 µs at tt, ss and ff (run build/corners). You should therefore allow about 7 µs after the supply ramp starts, or after any disturbance that leaves the integrators full, before you use VOUT. This sum of the two runs is an estimate, because no single run took the whole filter from a supply ramp to its settled output. Under mismatch the slowest line took up to 8.0 µs at tt (run /tmp/lead/su_mm2), so allow about 10 µs where mismatch matters, and after a supply dip that does not take VDD below about 1.4 V the boost does not run again (bias generator notes).
 
 ### Supply rejection
 
@@ -93,36 +93,36 @@ The recovery time is the same at every corner because it is counted in whole sam
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench and the whole filter's DC gain at corners outside the sign-off set (`benches/crossings.toml`): ss at 85 C and 3.0 V (ss_hot_low) and at -20 C and 3.6 V (ss_cold_high), ff at 85 C and 3.0 V and at -20 C and 3.6 V, sf and fs at -20 C with 3.6 V and at 85 C with 3.0 V, and slow devices with fast passives (ss_bcs) and the reverse (ff_wcs), these two at 27 C and 3.3 V. The phase generator ran at each crossing with VDDD at 1.08 V and at 1.32 V. The figures are from runs build/crossings/blocks, build/crossings/startup (the start-up bench with its 1 ns step limit, see below) and build/crossings/phasegen.
+`make crossings` runs each block's shortest bench and the whole filter's DC gain at corners outside the sign-off set (`benches/crossings.toml`): ss at 85 C and 3.0 V (ss_hot_low) and at -20 C and 3.6 V (ss_cold_high), ff at 85 C and 3.0 V and at -20 C and 3.6 V, sf and fs at -20 C with 3.6 V and at 85 C with 3.0 V, and slow devices with fast passives (ss_bcs) and the reverse (ff_wcs), these two at 27 C and 3.3 V. The phase generator ran at each crossing with VDDD at 1.08 V and at 1.32 V. The figures are from runs build/crossings/blocks, /tmp/lead/su_c2 (the start-up bench with its PMOS switch on VBNC and its 0.5 ns step limit, see below) and build/crossings/phasegen.
 
 | Crossing | DC gain | offset | wake error | phase margin | op-amp gain | start-up | S/H gain error | S/H tracking error | smallest phase gap |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.023 dB | 9.9 mV | 0.187 mV | 77.3° | 46.6 dB | 2.27 µs | -0.001% | 0.91 mV | 1.39 ns |
-| ss_cold_high | 0.030 dB | 9.6 mV | 0.278 mV | 78.9° | 70.6 dB | 1.66 µs | +0.068% | 0.00 mV | 0.91 ns |
-| ff_hot_low | -0.026 dB | 12.0 mV | 0.131 mV | 73.4° | 38.7 dB | 1.84 µs | +0.083% | 0.00 mV | 1.11 ns |
-| ff_cold_high | -0.005 dB | 13.2 mV | 0.125 mV | 75.4° | 70.7 dB | 1.19 µs | +0.117% | 0.00 mV | 0.71 ns |
+| ss_hot_low | 0.023 dB | 9.9 mV | 0.187 mV | 77.3° | 46.6 dB | 2.17 µs | -0.001% | 0.91 mV | 1.39 ns |
+| ss_cold_high | 0.030 dB | 9.6 mV | 0.278 mV | 78.9° | 70.6 dB | 1.65 µs | +0.068% | 0.00 mV | 0.91 ns |
+| ff_hot_low | -0.026 dB | 12.0 mV | 0.131 mV | 73.4° | 38.7 dB | 1.76 µs | +0.083% | 0.00 mV | 1.11 ns |
+| ff_cold_high | -0.005 dB | 13.2 mV | 0.125 mV | 75.4° | 70.7 dB | 1.18 µs | +0.117% | 0.00 mV | 0.71 ns |
 | sf_cold | 0.003 dB | 10.5 mV | 0.055 mV | 77.4° | 70.9 dB | 1.49 µs | +0.087% | 0.00 mV | 0.78 ns |
-| sf_hot | -0.010 dB | 10.1 mV | 0.028 mV | 75.7° | 44.5 dB | 2.06 µs | +0.056% | 0.10 mV | 1.21 ns |
-| fs_cold | 0.016 dB | 11.9 mV | 0.055 mV | 77.3° | 70.5 dB | 1.33 µs | +0.091% | 0.00 mV | 0.82 ns |
-| fs_hot | 0.004 dB | 11.5 mV | 0.046 mV | 75.5° | 41.8 dB | 1.95 µs | +0.059% | 0.05 mV | 1.26 ns |
-| ss_bcs | 0.012 dB | 11.8 mV | 0.116 mV | 75.0° | 59.0 dB | 1.70 µs | +0.075% | 0.00 mV | 1.07 ns |
-| ff_wcs | 0.009 dB | 9.6 mV | 0.141 mV | 77.6° | 70.4 dB | 1.64 µs | +0.075% | 0.00 mV | 0.90 ns |
+| sf_hot | -0.010 dB | 10.1 mV | 0.028 mV | 75.7° | 44.5 dB | 1.96 µs | +0.056% | 0.10 mV | 1.21 ns |
+| fs_cold | 0.016 dB | 11.9 mV | 0.055 mV | 77.3° | 70.5 dB | 1.32 µs | +0.091% | 0.00 mV | 0.82 ns |
+| fs_hot | 0.004 dB | 11.5 mV | 0.046 mV | 75.5° | 41.8 dB | 1.92 µs | +0.059% | 0.05 mV | 1.26 ns |
+| ss_bcs | 0.012 dB | 11.8 mV | 0.116 mV | 75.0° | 59.0 dB | 1.69 µs | +0.075% | 0.00 mV | 1.07 ns |
+| ff_wcs | 0.009 dB | 9.6 mV | 0.141 mV | 77.6° | 70.4 dB | 1.63 µs | +0.075% | 0.00 mV | 0.90 ns |
 
 Every block works at every crossing, and every row of the specification that these benches carry is met. VDDD moved no phase gap by more than 0.3 ps. The one miss is the project's own row on the op-amp's gain over VCM ± 0.35 V, at 85 C and 3.0 V (and at ss_bcs by 1 dB). At the top of the swing the top source and the output cascode share too little headroom there. Three attempts on the cascode bias reached 57.9 dB at best and raised the wake error at ss from 0.43 to 1.47 mV against the 2 mV row, so the bias was kept and the case is on the pending list (op-amp notes, section Gain at 85 C and 3.0 V). THD at ff_hot_low was -50.0 dBc with this bias (run base_thd of those attempts).
 
-Two start-up runs of the first crossing run (ff_cold_high and fs_cold) stopped with "timestep too small" where the boost ends. The same failure stopped one sample of the mismatch run. With the time step of the start-up bench limited to 1 ns instead of 2 ns, every crossing and every sample ran.
+Two start-up runs of the first crossing run (ff_cold_high and fs_cold) stopped with "timestep too small" where the boost ends, and the same failure stopped one sample of the mismatch run with a 2 ns step limit and another with 1 ns. With 0.5 ns every crossing and every sample ran. At the hot, low-supply crossings the slowest bias line took up to 9.2 µs to come within 5 mV, because the boost's NMOS switch on VBNC dropped 1.1 V there (bias generator notes). With a PMOS switch it is within 5 mV after 4.3 µs at every crossing (VBP at ss_hot_low, run /tmp/lead/su_c2).
 
 ### Mismatch
 
-`make mismatch` runs 20 fixed seeds of the op-amp and start-up benches and 5 of the whole filter's `tone_4m` and `function` benches, at tt. The start-up samples were rerun after the step limit above (run build/mismatch/startup), and the filter samples after the operating-point fallback of the section on the operating point (run build/mismatch/filter). The op-amp figures are from build/mismatch/blocks.
+`make mismatch` runs 20 fixed seeds of the op-amp and start-up benches and 5 of the whole filter's `tone_4m` and `function` benches, at tt. The start-up samples were rerun after the PMOS switch and the step limit above (run /tmp/lead/su_mm2), and the filter samples after the operating-point fallback of the section on the operating point (run build/mismatch/filter). The op-amp figures are from build/mismatch/blocks.
 
 | Figure | Samples | Nominal | Worst | Spread (sigma) |
 |---|---|---|---|---|
 | op-amp wake error | 20 | 0.047 mV | 0.063 mV | 0.005 mV |
 | op-amp phase margin | 20 | 76.4° | 75.7° | 0.40° |
 | op-amp DC gain, feedback factor 0.5 bench | 20 | 71.7 dB | 70.5 dB | 0.69 dB |
-| start-up, op-amp currents within 5% | 20 | 1.67 µs | 3.93 µs | 0.86 µs |
-| start-up, slowest line within 5 mV | 20 | 2.51 µs | 7.96 µs | 1.24 µs |
+| start-up, op-amp currents within 5% | 20 | 1.66 µs | 3.93 µs | 0.87 µs |
+| start-up, slowest line within 5 mV | 20 | 2.50 µs | 7.96 µs | 1.29 µs |
 | DC gain | 5 | 0.016 dB | 0.022 dB | 0.004 dB |
 | output offset, VOUT less VIN at VIN = VDD/2 | 5 | 10.3 mV | -3.9 to 20.0 mV | 9.8 mV |
 | attenuation at 3.972 MHz | 5 | 32.64 dB | 32.53 dB | 0.06 dB |
@@ -131,17 +131,20 @@ The start-up spread most likely comes from the boost copies, whose own mismatch 
 
 ## CPU time
 
-Times are the wall time of each ngspice run in `signoff run signoff/balfilt.toml` on this machine (8 cores, one thread a run, eight runs at once), taken from the run folders. Each run had a core to itself, so wall time and CPU time agree to a few percent.
+Times are the wall time of each ngspice run in the sign-off run of `.ci/run` on a clean clone of commit 1105653 (one revision before the bias generator's PMOS switch and the start-up bench's 0.5 ns step, which change only the start-up bench), taken from the run folders. The machine has 8 cores and the sign-off ran eight runs at once, one thread each. Up to six more ngspice runs of this work shared the machine at the same time, so these wall times are longer than on an idle machine. The first cut's sign-off run, on an idle machine, took 235 s for the longest run (tone_5m at ss, 5.78 µs simulated).
 
 | Bench | Simulated | tt | ss | ff |
 |---|---|---|---|---|
-| function | 3.4 µs | 137 s | 143 s | 137 s |
-| tone_1m | 5.16 µs | 206 s | 212 s | 210 s |
-| tone_4m | 5.43 µs | 213 s | 222 s | 215 s |
-| tone_5m | 5.78 µs | 227 s | 235 s | 235 s |
-| thd | 4.36 µs | 177 s | 189 s | 181 s |
-| power | 1.4 µs | 56 s | | |
-| duty | 2.5 µs | 103 s | 102 s | 99 s |
-| opamp_wake | | 7 s | 7 s | 7 s |
+| function | 4.2 µs | 325 s | 323 s | 325 s |
+| tone_1m | 5.16 µs | 431 s | 446 s | 414 s |
+| tone_4m | 5.43 µs | 428 s | 431 s | 453 s |
+| tone_5m | 5.78 µs | 456 s | 462 s | 471 s |
+| thd | 4.36 µs | 351 s | 386 s | 370 s |
+| psrr | 4.36 µs | 288 s | 299 s | 283 s |
+| power | 1.4 µs | 139 s | | |
+| duty | 2.5 µs | 185 s | 190 s | 184 s |
+| opamp_wake | | 66 s | 101 s | 91 s |
+| startup | 20 µs | 42 s | 37 s | 33 s |
+| opamp_gain, opamp_loop, noise | | 16 s or less | | |
 
-The longest run is tone_5m at ss, 235 s. The whole sign-off run took 7 min 43 s of wall time and 55.6 min of CPU time (user), the two planted faults included. The plan's budget was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores.
+The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (user, from `/usr/bin/time`), the install, the tests and the two planted faults included (the faults took 96 s). The plan's budget was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores. Against the first cut, the sign-off gained the supply-rejection bench at three corners, the gain bench, a longer function bench (4.2 µs in place of 3.4 µs), and a wake bench that drives the phase generator and steps both ways (66 to 101 s in place of 7 s, run again at every corner by the planted top-switch fault).
