@@ -70,7 +70,20 @@ With VCM decoupled equally to both rails and VIN's level taken from VCM, 10 mV a
 
 ### Loop gain in the filter
 
-The position bench now carries the filter's own loads (two copies of the filter, one in each phase). The smallest margin is op-amp 21 in P1, 50.4 degrees at ff (run build/corners). The op-amp notes hold the whole table.
+The position bench (`benches/opamp_positions.sp`) now carries the filter's own loads. It holds two copies of the filter, one in each phase, and breaks the loop of one op-amp at a time at INN, so every op-amp sees its own feedback network, switch gates and wire estimates. Phase margin at each position (run build/corners):
+
+| Position | tt | ss | ff |
+|---|---|---|---|
+| op-amp 11 in P1 | 66.7° | 72.2° | 60.8° |
+| op-amp 11 in P2 | 97.0° | 101.3° | 93.6° |
+| op-amp 12 in P1 | 89.8° | 94.5° | 85.3° |
+| op-amp 12 in P2 | 78.2° | 82.6° | 73.5° |
+| op-amp 21 in P1 | 56.5° | 62.5° | 50.4° |
+| op-amp 21 in P2 | 98.8° | 103.8° | 94.9° |
+| op-amp 22 in P1 | 87.1° | 90.2° | 84.2° |
+| op-amp 22 in P2 | 77.0° | 80.1° | 73.3° |
+
+The smallest margin is op-amp 21 in P1 at ff, against 45 degrees. The same bench with the first cut's op-amp gave 42.7 degrees there (op-amp notes).
 
 ## Corners, crossings and mismatch
 

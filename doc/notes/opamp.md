@@ -47,18 +47,7 @@ The first cut gave gain_min_db of 54.0, 54.3 and 49.2 dB at tt, ss and ff (gain_
 
 `benches/opamp_positions.sp` holds two copies of the filter, one in P1 and one in P2, each with its own bias generator, S/H and both biquads, and breaks the loop of one op-amp at a time at INN (voltage and current injection). Every op-amp therefore sees the filter's own loads and feedback networks, the open switch gates and the wire estimates of the biquads included. The phases are DC sources at the rails.
 
-| Position | tt | ss | ff |
-|---|---|---|---|
-| op-amp 11 in P1 | 66.7 deg | 72.2 deg | 60.8 deg |
-| op-amp 11 in P2 | 97.0 deg | 101.3 deg | 93.6 deg |
-| op-amp 12 in P1 | 89.8 deg | 94.5 deg | 85.3 deg |
-| op-amp 12 in P2 | 78.2 deg | 82.5 deg | 73.4 deg |
-| op-amp 21 in P1 | 56.6 deg | 62.5 deg | 50.5 deg |
-| op-amp 21 in P2 | 98.8 deg | 103.8 deg | 94.9 deg |
-| op-amp 22 in P1 | 87.1 deg | 90.2 deg | 84.2 deg |
-| op-amp 22 in P2 | 76.9 deg | 80.1 deg | 73.3 deg |
-
-The runs are final_tt, final_ss and final_ff. Before the output load was added, op-amp 21 in P1 had 42.7 degrees at ff with the first-cut op-amp on this bench.
+The design notes hold the margin at every position and corner. In this work's runs (final_tt, final_ss, final_ff) the smallest was 56.6, 62.5 and 50.5 degrees at tt, ss and ff, all at op-amp 21 in P1.
 
 Op-amps 21 and 11 in P1 are the lightest positions and the tightest margins, and ff is the tightest corner.
 
