@@ -31,6 +31,11 @@ Xdut vin vout vcm mclk rstn duty0 duty1 hold vdd vddd 0 balfilt
 .nodeset v(xdut.sh)={vdd} v(xdut.shb)=0 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)=0 v(xdut.p2b)={vdd}
 .nodeset v(xdut.en)=0 v(xdut.enb)={vdd}
 
+* Start the bias generator's boost finished. Without this the operating point at tt failed and
+* fell back to a transient, which began as a power-up with the boost running.
+.nodeset v(xdut.xbias.timer)=0 v(xdut.xbias.timer_a)={vdd} v(xdut.xbias.boost)=0 v(xdut.xbias.boost_b)={vdd}
+.nodeset v(xdut.xbias.boost_late)=0 v(xdut.xbias.boost_late_b)={vdd}
+
 * Start the integrators empty, as after a long idle at VIN = VDD/2.
 * The shunt would otherwise set their floating nodes, and the charge left on the integrating
 * capacitors would take the first microseconds of every run to work off.

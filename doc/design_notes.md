@@ -14,7 +14,9 @@ The cross-coupled NANDs of the phase generator have no unique operating point, a
 
 The shunt is 1 TΩ. It leaks about 2 pA from a node at mid-supply, which moves a 1 pF node by 0.1 µV in a period.
 
-Under mismatch the operating point still failed in two of five samples of the whole filter (seeds 3 and 5, run `build/mismatch/filter`), with every gmin and source step failing. In the slot-7 state all four op-amps are off, so their internal nodes are set only by leakage and the shunt, and the solution is badly conditioned. A shunt of 100 GΩ solved seed 3 but not seed 5, and one of 10 GΩ still failed in 5 of 20 samples of a diagnostic deck outside CI that only solves the operating point (run `/tmp/lead/optest_mc`). With the first cut's bias generator in those five samples, two still failed, so the boost is not the cause. ngspice's own fallback, an operating point found by a short transient, failed with its default 100 ns step. With 1 ns steps over 1 µs it solved seeds 3 and 5 at 1 TΩ and three of the failing samples at 10 GΩ, the only ones tried. The shunt stays at 1 TΩ, and the configuration sets `optran 1 1 1 1n 1u 0`, which keeps the normal iteration, gmin and source stepping first, so a circuit that solved before solves as it did. Note that in a sample that falls back to the transient, the integrators start from that transient's state and not from the `.ic` values (VOUT started at 1.21 V in place of 1.65 V in the three samples at 10 GΩ), so the filter takes its recovery time from there.
+Under mismatch the operating point still failed in two of five samples of the whole filter (seeds 3 and 5, run `build/mismatch/filter`), with every gmin and source step failing. In the slot-7 state all four op-amps are off, so their internal nodes are set only by leakage and the shunt, and the solution is badly conditioned. A shunt of 100 GΩ solved seed 3 but not seed 5, and one of 10 GΩ still failed in 5 of 20 samples of a diagnostic deck outside CI that only solves the operating point (run `/tmp/lead/optest_mc`). With the first cut's bias generator in those five samples, two still failed, so the boost is not the cause. ngspice's own fallback, an operating point found by a short transient, failed with its default 100 ns step. With 1 ns steps over 1 µs it solved seeds 3 and 5 at 1 TΩ and three of the failing samples at 10 GΩ, the only ones tried. The shunt stays at 1 TΩ, and the configuration sets `optran 1 1 1 1n 1u 0`, which keeps the normal iteration, gmin and source stepping first, so a circuit that solved before solves as it did. Note that a sample that falls back to the transient starts as a power-up: the integrators start from that transient's state and not from the `.ic` values (VOUT started at 1.21 V in place of 1.65 V in the three samples at 10 GΩ), and the bias generator's boost runs for its first few microseconds, because its timer capacitor hangs from VDD.
+
+Once the boost's VBNC switch became a PMOS, the operating point at tt failed as well, and the sign-off run of `.ci/run` on commit 1fcd4ac read 17.35 mW of power at tt in place of 14.76 mW, with the boost's 0.8 mA still flowing, and missed the duty-ratio stretch row (64.3%). The fixture now also presets the boost's timer and its inverter chain to their finished state with `.nodeset`. With that, the operating point solved without the fallback at tt, ss, ff and all ten crossings, but 5 of 20 mismatch samples at tt still fell back (diagnostic deck outside CI, runs `/tmp/lead/optest2_c` and `/tmp/lead/optest2_mc`). The whole-filter mismatch figures below include two samples that fell back (seeds 3 and 5 of run `build/mismatch/filter`), and the pending list keeps this open.
 
 ### The integrators started full
 
