@@ -6,9 +6,9 @@
 XM1 fold_a INP tail VSS sg13_hv_nmos w=200u l=0.6u ng=8 as=45.5p ad=38p ps=253.6u pd=203u
 XM2 fold_b INN tail VSS sg13_hv_nmos w=200u l=0.6u ng=8 as=45.5p ad=38p ps=253.6u pd=203u
 
-* Tail 0.83 mA and its series switch. Taking most of each top source's current into the tail
-* leaves the folding cascodes less current and more output resistance. At ff, with the whole
-* tail on one side, its cascode still carries 0.13 mA.
+* Tail 0.83 mA and its series switch. The input pair takes about 0.42 mA of each 1.0 mA top
+* source, which leaves the folding cascodes about 0.57 mA at tt, and less current gives them
+* more output resistance. At ff, with the whole tail on one side, its cascode still carries 0.13 mA.
 XMT tail VBN tail_switch VSS sg13_hv_nmos w=150u l=0.6u ng=8 as=34.12p ad=28.5p ps=191.1u pd=153u
 XST tail_switch EN VSS VSS sg13_hv_nmos w=24u l=0.6u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 

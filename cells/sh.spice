@@ -7,9 +7,10 @@ XM1 VIN SH HOLD VSS sg13_hv_nmos w=12u l=0.6u as=3.72p ad=3.72p ps=24.62u pd=24.
 XM2 VIN SHB HOLD VDD sg13_hv_pmos w=12u l=0.6u as=3.72p ad=3.72p ps=24.62u pd=24.62u
 
 * half-size dummies
-* The n and p channel charges both grow with the input level, so they add
-* instead of cancelling. Each dummy turns on as its main device turns off and
-* takes back from HOLD the half channel that the main device leaves there.
+* As the input rises, the NMOS channel holds fewer electrons and the PMOS channel
+* more holes, so the charge that each leaves on HOLD moves the same way and the
+* two add instead of cancelling. Each dummy turns on as its main device turns off
+* and takes back from HOLD the half channel that the main device leaves there.
 XM3 HOLD SHB HOLD VSS sg13_hv_nmos w=6u l=0.6u as=1.86p ad=1.86p ps=12.62u pd=12.62u
 XM4 HOLD SH HOLD VDD sg13_hv_pmos w=6u l=0.6u as=1.86p ad=1.86p ps=12.62u pd=12.62u
 

@@ -39,11 +39,11 @@ All figures come from one run of `make corners` (`signoff sim` of every bench at
 
 The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. The attenuation rows and the op-amp rows name the extracted op-amp, which is not drawn yet, and `signoff/pending` lists it. Everything that is not met or not built is on that list, which `make test` prints.
 
-The output offset (VOUT less VIN at VIN = VDD/2, no row) is 10.3, 9.0 and 14.1 mV at tt, ss and ff, and 5 mismatch samples at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`).
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is 10.3, 9.0 and 14.1 mV at tt, ss and ff (run `build/corners`, schematic), and 5 mismatch samples at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`, schematic). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open.
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator. At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs (start-up runs in the design notes), because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt, so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover.
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator. At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (start-up bench, run `/tmp/lead/su_c2`, schematic). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`, schematic). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples, run `/tmp/lead/su_mm2`, schematic), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
 
 ## Ports
 
@@ -60,7 +60,7 @@ After the supply ramp starts, the op-amp currents are within 5% of their final v
 | VDDD | supply | 1.08 to 1.32 V | sequencer supply |
 | VSS | supply | 0 V | ground |
 
-The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge and EN about 1.1 ns after P2 (tt), so every output is still driven when it is read.
+The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge (function bench at tt in the sign-off run of `.ci/run` on commit 1f269ab, schematic) and EN about 1.1 ns after P2 (tt, run `build/corners`, schematic), so every output is still driven when it is read.
 
 VIN must take its DC level from VCM. VCM is decoupled equally to VDD and VSS, so it follows (VDD + VSS)/2, and the filter's supply rejection holds only when the input moves with it.
 
@@ -68,7 +68,7 @@ Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating 
 
 ## Simulation of the sequencer
 
-The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes that netlist both as transistors (`build/seq/balfilt_seq.spice`) and as the Liberty functions of the same cells, compiled for Icarus. The whole-filter benches run the second through ngspice's d_cosim, and its four outputs leave through sg13g2_buf_2 cells on transistors. On transistors the sequencer took about 70% of a whole-filter run (83 s against 25 s without it, in two runs of the function deck at tt cut to 0.5 µs, schematic), and ngspice stopped at MCLK edges with "timestep too small" in six of the seven whole-filter settings that were tried. The design notes give the details.
+The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes that netlist both as transistors (`build/seq/balfilt_seq.spice`) and as the Liberty functions of the same cells, compiled for Icarus. The whole-filter benches run the second through ngspice's d_cosim, and its four outputs leave through sg13g2_buf_2 cells on transistors. On transistors the sequencer took about 70% of a whole-filter run (83 s against 25 s without it, in two runs of the function deck at tt cut to 0.5 µs, schematic, from the first cut's work, whose run folders were not recorded), and ngspice stopped at MCLK edges with "timestep too small" in six of the seven whole-filter settings that were tried. The design notes give the details.
 
 ## Using it
 

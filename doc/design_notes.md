@@ -2,6 +2,8 @@
 
 These notes keep what was learned while the whole circuit was built and repaired: the failures met, with their cause and fix, the figures over corners, crossings and mismatch, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and its bias lines (`opamp.md`), the bias generator's boost, start-up and supply rejection (`biasgen.md`), the sequencer and phase generator (`phasegen.md`), the sample-and-hold (`sh.md`), the sine fit (`measure.md`) and the noise estimate (`noise.md`).
 
+Every figure in these notes and in the block notes is from the schematic: no block is drawn or extracted yet, and the error model is not built. A figure names the run folder that made it where one was recorded (folders under `build/` or `/tmp` of this machine, which the project does not keep). A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
+
 ## Whole filter
 
 ### The hold node was shorted to the HOLD pin
@@ -17,6 +19,8 @@ The shunt is 1 TΩ. It leaks about 2 pA from a node at mid-supply, which moves a
 Under mismatch the operating point still failed in two of five samples of the whole filter (seeds 3 and 5, run `build/mismatch/filter`), with every gmin and source step failing. In the slot-7 state all four op-amps are off, so their internal nodes are set only by leakage and the shunt, and the solution is badly conditioned. A shunt of 100 GΩ solved seed 3 but not seed 5, and one of 10 GΩ still failed in 5 of 20 samples of a diagnostic deck outside CI that only solves the operating point (run `/tmp/lead/optest_mc`). With the first cut's bias generator in those five samples, two still failed, so the boost is not the cause. ngspice's own fallback, an operating point found by a short transient, failed with its default 100 ns step. With 1 ns steps over 1 µs it solved seeds 3 and 5 at 1 TΩ and three of the failing samples at 10 GΩ, the only ones tried. The shunt stays at 1 TΩ, and the configuration sets `optran 1 1 1 1n 1u 0`, which keeps the normal iteration, gmin and source stepping first, so a circuit that solved before solves as it did. Note that a sample that falls back to the transient starts as a power-up: the integrators start from that transient's state and not from the `.ic` values (VOUT started at 1.21 V in place of 1.65 V in the three samples at 10 GΩ), and the bias generator's boost runs for its first few microseconds, because its timer capacitor hangs from VDD.
 
 Once the boost's VBNC switch became a PMOS, the operating point at tt failed as well, and the sign-off run of `.ci/run` on commit 1fcd4ac read 17.35 mW of power at tt in place of 14.76 mW, with the boost's 0.8 mA still flowing, and missed the duty-ratio stretch row (64.3%). The fixture now also presets the boost's timer and its inverter chain to their finished state with `.nodeset`. With that, the operating point solved without the fallback at tt, ss, ff and all ten crossings, but 5 of 20 mismatch samples at tt still fell back (diagnostic deck outside CI, runs `/tmp/lead/optest2_c` and `/tmp/lead/optest2_mc`). The whole-filter mismatch figures below include two samples that fell back (seeds 3 and 5 of run `build/mismatch/filter`), and the pending list keeps this open.
+
+The sign-off run of `.ci/run` on a clean clone of commit 1f269ab, which holds this preset, read 14.764 mW of power at tt and a duty ratio of 53.8 to 54.8% (schematic). None of its ngspice runs fell back: their logs were searched for ngspice's message "Transient op started", and none held it.
 
 ### The integrators started full
 
@@ -162,4 +166,4 @@ Times are the wall time of each ngspice run in the sign-off run of `.ci/run` on 
 | startup | 20 µs | 42 s | 37 s | 33 s |
 | opamp_gain, opamp_loop, noise | | 16 s or less | | |
 
-The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (user, from `/usr/bin/time`), the install, the tests and the two planted faults included (the faults took 96 s). The plan's budget was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores. Against the first cut, the sign-off gained the supply-rejection bench at three corners, the gain bench, a longer function bench (4.2 µs in place of 3.4 µs), and a wake bench that drives the phase generator and steps both ways (66 to 101 s in place of 7 s, run again at every corner by the planted top-switch fault).
+The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (user, from `/usr/bin/time`), the install, the tests and the two planted faults included (the faults took 96 s). The plan's budget was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores. Against the first cut, the sign-off gained the supply-rejection bench at three corners, the gain bench, a longer function bench (4.2 µs in place of 3.4 µs), and a wake bench that drives the phase generator and steps both ways (66 to 101 s in place of 7 s, run again at every corner by the planted top-switch fault). The sign-off run of `.ci/run` on a clean clone of commit 1f269ab, on a machine with no other ngspice run, took 15 min 34 s of wall time (CPU time not measured), of which the spec check took 841 s and the planted faults 73 s.

@@ -17,11 +17,11 @@ The timer is a 0.38 pF cmim from VDD to the node `timer`, discharged by a sink o
 
 At the end of the boost, the copy gates are cut from the core first and float for a few nanoseconds. The drain switches and the diode switches then open, and only after that are the copy gates pulled to their rails. A copy's channel charge therefore reaches neither the core nor a line. Small keepers then hold each node that the switches leave behind at a rail or at its line.
 
-The boost ends 3.7 µs after the start of the ramp at tt, 4.5 µs at ss and 3.0 µs at ff (run blocks_final). Once it has ended, nothing in it draws current. The supply current of the start-up bench at its operating point equals the first cut's within 0.1 µA at every corner (7962.59 µA against 7962.63 µA at tt, runs blocks_final and startup_noboost). The whole filter's operating point also finds the boost off, and at tt the power bench reads 14.64 mW and the function bench -0.035 dB of DC gain with it (run filter_final).
+The boost ends 3.7 µs after the start of the ramp at tt, 4.5 µs at ss and 3.0 µs at ff (run blocks_final). Once it has ended, nothing in it draws current. The supply current of the start-up bench at its operating point equals the first cut's within 0.1 µA at every corner (7962.59 µA against 7962.63 µA at tt, runs blocks_final and startup_noboost). The whole filter's operating point also found the boost off in that run, and at tt the power bench read 14.64 mW and the function bench -0.035 dB of DC gain with it (run filter_final). Once VBNC's boost switch became a PMOS, the operating point at tt no longer found the boost off by itself, and the fixture now presets the timer chain (design notes, section The operating point had no solution).
 
 ## Start-up
 
-`benches/startup.sp` ramps VDD from zero in 1 µs with four enabled op-amps on the lines. They are followers of VCM into 2 pF, which gives the lines the filter's gate load. The bench reads the tail (XMT) and one top source (XP1) of op-amp 1 as device currents, and `settle_us` is the last instant at which either lies outside 5% of its value at the operating point. This is the time from the start of the ramp until the op-amps are ready. The bench also prints, outside the row, the last instant at which each line lies outside 5 mV of its operating point (`lines_us` is the worst line).
+`benches/startup.sp` ramps VDD from zero in 1 µs with four enabled op-amps on the lines. They are followers of VCM into 2 pF, which gives the lines the filter's gate load. The bench reads the tail (XMT) and one top source (XP1) of op-amp 1 as device currents, and `settle_us` is the last instant at which either lies outside 5% of its value at the operating point. This is the time from the start of the ramp until the op-amps are ready. The bench differs from the filter in two ways. Its op-amps are held enabled, whereas the filter's are switched by EN and ENB in every period, so the kicks of those edges on the lines are not in its figure (the wake bench measures them on settled lines, as `bias_kick_mv`). The lines also lack the 40 fF wire estimate that the filter's top level puts on each, which is small beside their decoupling. The bench also prints, outside the row, the last instant at which each line lies outside 5 mV of its operating point (`lines_us` is the worst line).
 
 The bench names devices inside the op-amp schematic. If you replace the op-amp by an extracted netlist, you must rename `@n.xu1.xmt.nsg13_hv_nmos` and `@n.xu1.xp1.nsg13_hv_pmos` to the extracted devices for the bench to read the currents.
 
@@ -81,5 +81,5 @@ The two largest terms belong to the sample-and-hold and the biquads. The hold no
 ## Open items
 
 - The supply rejection has 0.6 dB of margin at tt and ff with the S/H's dummies (20.63 and 20.64 dB, make corners run build/corners), and its largest terms lie outside the bias generator (see above).
-- After a supply dip the boost does not run again unless the supply falls to about 1.4 V, so the lines take their unboosted time to recover (the review saw VBPC 47 to 504 mV high and back within 5 mV after 6.2 to 7.4 µs, while the op-amp currents were within 5% in 0.2 µs).
+- After a supply dip the boost does not run again unless the supply falls to about 1.4 V, so the lines take their unboosted time to recover (the reviewer of the repairs saw VBPC 47 to 504 mV high and back within 5 mV after 6.2 to 7.4 µs, while the op-amp currents were within 5% in 0.2 µs; schematic, diagnostic dip decks of that review, whose run folders were not recorded here).
 - None of these figures come from an extracted layout. The design notes hold the start-up figures at the crossings.

@@ -24,6 +24,8 @@ With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy 
 
 ## Figures
 
+`benches/opamp_gain.sp` holds one op-amp at feedback factor 0.5 with 2 pF, as the loop bench does, on its own bias generator. An inductor closes the loop at DC only, and a DC offset in series with INN moves the output in 50 mV steps from VCM - 0.35 V to VCM + 0.35 V. At each step an AC run at 100 Hz reads the open-loop gain at that level. The bench differs from the filter in two ways: the op-amp sees a capacitor pair in place of its own branch network, which does not change its DC gain, and it sits at each level at DC, whereas in the filter it reaches the level only at the end of a transfer and is switched off in the other half.
+
 Every figure is from the schematic. Run folders are under /tmp/h-opamp/.
 
 | Figure | Limit | tt | ss | ff | Runs |
@@ -45,7 +47,7 @@ The first cut gave gain_min_db of 54.0, 54.3 and 49.2 dB at tt, ss and ff (gain_
 
 ## Loop gain at the filter positions
 
-`benches/opamp_positions.sp` holds two copies of the filter, one in P1 and one in P2, each with its own bias generator, S/H and both biquads, and breaks the loop of one op-amp at a time at INN (voltage and current injection). Every op-amp therefore sees the filter's own loads and feedback networks, the open switch gates and the wire estimates of the biquads included. The phases are DC sources at the rails.
+`benches/opamp_positions.sp` holds two copies of the filter, one in P1 and one in P2, each with its own bias generator, S/H and both biquads, and breaks the loop of one op-amp at a time at INN (voltage and current injection). Every op-amp therefore sees the filter's own loads and feedback networks, the open switch gates and the wire estimates of the biquads included. The phases are DC sources at the rails and every op-amp is enabled, as in P1 and P2 of the filter. The bench differs from the filter in that the S/H is open and a 1 MH inductor holds the hold node at VCM, and each op-amp's DC level is closed through a 1 MH inductor across its injectors, so the AC figures hold from well below the sampling rate upward. It is an AC analysis about a fixed operating point, so the switching edges of the filter are not in it.
 
 The design notes hold the margin at every position and corner. In this work's runs (final_tt, final_ss, final_ff) the smallest was 56.6, 62.5 and 50.5 degrees at tt, ss and ff, all at op-amp 21 in P1.
 
