@@ -5,6 +5,10 @@ CONFIG := signoff/balfilt.toml
 CROSSING_CONFIG := benches/crossings.toml
 RECORD_CONFIG := benches/records.toml
 JOBS ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+OPAMP_GDS := build/layout/opamp.gds
+OPAMP_NETLIST := build/layout/opamp.spice
 FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
 BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
 CORNERS := tt,ss,ff
@@ -14,9 +18,9 @@ SIM := signoff sim -j $(JOBS)
 JOIN_TABLES := awk 'FNR <= 2 && NR > FNR { next } { print }'
 export TMPDIR := /tmp
 
-.PHONY: all seq biquads typ corners mismatch crossings positions test pytest signoff clean
+.PHONY: all seq biquads layout drc lvs pex rules layout-plot typ corners mismatch crossings positions test pytest signoff clean
 
-all: seq
+all: seq layout
 
 # Synthesised sequencer: kit cells on transistors, and the same netlist for d_cosim
 seq: build/seq/balfilt_seq.spice build/seq/balfilt_seq.vvp
@@ -38,39 +42,68 @@ build/seq/balfilt_seq.vvp: build/seq/balfilt_seq_flat.v benches/seq_cosim.v
 biquads:
 	$(PYTHON) scripts/gen_biquad.py
 
+# Drawn op-amp: PCells and typed wires, then the kit's DRC on one thread
+layout: $(OPAMP_GDS)
+
+$(OPAMP_GDS): layout/opamp.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/opamp.py
+
+drc: layout
+	rm -rf build/layout/drc
+	$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(OPAMP_GDS) --topcell=opamp \
+		--run_dir=build/layout/drc --mp=1 --no_density
+
+# Magic's extraction matched against cells/opamp.spice, written to build/extracted/opamp.spice
+lvs: layout
+	signoff extract signoff/opamp.toml -D merged= opamp
+
+# The same netlist with each device's fingers merged back, which simulates three times faster
+pex: $(OPAMP_NETLIST)
+
+$(OPAMP_NETLIST): $(OPAMP_GDS) cells/opamp.spice scripts/merge_fingers.py
+	signoff extract signoff/opamp.toml -D merged= opamp
+	$(PYTHON) scripts/merge_fingers.py build/extracted/opamp.spice cells/opamp.spice $@
+
+# Latch-up tie distance and wide-line spacing, measured by the project's own script
+rules: layout
+	$(PYTHON) -m balfilt.rules $(OPAMP_GDS)
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py $(OPAMP_GDS) doc/opamp_layout.png
+
 # Whole filter at the typical corner, one ngspice run a core
-typ: seq
+typ: seq pex
 	@$(SIM) $(CONFIG) $(FILTER_BENCHES) --corner tt --out build/typ; status=$$?; \
 	cat build/typ/spec/table.md; exit $$status
 
-corners: seq
+corners: seq pex
 	@$(SIM) $(RECORD_CONFIG) $(FILTER_BENCHES) $(BLOCK_BENCHES) opamp_positions noise recovery --corner $(CORNERS) --out build/corners; status=$$?; \
 	cat build/corners/spec/table.md; exit $$status
 
 # Fixed-seed mismatch at the typical corner
-mismatch: seq
+mismatch: seq pex
 	@status=0; \
 	$(SIM) $(CONFIG) opamp_wake opamp_loop startup --samples 20 --corner tt --out build/mismatch/blocks || status=1; \
 	$(SIM) $(CONFIG) tone_4m function --samples 5 --corner tt --out build/mismatch/filter || status=1; \
 	$(JOIN_TABLES) build/mismatch/blocks/spec/table.md build/mismatch/filter/spec/table.md; exit $$status
 
 # Each block's shortest bench at the crossings, and the level shifters over VDDD
-crossings: seq
+crossings: seq pex
 	@status=0; \
 	$(SIM) $(CROSSING_CONFIG) opamp_loop opamp_wake opamp_gain startup sh function --corner $(CROSSINGS) --out build/crossings/blocks || status=1; \
 	$(SIM) $(CROSSING_CONFIG) phasegen --corner $(CROSSINGS) --at vddd=1.08,1.32 --out build/crossings/phasegen || status=1; \
 	$(JOIN_TABLES) build/crossings/blocks/spec/table.md build/crossings/phasegen/spec/table.md; exit $$status
 
 # Loop gain of each op-amp in its place in the filter, in P1 and P2
-positions:
+positions: pex
 	$(SIM) $(RECORD_CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq pex
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \

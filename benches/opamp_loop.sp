@@ -1,5 +1,7 @@
 * Op-amp loop gain at feedback factor 0.5 and 2 pF
 
+.include $ROOT/cells/biasgen.spice
+
 * supply, bias generator and enable
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -44,12 +44,4 @@ XCK4 VBNC EN cap_cmim w=3u l=3u
 XRZ OUT out_zero VSS rppd w=2u l=2u b=0
 XCOUT out_zero VSS cap_cmim w=21.6u l=21.6u
 
-* estimated wire loads
-XW1 OUT VSS cparasitic c=30f
-XW2 fold_a VSS cparasitic c=10f
-XW3 fold_b VSS cparasitic c=10f
-XW4 mirror VSS cparasitic c=10f
-XW5 tail VSS cparasitic c=10f
-XW6 INN VSS cparasitic c=10f
-
 .ends opamp

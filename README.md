@@ -15,35 +15,36 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 ## Results
 
-All figures come from one run of `make corners` (`signoff sim` of every bench at tt, ss and ff, run folder `build/corners`), except the start-up row, which was rerun after the last change to the bias generator's boost (run `/tmp/lead/su_c2`). That change is off at the operating point that every other bench starts from. The figures are on the schematic (no block is drawn or extracted yet), at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). `signoff run` judges the same benches at the same corners. The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+The op-amp is drawn and extracted, and every bench simulates its extracted netlist in all four positions (Magic's extraction, capacitance only, with each device's fingers merged by `make pex`). The other blocks are schematics with estimated wire loads. All figures come from one run of `make corners` (`signoff sim` of every bench at tt, ss and ff, run folder `build/corners`), except the start-up row, which was run again after the extracted devices got their schematic names (run `build/startup`). The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). `signoff run` judges the same benches at the same corners. The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| DC gain | ±0.5 dB | 0.016 dB | 0.037 dB | -0.029 dB | met, schematic |
-| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.64 dB | 33.22 dB | 32.35 dB | met, schematic |
-| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 50.71 dB | 52.29 dB | 50.33 dB | met, schematic |
-| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.048 dB | 0.052 dB | 0.006 dB | met, schematic |
-| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -53.97 dBc | -51.76 dBc | -53.45 dBc | met, schematic |
-| op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.047 mV | 0.428 mV | 0.160 mV | met on the schematic; the row asks for the extracted op-amp |
-| op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 76.4° | 79.0° | 73.2° | met on the schematic; the row asks for the extracted op-amp |
-| average power, 50% bias duty | ≤ 20 mW | 14.76 mW | | | met, schematic (the row is at tt) |
-| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.66 µs | 1.88 µs | 1.55 µs | met, schematic |
-| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 651 µV | 574 µV | 750 µV | not met |
-| power against bias held on (stretch) | ≤ 55% | 54.3% | 54.8% | 53.8% | met, schematic |
-| op-amp DC gain over VCM ± 0.35 V (project's row) | ≥ 60 dB | 67.4 dB | 67.5 dB | 61.5 dB | met, schematic; missed at 85 C and 3.0 V (pending) |
-| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.63 dB | 21.21 dB | 20.64 dB | met, schematic |
-| THD with room for layout (project's row) | ≤ -49 dBc | -53.97 dBc | -51.76 dBc | -53.45 dBc | met, schematic |
+| DC gain | ±0.5 dB | 0.016 dB | 0.037 dB | -0.031 dB | met, extracted op-amp |
+| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.66 dB | 33.22 dB | 32.34 dB | met, extracted op-amp |
+| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 50.98 dB | 52.27 dB | 50.37 dB | met, extracted op-amp |
+| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.046 dB | 0.050 dB | 0.003 dB | met, extracted op-amp |
+| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -54.16 dBc | -51.65 dBc | -53.64 dBc | met, extracted op-amp |
+| op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.032 mV | 0.449 mV | 0.111 mV | met, extracted |
+| op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 77.1° | 79.6° | 74.1° | met, extracted |
+| average power, 50% bias duty | ≤ 20 mW | 14.74 mW | | | met, extracted op-amp (the row is at tt) |
+| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.65 µs | 1.88 µs | 1.55 µs | met, extracted op-amp (run `build/startup`) |
+| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 651 µV | 575 µV | 749 µV | not met, extracted op-amp |
+| power against bias held on (stretch) | ≤ 55% | 54.2% | 54.6% | 53.7% | met, extracted op-amp |
+| op-amp DC gain over VCM ± 0.35 V (project's row) | ≥ 60 dB | 67.4 dB | 67.5 dB | 61.5 dB | met, extracted; missed at 85 C and 3.0 V (pending) |
+| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.86 dB | 21.22 dB | 20.51 dB | met, extracted op-amp |
+| THD with room for layout (project's row) | ≤ -49 dBc | -54.16 dBc | -51.65 dBc | -53.64 dBc | met, extracted op-amp |
+| smallest loop margin in the filter, op-amp 21 in P1 (project's figure) | ≥ 45° | 58.5° | 64.2° | 52.7° | met, extracted op-amp |
 | attenuation at 4 MHz under mismatch, model | ≥ 28 dB | | | | not built (pending) |
 | model against transistors at 4 MHz | ≤ 1.5 dB | | | | not built (pending) |
 | sequencer bench, reset test, flow slack and violations | 0 | | | | not built (pending) |
 
-The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. The attenuation rows and the op-amp rows name the extracted op-amp, which is not drawn yet, and `signoff/pending` lists it. Everything that is not met or not built is on that list, which `make test` prints.
+The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist. The design notes compare every figure with the schematic's.
 
-The output offset (VOUT less VIN at VIN = VDD/2, no row) is 10.3, 9.0 and 14.1 mV at tt, ss and ff (run `build/corners`, schematic), and 5 mismatch samples at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`, schematic). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open.
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (run `build/corners`, extracted op-amp). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator. At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (start-up bench, run `/tmp/lead/su_c2`, schematic). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`, schematic). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples, run `/tmp/lead/su_mm2`, schematic), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator (start-up bench, run `build/startup`, extracted op-amp). At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (run `build/crossings/startup`, extracted op-amp). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`, extracted op-amp). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples, run `/tmp/lead/su_mm2`, schematic), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
 
 ## Ports
 
@@ -72,7 +73,7 @@ The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes th
 
 ## Using it
 
-You need ngspice, Yosys (with read_slang), Python 3.11 with numpy and scipy, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic and Netgen, Python 3.11 with numpy, scipy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
 
 | Command | What it does |
 |---|---|
@@ -84,10 +85,16 @@ You need ngspice, Yosys (with read_slang), Python 3.11 with numpy and scipy, the
 | `make positions` | loop gain of each op-amp in its place in the filter, in P1 and P2 |
 | `make seq` | synthesises the sequencer and writes its transistor netlist to `build/seq/` |
 | `make biquads` | regenerates both biquad netlists from `scripts/gen_biquad.py` |
+| `make layout` | draws the op-amp into `build/layout/opamp.gds` (`layout/opamp.py`) |
+| `make drc` | runs the PDK's KLayout DRC deck on the op-amp, on one thread, density rules left out |
+| `make lvs` | matches Magic's extraction of the op-amp against `cells/opamp.spice` (`signoff extract`) |
+| `make pex` | writes the extracted op-amp with its fingers merged to `build/layout/opamp.spice`, the netlist that every bench simulates |
+| `make rules` | measures LU.b and the wide-line spacing of the op-amp layout (`python3 -m balfilt.rules`) |
+| `make layout-plot` | writes the layout picture `doc/opamp_layout.png` (`layout/plot.py`) |
 
 The simulation targets run one ngspice run a core (set `JOBS=N` to change that), write their runs under `build/`, and end by printing the table of their figures.
 
-`signoff` is required: the filter is signed off only when the last line of `signoff run signoff/balfilt.toml` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and this release is not signed off.
+`signoff` is required: the filter is signed off only when the last line of `signoff run` is `SIGNOFF PASS` for both `signoff/balfilt.toml` (the whole filter and its blocks) and `signoff/opamp.toml` (the drawn op-amp alone: DRC, LVS, extraction and its phase margin). `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and this release is not signed off.
 
 ## Files
 
@@ -95,7 +102,9 @@ The simulation targets run one ngspice run a core (set `JOBS=N` to change that),
 |---|---|
 | `cells/` | one block a file: `sh`, `opamp`, `biasgen`, `biquad1`, `biquad2` (generated), `phasegen`, and the top `balfilt` |
 | `rtl/balfilt_seq.sv` | the sequencer |
+| `layout/` | the op-amp layout script and the script of its picture |
+| `scripts/` | the generators of the biquads and of the sequencer netlist, and the finger merge of the extracted op-amp |
 | `benches/` | plain ngspice decks, one for each row of the specification and a few for the design notes, and the configurations of the crossings and of the benches without a row |
-| `balfilt/` | the measurement code (sine fit, sample picker, ideal response, noise estimate) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes, and the notes of each block in `doc/notes/` |
+| `balfilt/` | the measurement code (sine fit, sample picker, ideal response, noise estimate) and the layout rule script |
+| `signoff/` | the sign-off configurations of the filter and of the drawn op-amp, their locked limits and the pending list |
+| `doc/` | design review table, design notes, the notes of each block in `doc/notes/`, and the layout picture |

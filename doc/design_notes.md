@@ -2,7 +2,7 @@
 
 These notes keep what was learned while the whole circuit was built and repaired: the failures met, with their cause and fix, the figures over corners, crossings and mismatch, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and its bias lines (`opamp.md`), the bias generator's boost, start-up and supply rejection (`biasgen.md`), the sequencer and phase generator (`phasegen.md`), the sample-and-hold (`sh.md`), the sine fit (`measure.md`) and the noise estimate (`noise.md`).
 
-Every figure in these notes and in the block notes is from the schematic: no block is drawn or extracted yet, and the error model is not built. A figure names the run folder that made it where one was recorded (folders under `build/` or `/tmp` of this machine, which the project does not keep). A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
+The op-amp is drawn and extracted (op-amp notes, section Layout), and the section Drawn op-amp below and the op-amp notes' section Layout give figures with its extracted netlist in all four positions. Every other figure in these notes and in the block notes is from the schematic, and the error model is not built. A figure names the run folder that made it where one was recorded (folders under `build/` or `/tmp` of this machine, which the project does not keep). A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
 
 ## Whole filter
 
@@ -147,6 +147,48 @@ Two start-up runs of the first crossing run (ff_cold_high and fs_cold) stopped w
 | attenuation at 3.972 MHz | 5 | 32.64 dB | 32.53 dB | 0.06 dB |
 
 The start-up spread most likely comes from the boost copies, whose own mismatch leaves a boosted line a few millivolts off its branch's point for the 20 µA branch to work off. This was not traced further, and the currents stay within 5% by 3.9 µs in every sample. The nominal output offset of about 10 mV is systematic, and its source was not traced. Five samples give only a rough sigma, so treat the 9.8 mV as an estimate.
+
+## Drawn op-amp
+
+The op-amp was drawn by `layout/opamp.py` with the sizes left by the review repairs, and it passed DRC and LVS on the first layout that was checked. Its extracted netlist (capacitance only, with the fingers merged) now stands in all four positions of every bench. The op-amp notes give the floorplan, the checks, the extracted node capacitances and a table of every figure on the schematic and extracted. Every row and every project row still holds at tt, ss and ff (make corners, run build/corners), and the smallest loop margin in the filter is 52.7° (op-amp 21 in P1, ff), against 50.4° on the schematic.
+
+Phase margin at each position with the extracted op-amp (make corners, run build/corners):
+
+| Position | tt | ss | ff |
+|---|---|---|---|
+| op-amp 11 in P1 | 68.5° | 73.8° | 62.8° |
+| op-amp 11 in P2 | 98.1° | 102.4° | 94.9° |
+| op-amp 12 in P1 | 90.9° | 95.6° | 86.6° |
+| op-amp 12 in P2 | 79.7° | 83.9° | 75.1° |
+| op-amp 21 in P1 | 58.5° | 64.2° | 52.7° |
+| op-amp 21 in P2 | 100.1° | 105.0° | 96.3° |
+| op-amp 22 in P1 | 87.8° | 90.8° | 85.0° |
+| op-amp 22 in P2 | 77.9° | 80.9° | 74.4° |
+
+That run reused the folder build/corners, so a figure in the sections above that names build/corners comes from the earlier schematic run in that folder.
+
+### Magic's netlist ran three times slower
+
+Magic writes a device for each finger, so each op-amp had 48 transistors in place of 14, and a whole-filter bench took about 13 minutes at eight runs at once in place of about 7 (run /tmp/lead/corners_split, stopped). `make pex` now merges the parallel fingers of each device back into one device of ng fingers, with the same junction areas and every coupling capacitor, and both configurations sign off on that netlist through `extracted`. The wake bench at tt took 73 s of CPU time on it against 242 s on Magic's netlist, and read 0.032 mV against 0.034 mV (runs /tmp/lead/merge/wake_m and wake_x).
+
+### Crossings with the extracted op-amp
+
+The op-amp's benches and the start-up bench were run again at every crossing with the extracted op-amp (runs build/crossings/opamp and build/crossings/startup). The phase generator, the S/H and the whole filter's DC gain at the crossings were not run again.
+
+| Crossing | wake error | phase margin | op-amp gain | start-up | slowest line |
+|---|---|---|---|---|---|
+| ss_hot_low | 0.213 mV | 78.0° | 46.6 dB | 2.17 µs | 4.30 µs |
+| ss_cold_high | 0.283 mV | 79.5° | 70.6 dB | 1.65 µs | 2.52 µs |
+| ff_hot_low | 0.052 mV | 74.3° | 38.7 dB | 1.76 µs | 3.11 µs |
+| ff_cold_high | 0.094 mV | 76.2° | 70.7 dB | 1.18 µs | 1.79 µs |
+| sf_cold | 0.044 mV | 78.1° | 70.9 dB | 1.48 µs | 2.20 µs |
+| sf_hot | 0.015 mV | 76.5° | 44.5 dB | 1.96 µs | 3.37 µs |
+| fs_cold | 0.045 mV | 78.0° | 70.5 dB | 1.32 µs | 2.07 µs |
+| fs_hot | 0.012 mV | 76.2° | 41.8 dB | 1.92 µs | 3.86 µs |
+| ss_bcs | 0.054 mV | 75.7° | 59.0 dB | 1.68 µs | 3.43 µs |
+| ff_wcs | 0.142 mV | 78.3° | 70.4 dB | 1.63 µs | 2.51 µs |
+
+The figures differ from the schematic's table above by at most 0.08 mV of wake error, 0.9° of margin, 0.1 dB of gain and 0.01 µs of start-up. The op-amp gain still misses the project's 60 dB at 85 C and 3.0 V and at ss_bcs, as on the schematic, and stays on the pending list.
 
 ## CPU time
 

@@ -23,7 +23,7 @@ The boost ends 3.7 µs after the start of the ramp at tt, 4.5 µs at ss and 3.0 
 
 `benches/startup.sp` ramps VDD from zero in 1 µs with four enabled op-amps on the lines. They are followers of VCM into 2 pF, which gives the lines the filter's gate load. The bench reads the tail (XMT) and one top source (XP1) of op-amp 1 as device currents, and `settle_us` is the last instant at which either lies outside 5% of its value at the operating point. This is the time from the start of the ramp until the op-amps are ready. The bench differs from the filter in two ways. Its op-amps are held enabled, whereas the filter's are switched by EN and ENB in every period, so the kicks of those edges on the lines are not in its figure (the wake bench measures them on settled lines, as `bias_kick_mv`). The lines also lack the 40 fF wire estimate that the filter's top level puts on each, which is small beside their decoupling. The bench also prints, outside the row, the last instant at which each line lies outside 5 mV of its operating point (`lines_us` is the worst line).
 
-The bench names devices inside the op-amp schematic. If you replace the op-amp by an extracted netlist, you must rename `@n.xu1.xmt.nsg13_hv_nmos` and `@n.xu1.xp1.nsg13_hv_pmos` to the extracted devices for the bench to read the currents.
+The bench names devices inside the op-amp (`@n.xu1.xmt.nsg13_hv_nmos` and `@n.xu1.xp1.nsg13_hv_pmos`). The extracted op-amp that every bench simulates keeps these names, because `make pex` merges each device's fingers back into one device and gives it the name of its schematic device. If you simulate Magic's own netlist instead, with a device for each finger and numbered names, the bench cannot read the currents.
 
 | Figure | Circuit | Run | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -83,8 +83,77 @@ The off-half drift was taken from diagnostic copies of the function deck at ss (
 
 The figures are the mean over the five off halves from 3.0 to 3.4 us, and the first window (1.2 to 1.6 us) agrees within 130 mV before and 5 mV after.
 
+## Layout
+
+`make layout` runs `layout/opamp.py` in KLayout, which places the PDK's PCells (nmosHV, pmosHV, cmim, rppd, ptap1, ntap1) and types every wire as a rectangle. It writes `build/layout/opamp.gds`, which is not committed. The picture in `doc/opamp_layout.png` is written from it by `make layout-plot`.
+
+![op-amp layout](../opamp_layout.png)
+
+The transistors are placed in seven rows, from VSS at the bottom to VDD at the top, and the capacitors and the output resistor in a column at the right.
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| switches | XSN, XST, XMT | side by side, at the VSS tie |
+| sinks | XN1, XN2 | two-finger units ABBAABBA, a dummy at each end |
+| NMOS cascodes | XNC1, XNC2 | side by side, above their sinks |
+| input pair | XM1, XM2 | two-finger units ABBAABBA (common centroid), a dummy at each end |
+| PMOS cascodes | XPC1, XPC2 | side by side, below their top sources |
+| top sources | XP1, XP2 | two-finger units ABBAABBA, a dummy at each end |
+| top switch | XSP | at the VDD tie |
+
+Every finger keeps the schematic's finger width, and the inner strips carry the same nets as the schematic's drain and source areas. Each gate row is joined by a poly bar under the fingers, and every strip runs up on Metal1 to a Metal2 bus of its net above the row. Each net has its own bus level in a row, so buses never cross on one layer. A vertical Metal3 column for each net joins its buses from row to row, Metal4 runs join the capacitors to the columns, and the capacitors use Metal5 and TopMetal1. A dummy has its gate, source and drain on its rail, so LVS drops it. A substrate tie runs across the cell below and above every NMOS row, and an N-well tie below and above every PMOS row. The ports are Metal3 pins with labels at the end of their columns.
+
+The fold nodes run on columns placed symmetrically about the middle of the input pair. Because fold_a takes the first bus level of its rows and fold_b the second, the two nodes differ by 2.6 fF in the extraction (50.9 and 53.5 fF of wiring).
+
+### Checks
+
+| Check | Command | Result (run) |
+|---|---|---|
+| PDK DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc) |
+| LVS against `cells/opamp.spice` | `make lvs`, `signoff extract` | circuits match uniquely (build/signoff/opamp.extract) |
+| LU.b and wide-line spacing, own script | `make rules` | worst tie distance 15.88 um against 20 um, closest wide-line space 0.28 um on Metal2 against 0.24 um |
+
+Density rules are left out because the cell is a block without fill. `signoff run signoff/opamp.toml` runs the same deck, LVS and extraction (capacitance only) and judges the phase margin of the extracted op-amp on `benches/opamp_loop.sp`.
+
+The extraction adds 522 fF of wiring capacitance (signoff figure opamp.wiring_fF) over a cell of 14168 um2. The estimated wire loads that the schematic carried until the layout was drawn were 30 fF on OUT and 10 fF on each fold node, the mirror node, the tail and INN. The extraction gives these nodes more, mostly because the Metal3 columns are long.
+
+| Node | Estimate | Extracted |
+|---|---|---|
+| mirror | 10 fF | 81.4 fF |
+| tail | 10 fF | 60.0 fF |
+| fold_a, fold_b | 10 fF | 50.9, 53.5 fF |
+| OUT | 30 fF | 44.3 fF |
+| INN | 10 fF | 27.5 fF |
+
+The planted fault `tests/faults/no_cascode_tie.patch` leaves out the substrate tie between the NMOS cascodes and the input pair. The own script then reports 28.9 um at the lower edge of the input pair and fails. The PDK deck's LU.b passed with this fault in `signoff run` (run build/signoff/opamp/faults/no_cascode_tie), because it flags only an N+ area that lies wholly beyond 20 um of every tie, so the fault entry uses the own script.
+
+### The extracted op-amp in the filter
+
+Magic writes every finger as its own device, so its netlist has 48 transistors where the schematic has 14 (dummies included). `make pex` merges each set of parallel fingers back into one device of ng fingers, with the junction areas and perimeters of each net summed, drops the dummies, and gives each device the name and drain of its schematic device (`scripts/merge_fingers.py`). Both configurations sign off on that netlist through their `extracted` key, and signoff checks that it matches the schematic and keeps Magic's capacitance. It keeps every coupling capacitor of Magic's netlist.
+
+The table compares the schematic, with its estimated wire loads (the make corners run recorded in the design notes before the layout, build/corners), with the extracted op-amp in all four positions (make corners, run build/corners, and the start-up bench, run build/startup).
+
+| Figure | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff |
+|---|---|---|---|
+| wake error, error_mv | 2 mV | 0.047 / 0.428 / 0.160 mV | 0.032 / 0.449 / 0.111 mV |
+| phase margin, pm_deg | 55 deg | 76.4 / 79.0 / 73.2 deg | 77.1 / 79.6 / 74.1 deg |
+| unity-gain frequency, same loop | | 90.2 / 71.4 / 111.4 MHz | 91.3 / 72.3 / 112.8 MHz |
+| gain over VCM ± 0.35 V, gain_min_db | 60 dB | 67.4 / 67.5 / 61.5 dB | 67.4 / 67.5 / 61.5 dB |
+| smallest margin in the filter, op-amp 21 in P1 | 45 deg | 56.5 / 62.5 / 50.4 deg | 58.5 / 64.2 / 52.7 deg |
+| attenuation at 3.972 MHz | 28 dB | 32.64 / 33.22 / 32.35 dB | 32.66 / 33.22 / 32.34 dB |
+| attenuation at 4.974 MHz | 40 dB | 50.71 / 52.29 / 50.33 dB | 50.98 / 52.27 / 50.37 dB |
+| THD | -46 dBc (target -49) | -53.97 / -51.76 / -53.45 dBc | -54.16 / -51.65 / -53.64 dBc |
+| supply rejection | 20 dB | 20.63 / 21.21 / 20.64 dB | 20.86 / 21.22 / 20.51 dB |
+| output offset | | 10.3 / 9.0 / 14.1 mV | 12.1 / 10.3 / 16.7 mV |
+| start-up, settle_us | 10 us | 1.66 / 1.88 / 1.55 us | 1.65 / 1.88 / 1.55 us |
+| average power at tt | 20 mW | 14.76 mW | 14.74 mW |
+
+Every row and the project's own rows hold with the extracted op-amp, and no position of the filter came near 45 degrees, so neither the layout nor the circuit was changed for them. The wake error at ss rose by 0.02 mV and the output offset by 1.3 to 2.6 mV. The margins rose by 0.6 to 2.3 degrees, although the extraction gives the fold nodes and the mirror node several times the capacitance that the schematic estimated (table above). The cause of that small gain was not traced. On Magic's own netlist (a device for each finger), the phase margin at ff was 74.56 deg against 74.09 deg after the merge (signoff run of signoff/opamp.toml before and after the merge, build/signoff/opamp), and the wake error at tt was 0.034 mV against 0.032 mV (runs /tmp/lead/merge/wake_x and wake_m).
+
 ## Design failures met
 
+- With Magic's netlist, a device for each finger, the whole-filter benches ran about twice as long as before (about 13 minutes each at eight runs at once, run /tmp/lead/corners_split, stopped), and the wake bench at tt took 242 s of CPU time against 73 s once the fingers were merged (runs /tmp/lead/merge/wake_x and wake_m). `make pex` now merges the fingers (section The extracted op-amp in the filter).
+- The start-up bench reads the tail and a top source of op-amp 1 by their schematic names, and it stopped with an error on the first merged netlist, whose devices were numbered (run build/corners). The merge now gives each device its schematic name.
 - The top sources sat in triode with the first cascode bias (fold node 0.25 V below the switch), so the op-amp drew 1.6 mA and reached 163 MHz. VBPC was lowered to give the top sources about 0.45 V, and VBPC and VBNC now come from long diode-connected devices sized for about 0.1 V of margin above saturation at ss.
 - With the real bias generator and no decoupling, the gain-bandwidth fell from 217 MHz to 125 MHz, because the output and fold-node swings reached the bias lines and VCM through the gate capacitances. Every line and VCM now has its own cmim decoupling.
 - At 20 times the gate load, the wake kick on VBP and VBPC was 19 to 22 mV at tt. The top sources of one op-amp take about 0.16 pC from VBP at each edge, which is their gate capacitance times 0.5 V, because the switch-side node falls by about 0.5 V while the op-amp is off and the overlap capacitance adds to the channel charge. A cancelling cmim from EN or ENB to each line in every op-amp now removes most of the settled kick.
@@ -148,4 +217,4 @@ The wake error at ss rose from 0.43 mV to 1.47 mV (base_rows, a1_rows), because 
 - When EN falls, every output now moves down by 0.05 to 0.14 V before it floats, because the sinks stay on until the mirror node collapses. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
 - The kick cancellation capacitors (XCK1 to XCK4) are sized to the source and cascode devices. If you resize one of them, rerun `benches/opamp_wake.sp` at every corner and resize them.
 - The gain row misses at the hot, low-supply crossings (38.7 dB at ff_hot_low in make crossings, run build/crossings/blocks, and 57.9 dB at best after three attempts, run a1_gain). Reaching 60 dB there needs more headroom at the top of the swing than this op-amp has at 3.0 V, for example lower saturation voltages in the top source and cascode at the same current.
-- None of these figures come from an extracted layout.
+- The figures above the section Layout are from the schematic, with its estimated wire loads. Those of the section Layout name the extracted op-amp.
