@@ -169,7 +169,11 @@ That run reused the folder build/corners, so a figure in the sections above that
 
 ### Magic's netlist ran three times slower
 
-Magic writes a device for each finger, so each op-amp had 48 transistors in place of 14, and a whole-filter bench took about 13 minutes at eight runs at once in place of about 7 (run /tmp/lead/corners_split, stopped). `make pex` now merges the parallel fingers of each device back into one device of ng fingers, with the same junction areas and every coupling capacitor, and both configurations sign off on that netlist through `extracted`. The wake bench at tt took 73 s of CPU time on it against 242 s on Magic's netlist, and read 0.032 mV against 0.034 mV (runs /tmp/lead/merge/wake_m and wake_x).
+Magic writes a device for each finger, so each op-amp had 128 transistors in place of 14, and a whole-filter bench took about 13 minutes at eight runs at once in place of about 7 (run /tmp/lead/corners_split, stopped). `make pex` now merges the parallel fingers of each device back into one device of ng fingers, with the same junction areas and every coupling capacitor, and both configurations sign off on that netlist through `extracted`. The wake bench at tt took 73 s of CPU time on it against 242 s on Magic's netlist, and read 0.032 mV against 0.034 mV (runs /tmp/lead/merge/wake_m and wake_x).
+
+### The top-switch fault no longer reached the wake row
+
+The planted fault that narrows the op-amp's top switch patched only `cells/opamp.spice`. With the layout drawn, signoff refused that schematic against the unchanged extraction, so the wake row gave no figure and the fault was not caught (sign-off run of `.ci/run` on a clean clone of commit c15ece8). The patch now narrows the switch in `layout/opamp.py` too, and the fault entry rebuilds the extracted netlist with `make pex`. The wake error then reads 40.1 to 83.3 mV against the 2 mV row (run build/signoff/balfilt/faults/narrow_top_switch).
 
 ### Crossings with the extracted op-amp
 

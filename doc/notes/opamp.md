@@ -20,7 +20,7 @@ The phase generator's complex gate makes ENX, the complement of the bias enable.
 
 The wake bench (`benches/opamp_wake.sp`) drives EN and ENB through the filter's own phase generator, with four op-amps on one enable pair and the 60 fF enable wires of the top level. The requests come from sources through 1 kohm, and P1, P2 and SH carry the phase generator bench's load estimates (1.5 pF and 0.15 pF). HOLDR keeps the bias on for the set-up and for a 200 ns on-phase after each wake, which gives the settled value, and each wake follows a normal off half. The input steps by 0.5 V in the middle of that off half, so the output must rise by 0.5 V after the first wake and fall by 0.5 V after the second. `error_mv` is the worse of the two errors 15 ns after the wake edge (`error_up_mv`, `error_down_mv`), and `drift_up_mv` and `drift_down_mv` give the output's move during the off half before the step.
 
-With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources. With the VBPC diode of attempt 1 in the section Gain at 85 C and 3.0 V, the same fault gave 50.7 mV and 0.43 mV at tt (run fault_narrow_tt under /tmp/h-opamp2/).
+With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources. With the VBPC diode of attempt 1 in the section Gain at 85 C and 3.0 V, the same fault gave 50.7 mV and 0.43 mV at tt (run fault_narrow_tt under /tmp/h-opamp2/). Since the op-amp is drawn, the patch narrows the switch in the layout script as well as in the schematic, and the fault entry rebuilds the extracted netlist (`make pex`). signoff refuses a schematic that the extraction does not match, so a patch to the schematic alone gave no figure. With both patched, the wake error read 40.1 to 83.3 mV over tt, ss and ff (83.3 mV at ss, run build/signoff/balfilt/faults/narrow_top_switch, extracted).
 
 ## Figures
 
@@ -125,11 +125,11 @@ The extraction adds 522 fF of wiring capacitance (signoff figure opamp.wiring_fF
 | OUT | 30 fF | 44.3 fF |
 | INN | 10 fF | 27.5 fF |
 
-The planted fault `tests/faults/no_cascode_tie.patch` leaves out the substrate tie between the NMOS cascodes and the input pair. The own script then reports 28.9 um at the lower edge of the input pair and fails. The PDK deck's LU.b passed with this fault in `signoff run` (run build/signoff/opamp/faults/no_cascode_tie), because it flags only an N+ area that lies wholly beyond 20 um of every tie, so the fault entry uses the own script.
+The planted fault `tests/faults/no_cascode_tie.patch` leaves out the substrate tie between the NMOS cascodes and the input pair. The own script then reports 28.9 um at the lower edge of the input pair and fails. The PDK deck's LU.b passed with this fault, in a `signoff run` of the fault against the drc check made while the fault entry was written, because it flags only an N+ area that lies wholly beyond 20 um of every tie, so the fault entry uses the own script.
 
 ### The extracted op-amp in the filter
 
-Magic writes every finger as its own device, so its netlist has 48 transistors where the schematic has 14 (dummies included). `make pex` merges each set of parallel fingers back into one device of ng fingers, with the junction areas and perimeters of each net summed, drops the dummies, and gives each device the name and drain of its schematic device (`scripts/merge_fingers.py`). Both configurations sign off on that netlist through their `extracted` key, and signoff checks that it matches the schematic and keeps Magic's capacitance. It keeps every coupling capacitor of Magic's netlist.
+Magic writes every finger as its own device, so its netlist has 128 transistors, 12 of them dummy fingers, where the schematic has 14. `make pex` merges each set of parallel fingers back into one device of ng fingers, with the junction areas and perimeters of each net summed, drops the dummies, and gives each device the name and drain of its schematic device (`scripts/merge_fingers.py`). Both configurations sign off on that netlist through their `extracted` key, and signoff checks that it matches the schematic and keeps Magic's capacitance. It keeps every coupling capacitor of Magic's netlist.
 
 The table compares the schematic, with its estimated wire loads (the make corners run recorded in the design notes before the layout, build/corners), with the extracted op-amp in all four positions (make corners, run build/corners, and the start-up bench, run build/startup).
 
@@ -148,7 +148,7 @@ The table compares the schematic, with its estimated wire loads (the make corner
 | start-up, settle_us | 10 us | 1.66 / 1.88 / 1.55 us | 1.65 / 1.88 / 1.55 us |
 | average power at tt | 20 mW | 14.76 mW | 14.74 mW |
 
-Every row and the project's own rows hold with the extracted op-amp, and no position of the filter came near 45 degrees, so neither the layout nor the circuit was changed for them. The wake error at ss rose by 0.02 mV and the output offset by 1.3 to 2.6 mV. The margins rose by 0.6 to 2.3 degrees, although the extraction gives the fold nodes and the mirror node several times the capacitance that the schematic estimated (table above). The cause of that small gain was not traced. On Magic's own netlist (a device for each finger), the phase margin at ff was 74.56 deg against 74.09 deg after the merge (signoff run of signoff/opamp.toml before and after the merge, build/signoff/opamp), and the wake error at tt was 0.034 mV against 0.032 mV (runs /tmp/lead/merge/wake_x and wake_m).
+Every row and the project's own rows hold with the extracted op-amp, and every position of the filter keeps at least 52.7 degrees against 45, so neither the layout nor the circuit was changed for them. The wake error at ss rose by 0.02 mV and the output offset by 1.3 to 2.6 mV. The margins rose by 0.6 to 2.3 degrees, although the extraction gives the fold nodes and the mirror node several times the capacitance that the schematic estimated (table above). The cause of that small gain was not traced. On Magic's own netlist (a device for each finger), the phase margin at ff was 74.56 deg against 74.09 deg after the merge (signoff run of signoff/opamp.toml before and after the merge, build/signoff/opamp), and the wake error at tt was 0.034 mV against 0.032 mV (runs /tmp/lead/merge/wake_x and wake_m).
 
 ## Design failures met
 
