@@ -213,3 +213,7 @@ Times are the wall time of each ngspice run in the sign-off run of `.ci/run` on 
 | opamp_gain, opamp_loop, noise | | 16 s or less | | |
 
 The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (user, from `/usr/bin/time`), the install, the tests and the two planted faults included (the faults took 96 s). The plan's budget was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores. Against the first cut, the sign-off gained the supply-rejection bench at three corners, the gain bench, a longer function bench (4.2 µs in place of 3.4 µs), and a wake bench that drives the phase generator and steps both ways (66 to 101 s in place of 7 s, run again at every corner by the planted top-switch fault). The sign-off run of `.ci/run` on a clean clone of commit 1f269ab, on a machine with no other ngspice run, took 15 min 34 s of wall time (CPU time not measured), of which the spec check took 841 s and the planted faults 73 s.
+
+### With the extracted op-amp
+
+The sign-off run of `.ci/run` on a clean clone of commit c15ece8, with the extracted op-amp (fingers merged) in every bench and no other ngspice run on the machine, took 16 min 48 s of wall time and 109.8 min of CPU time (user, from `/usr/bin/time`, the install and the tests included). Its spec check took 928 s, and its faults check failed after 54 s (section The top-switch fault no longer reached the wake row), so the run stopped before `signoff/opamp.toml`, which takes about 12 s on its own. The longest runs were tone_5m (359 to 384 s) and tone_4m (352 to 364 s), and the wake bench took 66 to 84 s. These are close to the schematic's times in the table above, which were taken with more runs sharing the machine. Magic's netlist with a device for each finger would have roughly doubled them (section Magic's netlist ran three times slower).
