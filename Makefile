@@ -9,6 +9,8 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 OPAMP_GDS := build/layout/opamp.gds
 OPAMP_NETLIST := build/layout/opamp.spice
+# merged is emptied so that the match runs before the merged netlist exists
+EXTRACT := signoff extract signoff/opamp.toml -D merged= opamp
 FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
 BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
 CORNERS := tt,ss,ff
@@ -55,13 +57,13 @@ drc: layout
 
 # Magic's extraction matched against cells/opamp.spice, written to build/extracted/opamp.spice
 lvs: layout
-	signoff extract signoff/opamp.toml -D merged= opamp
+	$(EXTRACT)
 
 # The same netlist with each device's fingers merged back, which simulates three times faster
 pex: $(OPAMP_NETLIST)
 
 $(OPAMP_NETLIST): $(OPAMP_GDS) cells/opamp.spice scripts/merge_fingers.py
-	signoff extract signoff/opamp.toml -D merged= opamp
+	$(EXTRACT)
 	$(PYTHON) scripts/merge_fingers.py build/extracted/opamp.spice cells/opamp.spice $@
 
 # Latch-up tie distance and wide-line spacing, measured by the project's own script

@@ -145,7 +145,6 @@ class Row:
         self.bus_y = {net: finger_top + 0.6 + index * LEVEL + BUS / 2 for index, net in enumerate(self.buses)}
         self.heights = {net: 0.32 if index == 0 else BUS for index, net in enumerate(self.gates)}
         self.top = finger_top + 0.6 + len(self.buses) * LEVEL - 0.4
-        self.bottom = y - self.depth
         self.spans = {}
 
         for device in self.devices:

@@ -38,7 +38,7 @@ The op-amp is drawn and extracted, and every bench simulates its extracted netli
 | model against transistors at 4 MHz | ≤ 1.5 dB | | | | not built (pending) |
 | sequencer bench, reset test, flow slack and violations | 0 | | | | not built (pending) |
 
-The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist. The design notes compare every figure with the schematic's.
+The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist (sign-off run of `.ci/run` on a clean clone of commit c416216). The design notes compare every figure with the schematic's.
 
 The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (run `build/corners`, extracted op-amp). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
 

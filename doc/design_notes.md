@@ -150,7 +150,7 @@ The start-up spread most likely comes from the boost copies, whose own mismatch 
 
 ## Drawn op-amp
 
-The op-amp was drawn by `layout/opamp.py` with the sizes left by the review repairs, and it passed DRC and LVS on the first layout that was checked. Its extracted netlist (capacitance only, with the fingers merged) now stands in all four positions of every bench. The op-amp notes give the floorplan, the checks, the extracted node capacitances and a table of every figure on the schematic and extracted. Every row and every project row still holds at tt, ss and ff (make corners, run build/corners), and the smallest loop margin in the filter is 52.7° (op-amp 21 in P1, ff), against 50.4° on the schematic.
+The op-amp was drawn by `layout/opamp.py` with the sizes left by the review repairs. The first DRC run found vias off the 5 nm grid (op-amp notes, section Design failures met), and after that fix it passed DRC and matched in LVS. Its extracted netlist (capacitance only, with the fingers merged) now stands in all four positions of every bench. The op-amp notes give the floorplan, the checks, the extracted node capacitances and a table of every figure on the schematic and extracted. Every row and every project row still holds at tt, ss and ff (make corners, run build/corners), and the smallest loop margin in the filter is 52.7° (op-amp 21 in P1, ff), against 50.4° on the schematic.
 
 Phase margin at each position with the extracted op-amp (make corners, run build/corners):
 

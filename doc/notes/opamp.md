@@ -103,7 +103,7 @@ The transistors are placed in seven rows, from VSS at the bottom to VDD at the t
 
 Every finger keeps the schematic's finger width, and the inner strips carry the same nets as the schematic's drain and source areas. Each gate row is joined by a poly bar under the fingers, and every strip runs up on Metal1 to a Metal2 bus of its net above the row. Each net has its own bus level in a row, so buses never cross on one layer. A vertical Metal3 column for each net joins its buses from row to row, Metal4 runs join the capacitors to the columns, and the capacitors use Metal5 and TopMetal1. A dummy has its gate, source and drain on its rail, so LVS drops it. A substrate tie runs across the cell below and above every NMOS row, and an N-well tie below and above every PMOS row. The ports are Metal3 pins with labels at the end of their columns.
 
-The fold nodes run on columns placed symmetrically about the middle of the input pair. Because fold_a takes the first bus level of its rows and fold_b the second, the two nodes differ by 2.6 fF in the extraction (50.9 and 53.5 fF of wiring).
+The fold nodes run on columns at x = 19 and 27 um, symmetric about x = 23 um, which is 1 um to the right of the middle of the input pair. fold_a takes the first bus level of its rows and fold_b the second, and the two nodes differ by 2.6 fF in the extraction (50.9 and 53.5 fF of wiring).
 
 ### Checks
 
@@ -111,11 +111,11 @@ The fold nodes run on columns placed symmetrically about the middle of the input
 |---|---|---|
 | PDK DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc) |
 | LVS against `cells/opamp.spice` | `make lvs`, `signoff extract` | circuits match uniquely (build/signoff/opamp.extract) |
-| LU.b and wide-line spacing, own script | `make rules` | worst tie distance 15.88 um against 20 um, closest wide-line space 0.28 um on Metal2 against 0.24 um |
+| LU.b and wide-line spacing, own script | `make rules` | worst tie distance 15.88 um against 20 um, closest wide-line space 0.28 um on Metal2 against 0.24 um (`make test` of `.ci/run` on commit c416216) |
 
 Density rules are left out because the cell is a block without fill. `signoff run signoff/opamp.toml` runs the same deck, LVS and extraction (capacitance only) and judges the phase margin of the extracted op-amp on `benches/opamp_loop.sp`.
 
-The extraction adds 522 fF of wiring capacitance (signoff figure opamp.wiring_fF) over a cell of 14168 um2. The estimated wire loads that the schematic carried until the layout was drawn were 30 fF on OUT and 10 fF on each fold node, the mirror node, the tail and INN. The extraction gives these nodes more, mostly because the Metal3 columns are long.
+The extraction adds 522 fF of wiring capacitance (signoff figure opamp.wiring_fF) over a cell of 14168 um2. The estimated wire loads that the schematic carried until the layout was drawn were 30 fF on OUT and 10 fF on each fold node, the mirror node, the tail and INN. The extraction gives each of these nodes more. The breakdown by layer was not taken.
 
 | Node | Estimate | Extracted |
 |---|---|---|
@@ -152,6 +152,7 @@ Every row and the project's own rows hold with the extracted op-amp, and every p
 
 ## Design failures met
 
+- The first DRC run of the layout found 800 Via1 shapes off the 5 nm grid, because via centres were computed from PCell strip positions and halved sizes. Every coordinate is now snapped to the 5 nm grid before it is drawn, and the next run found no violation (runs under /tmp/lead/lay, where the second report replaced the first).
 - With Magic's netlist, a device for each finger, the whole-filter benches ran about twice as long as before (about 13 minutes each at eight runs at once, run /tmp/lead/corners_split, stopped), and the wake bench at tt took 242 s of CPU time against 73 s once the fingers were merged (runs /tmp/lead/merge/wake_x and wake_m). `make pex` now merges the fingers (section The extracted op-amp in the filter).
 - The start-up bench reads the tail and a top source of op-amp 1 by their schematic names, and it stopped with an error on the first merged netlist, whose devices were numbered (run build/corners). The merge now gives each device its schematic name.
 - The top sources sat in triode with the first cascode bias (fold node 0.25 V below the switch), so the op-amp drew 1.6 mA and reached 163 MHz. VBPC was lowered to give the top sources about 0.45 V, and VBPC and VBNC now come from long diode-connected devices sized for about 0.1 V of margin above saturation at ss.
