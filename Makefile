@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/balfilt.toml
 CROSSING_CONFIG := benches/crossings.toml
 RECORD_CONFIG := benches/records.toml
+DUTY_CONFIG := benches/duty_sweep.toml
 JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,13 +15,14 @@ EXTRACT := signoff extract signoff/opamp.toml -D merged= opamp
 FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
 BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
 CORNERS := tt,ss,ff
+MODEL_CORNERS := tt ss ff
 CROSSINGS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_bcs,ff_wcs
 SIM := signoff sim -j $(JOBS)
 # Print one table from several, keeping the first header only
 JOIN_TABLES := awk 'FNR <= 2 && NR > FNR { next } { print }'
 export TMPDIR := /tmp
 
-.PHONY: all seq biquads layout drc lvs pex rules layout-plot typ corners mismatch crossings positions test pytest signoff clean
+.PHONY: FORCE all seq biquads layout drc lvs pex rules layout-plot logic flow model typ corners mismatch crossings positions duty-sweep datasheet test pytest signoff clean
 
 all: seq layout
 
@@ -73,6 +75,14 @@ rules: layout
 layout-plot: layout
 	$(PYTHON) layout/plot.py $(OPAMP_GDS) doc/opamp_layout.png
 
+# Sequencer slot-table bench and netlist reset test in Icarus
+logic: build/seq/balfilt_seq.v
+	bash benches/logic/run.sh
+
+# Sequencer through the stock OpenROAD flow: slack and violations of the routed layout
+flow:
+	flow/run.sh
+
 # Whole filter at the typical corner, one ngspice run a core
 typ: seq pex
 	@$(SIM) $(CONFIG) $(FILTER_BENCHES) --corner tt --out build/typ; status=$$?; \
@@ -99,6 +109,25 @@ crossings: seq pex
 # Loop gain of each op-amp in its place in the filter, in P1 and P2
 positions: pex
 	$(SIM) $(RECORD_CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
+
+# Supply power at tt for 4 to 8 bias-on slots; a failed point is tabled, not gated
+duty-sweep: seq pex
+	@$(SIM) $(DUTY_CONFIG) power_duty --corner tt --at bias_slots=4,5,6,7,8 --out build/duty_sweep || \
+		echo "duty-sweep: some runs failed; they are listed as failed"
+	$(PYTHON) scripts/duty_sweep.py build/duty_sweep
+
+# Error and noise model at each sign-off corner, on its block benches (build/model/CORNER)
+model: seq pex
+	$(MAKE) -j3 $(MODEL_CORNERS:%=build/model/%.json)
+
+build/model/%.json: FORCE
+	$(PYTHON) -m balfilt.model --corner $* --json $@
+
+FORCE:
+
+# Datasheet from the last sign-off run's values and the model
+datasheet: model
+	$(PYTHON) scripts/datasheet.py build/signoff/balfilt/spec/values.csv --model $(MODEL_CORNERS:%=build/model/%.json)
 
 test: pytest rules signoff
 

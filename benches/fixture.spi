@@ -23,6 +23,9 @@ RIN vin_src vin 50
 
 Xdut vin vout vcm mclk rstn duty0 duty1 hold vdd vddd 0 balfilt
 
+* 2 pF load at VOUT, the input that reads it
+XLOAD vout 0 cap_cmim w=36.5u l=36.5u
+
 * A 1 Tohm shunt on every node lets the operating point solve the floating capacitor plates
 * and switch-side nodes. It leaks about 2 pA, which moves a 1 pF node by 0.1 uV in a period.
 .option rshunt=1e12

@@ -38,7 +38,7 @@ noise v(out) vsig dec 20 1k 10G 1
 setplot noise2
 let opamp_sampled_uvrms = onoise_total * 1e6
 echo "opamp_sampled_uvrms = $&opamp_sampled_uvrms"
-echo "op-amp noise from .noise in closed loop, to be sampled and folded with kT/C by balfilt.noise"
+echo "op-amp noise from .noise in closed loop, to be sampled and folded with kT/C by the error model"
 
 * Write every contribution, so that the post script can check each one for a negative density.
 setplot noise1

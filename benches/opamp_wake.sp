@@ -131,6 +131,14 @@ if missing eq 0
       let kick = kick + (line_kick - kick) * (line_kick gt kick)
     end
     echo "wake $sign at $&edge_ns ns: output step $&step mV, off-half drift $&drift mV, virtual ground $&ground mV from VCM before the wake"
+
+    * settling curve for the error model
+    foreach delay 4 6 8 10 12 14 15 16 18 20 24 28
+      let t_curve = t_wake + $delay * 1e-9
+      meas tran v_curve find v(out1) at=$&t_curve > /dev/null
+      let curve_mv = 1000 * abs(v_curve - v_final)
+      echo "wake $sign curve at $delay ns: $&curve_mv mV"
+    end
   end
 
   let error_mv = error_up + (error_down - error_up) * (error_down gt error_up)

@@ -93,6 +93,20 @@ if missing eq 0
   echo "en_after_sh_ns = $&en_after_sh"
   echo "en_after_p2_ns = $&en_after_p2"
   echo "edge_ns = $&edge_ns"
+
+  * each edge after its request edge, for the error model
+  let period = 69.9e-9
+  let slot = period / 8
+  let first = 2e-9 + period
+  let sh_fall_delay = 1e9 * (sh_fall - first)
+  let en_rise_delay = 1e9 * (en_rise - first)
+  let p1_rise_delay = 1e9 * (p1_rise - first)
+  let p1_fall_delay = 1e9 * (p1_fall - first - 2 * slot)
+  let p2_rise_delay = 1e9 * (p2_rise - first - 2 * slot)
+  let p2_fall_delay = 1e9 * (p2_fall - first - 4 * slot)
+  let en_fall_delay = 1e9 * (en_fall - first - 4 * slot)
+  let sh_rise_delay = 1e9 * (sh_rise - first - 4 * slot)
+  echo "edges after their requests: sh_fall $&sh_fall_delay en_rise $&en_rise_delay p1_rise $&p1_rise_delay p1_fall $&p1_fall_delay p2_rise $&p2_rise_delay p2_fall $&p2_fall_delay en_fall $&en_fall_delay sh_rise $&sh_rise_delay ns"
 else
   echo "phasegen: $&missing crossings not found, no figures printed"
 end

@@ -2,9 +2,11 @@ balfilt supply power at 50% bias duty
 .include $ROOT/benches/fixture.spi
 
 VSRC vin_src 0 {vdd/2}
-VDUTY0 duty0 0 0
-VDUTY1 duty1 0 0
-VHOLD hold 0 0
+* bias-on slots of 8: 4 to 7 set DUTY, 8 asserts HOLD
+.param bias_slots=4
+VDUTY0 duty0 0 {bias_slots == 5 || bias_slots == 7 ? vddd : 0}
+VDUTY1 duty1 0 {bias_slots == 6 || bias_slots == 7 ? vddd : 0}
+VHOLD hold 0 {bias_slots == 8 ? vddd : 0}
 
 .control
 set num_threads=1

@@ -1,0 +1,106 @@
+"""Block benches of the error model"""
+
+import pytest
+
+from balfilt import blocks
+
+NETLIST = """\
+* two cells
+.subckt biquad1 IN X1 O1 X2 O2 VCM P1 P1B P2 P2B VDD VSS
+XC1 X1 O1 cap_cmim w=8.11u l=8.11u
+XC2 X1 O1 cap_cmim w=8.11u l=4u
+XW1 X1 VSS cparasitic c=20f
+.ends biquad1
+.subckt sh VIN HOLD SH SHB VDD VSS
+XC1 HOLD VSS cap_cmim w=22.35u l=22.35u
+.ends sh
+"""
+
+
+def test_numbers_with_scale_and_unit():
+    assert blocks.si_value("8.11u") == pytest.approx(8.11e-6)
+    assert blocks.si_value("20f") == pytest.approx(20e-15)
+    assert blocks.si_value("1meg") == pytest.approx(1e6)
+    assert blocks.si_value("2.5") == 2.5
+    with pytest.raises(blocks.BenchError):
+        blocks.si_value("u8")
+
+
+def test_cmim_instances_of_a_cell():
+    cells = blocks.subcircuits(NETLIST)
+    caps, wires = blocks.cmim_instances(cells, "biquad1")
+    assert caps == [("X1", "O1", pytest.approx(8.11), pytest.approx(8.11)),
+                    ("X1", "O1", pytest.approx(8.11), pytest.approx(4.0))]
+    assert wires == [("X1", pytest.approx(20e-15))]
+
+
+def test_missing_cell_fails():
+    with pytest.raises(blocks.BenchError, match="biquad2"):
+        blocks.cmim_instances(blocks.subcircuits(NETLIST), "biquad2")
+
+
+def test_figure_must_be_printed_once():
+    log = "gm_ms = 4.57\ncin_ff = 298\ncin_ff = 300\n"
+    assert blocks.figure(log, "gm_ms", "bench") == 4.57
+    with pytest.raises(blocks.BenchError, match="2 lines"):
+        blocks.figure(log, "cin_ff", "bench")
+    with pytest.raises(blocks.BenchError, match="0 lines"):
+        blocks.figure(log, "go_us", "bench")
+
+
+def charge_log(slope_in, slope_o1, slope_o2, plate):
+    """A branch bench log with given charge slopes (fF/V), levels as the deck steps them."""
+    swing = blocks.SWING
+    steps = {0: (0, 0, 0), 1: (swing, 0, 0), 2: (-swing, 0, 0), 3: (0, swing, 0),
+             4: (0, -swing, 0), 5: (0, 0, swing), 6: (0, 0, -swing)}
+    lines = []
+    for level, (vin, vo1, vo2) in steps.items():
+        for section in (1, 2):
+            x1 = -slope_in * vin - slope_o2 * vo2 + 3.0
+            x2 = slope_o1 * vo1 + 40.0
+            vcm = -plate * (vin + vo2) + 1.0
+            for node, value in ((f"x{section}1", x1), (f"x{section}2", x2), (f"cm{section}", vcm)):
+                lines.append(f"charge {node} level {level} = {value} fC")
+    return "\n".join(lines) + "\n"
+
+
+def test_branch_slopes_have_their_signs(tmp_path, monkeypatch):
+    # G and C invert, A does not, and a plate gives its charge to VCM at reset
+    log = charge_log(slope_in=495.0, slope_o1=1006.0, slope_o2=424.0, plate=39.0)
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: log)
+    monkeypatch.setattr(blocks, "nominal_header", lambda header, folder: header)
+    slopes = blocks.branch_charges(tmp_path, "header", "netlist")
+    assert slopes["G1"] == pytest.approx(495e-15)
+    assert slopes["C2"] == pytest.approx(424e-15)
+    assert slopes["A1"] == pytest.approx(1006e-15)
+    assert slopes["plate G2"] == pytest.approx(39e-15)
+    assert slopes["plate C1"] == pytest.approx(39e-15)
+
+
+def test_short_branch_log_fails(tmp_path, monkeypatch):
+    log = "\n".join(charge_log(495.0, 1006.0, 424.0, 39.0).splitlines()[:-1])
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: log)
+    monkeypatch.setattr(blocks, "nominal_header", lambda header, folder: header)
+    with pytest.raises(blocks.BenchError, match="41 charges"):
+        blocks.branch_charges(tmp_path, "header", "netlist")
+
+
+def test_nominal_header_drops_only_the_cmim_draw(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOShv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n")
+    text = blocks.nominal_header(header, tmp_path / "run").read_text()
+    assert "mos_tt_mismatch" in text
+    assert "cap_typ\n" in text and "cap_typ_mismatch" not in text
+
+
+def test_deck_includes_are_inlined_and_cells_dropped():
+    text = blocks.expand(".include $ROOT/benches/fixture.spi\n")
+    assert ".subckt balfilt " in text.lower()
+    assert "cells/biquad1.spice" not in text
+    assert "$ROOT" not in text and "$PDK_ROOT" not in text
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path):
+    body = "* broken\nR1 a 0 1k\n.control\nrun\nlet x = nosuchvector\n.endc\n.end\n"
+    with pytest.raises(blocks.BenchError, match="ngspice failed"):
+        blocks.run_deck("broken", body, tmp_path, [])

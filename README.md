@@ -73,7 +73,7 @@ The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes th
 
 ## Using it
 
-You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic and Netgen, Python 3.11 with numpy, scipy and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with numpy, scipy, matplotlib and the klayout module, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
 
 | Command | What it does |
 |---|---|
@@ -91,6 +91,11 @@ You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic and Ne
 | `make pex` | writes the extracted op-amp with its fingers merged to `build/layout/opamp.spice`, the netlist that every bench simulates |
 | `make rules` | measures LU.b and the wide-line spacing of the op-amp layout (`python3 -m balfilt.rules`) |
 | `make layout-plot` | writes the layout picture `doc/opamp_layout.png` (`layout/plot.py`) |
+| `make logic` | runs the sequencer's testbench on the RTL and its reset test on the synthesised netlist in Icarus (`benches/logic/`) |
+| `make flow` | takes the sequencer through the kit's stock OpenROAD flow and prints its slack at the slow and fast corners and its violations (`flow/run.sh`) |
+| `make model` | runs the error and noise model at tt, ss and ff on its block benches (`python3 -m balfilt.model`, run folders `build/model/`) |
+| `make datasheet` | runs the model and writes `doc/datasheet.md` and its plots from the last sign-off run (`scripts/datasheet.py`) |
+| `make duty-sweep` | runs the power bench at tt for every bias duty, DUTY 0 to 3 and HOLD, into `doc/duty_sweep.md` and `doc/power_duty.png` (`scripts/duty_sweep.py`, run `build/duty_sweep`) |
 
 The simulation targets run one ngspice run a core (set `JOBS=N` to change that), write their runs under `build/`, and end by printing the table of their figures.
 
@@ -102,9 +107,10 @@ The simulation targets run one ngspice run a core (set `JOBS=N` to change that),
 |---|---|
 | `cells/` | one block a file: `sh`, `opamp`, `biasgen`, `biquad1`, `biquad2` (generated), `phasegen`, and the top `balfilt` |
 | `rtl/balfilt_seq.sv` | the sequencer |
+| `flow/` | the sequencer's OpenROAD flow: its script, configuration and constraints |
 | `layout/` | the op-amp layout script and the script of its picture |
-| `scripts/` | the generators of the biquads and of the sequencer netlist, and the finger merge of the extracted op-amp |
-| `benches/` | plain ngspice decks, one for each row of the specification and a few for the design notes, and the configurations of the crossings and of the benches without a row |
-| `balfilt/` | the measurement code (sine fit, sample picker, ideal response, noise estimate) and the layout rule script |
+| `scripts/` | the generators of the biquads and of the sequencer netlist, the finger merge of the extracted op-amp, and the datasheet and duty-sweep scripts |
+| `benches/` | plain ngspice decks, one for each row of the specification and a few for the design notes, the error model's block decks (`benches/model/`), the sequencer's testbenches (`benches/logic/`), and the configurations of the crossings, the duty sweep and the benches without a row |
+| `balfilt/` | the error and noise model and its block benches, the measurement code (sine fit, sample picker, ideal response, `.noise` reader) and the layout rule script |
 | `signoff/` | the sign-off configurations of the filter and of the drawn op-amp, their locked limits and the pending list |
-| `doc/` | design review table, design notes, the notes of each block in `doc/notes/`, and the layout picture |
+| `doc/` | the datasheet (generated), design review table, design notes, the notes of each block and of the model in `doc/notes/`, the duty sweep, and the plots |

@@ -1,8 +1,8 @@
 # balfilt design notes
 
-These notes keep what was learned while the whole circuit was built and repaired: the failures met, with their cause and fix, the figures over corners, crossings and mismatch, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and its bias lines (`opamp.md`), the bias generator's boost, start-up and supply rejection (`biasgen.md`), the sequencer and phase generator (`phasegen.md`), the sample-and-hold (`sh.md`), the sine fit (`measure.md`) and the noise estimate (`noise.md`).
+These notes keep what was learned while the whole circuit was built and repaired: the failures met, with their cause and fix, the figures over corners, crossings and mismatch, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and its bias lines (`opamp.md`), the bias generator's boost, start-up and supply rejection (`biasgen.md`), the sequencer and phase generator (`phasegen.md`), the sample-and-hold (`sh.md`), the sine fit (`measure.md`), the noise estimate (`noise.md`) and the error and noise model (`model.md`).
 
-The op-amp is drawn and extracted (op-amp notes, section Layout), and the section Drawn op-amp below and the op-amp notes' section Layout give figures with its extracted netlist in all four positions. Every other figure in these notes and in the block notes is from the schematic, and the error model is not built. A figure names the run folder that made it where one was recorded (folders under `build/` or `/tmp` of this machine, which the project does not keep). A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
+The op-amp is drawn and extracted (op-amp notes, section Layout), and the section Drawn op-amp below and the op-amp notes' section Layout give figures with its extracted netlist in all four positions. Every other figure in these notes and in the block notes is from the schematic, except those of the section Error model, which say what they come from. A figure names the run folder that made it where one was recorded (folders under `build/` or `/tmp` of this machine, which the project does not keep). A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
 
 ## Whole filter
 
@@ -45,6 +45,10 @@ The sine fit first required the first and last sample to lie a whole period apar
 ### The power benches read a supply they had not saved
 
 The power and duty decks computed power from `v(vdd)[0]` but saved only the supply currents, so the first sign-off run gave no power figure. Both decks now save the two supply voltages as well.
+
+### VOUT had no load
+
+The whole-filter benches had left VOUT unloaded, although the ports table gives it 2 pF and the position bench loads it so. This was found while the error model was built, whose parameters read the bench fixture. The fixture now loads VOUT with a 2 pF cmim (`XLOAD`). In two runs of a diagnostic copy of the `tone_5m` deck at tt (runs `/tmp/lead/diag/run5`, no load, and `/tmp/lead/diag/run5L`, with the load), VOUT's amplitude at the sampling instants fell by 0.35%. Every whole-filter figure of these notes that names a run before this change is without the load.
 
 ### Simulator tolerances
 

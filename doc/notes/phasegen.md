@@ -63,6 +63,28 @@ An early phase SHE for a lower-plate switch on the hold capacitor was built (com
 
 SHE closed the lower plate in the first nanosecond of P1, after EN had started to rise. Nothing reads the hold node there, and its charge is kept while the lower plate floats.
 
+## Sequencer sign-off
+
+The sequencer has its own testbench, a reset test and a pass through the kit's stock OpenROAD flow. `make logic` runs the first two (`benches/logic/run.sh`) and `make flow` the third (`flow/run.sh`). In `signoff/balfilt.toml` they are the command benches `logic` and `flow`, which run once and not at each corner.
+
+`benches/logic/seq_tb.sv` checks the RTL in Icarus against a reference model of the slot table, which is written apart from the RTL as a counter and a table of the requests that are high in each slot. Inputs change on the falling edge of MCLK, and the outputs are checked 1 ns after each rising edge. The bench covers every DUTY value with HOLD low and high, reset asserted for one and for three edges in each of the eight slots, a power-up reset with DUTY 3 and HOLD high (HOLDR must stay low in reset), and 200 steps of random inputs from a fixed seed. After every release it checks that SHR was high and P1R low before the first edge and that this edge raised P1R and dropped SHR, which is the start of slot 0. Each failed check is printed with its name and time, and the bench ends with `failures = N`. Note that a synchronous reset always parks the counter in slot 7, so a release always starts from slot 7.
+
+`benches/logic/seq_reset_tb.sv` runs the synthesised netlist (`build/seq/balfilt_seq.v`) with the kit's own Verilog cell models, compiled with `-gspecify`. The flip-flops start unknown, and the test stops if the outputs are not all unknown before the first edge. RSTN is held low for four edges with DUTY 2 and HOLD high, and every output is then checked for X or Z at the end of reset and at each of the next 24 edges. It prints `unknown_outputs = N`. Icarus 13 prints a note that it ignores the models' timing checks and edge-dependent `ifnone` paths, whose delays are all zero in the kit models. The script refuses a netlist older than the RTL.
+
+`flow/run.sh` runs ORFS on `rtl/balfilt_seq.sv` for the platform ihp-sg13g2, with the work kept in the sign-off run folder (or `build/flow`). MCLK is constrained at 8.741 ns with 0.1 ns of uncertainty and a derate of 0.95 early and 1.05 late. The flow repairs both corners (`CORNERS = slow fast`, the platform's 1.08 V, 125 C and 1.32 V, -40 C libraries) with a hold margin of 0.1 ns. The inputs come from pads and may arrive up to 40% of the period after MCLK, and the requests must leave within 1.5 ns of their MCLK edge. After the flow, OpenSTA times `6_final.odb` with its SPEF at each corner. The violations are the router's last DRC count plus the nets that fail the antenna check.
+
+| Figure | Result | Run |
+|---|---|---|
+| testbench, checks and failures | 3448 checks, 0 failures | `/tmp/h-logic/run1` |
+| reset test, unknown outputs | 0 | `/tmp/h-logic/run1` |
+| setup slack, slow and fast | 0.654 ns, 1.094 ns | `/tmp/h-flow/final` |
+| hold slack, slow and fast | 0.413 ns, 0.105 ns | `/tmp/h-flow/final` |
+| routing DRC and antenna violations | 0 and 0 | `/tmp/h-flow/final` |
+
+The flow took 60 s of wall time on one thread. The core is about 67 by 60 µm and only 14% full, because the stock power grid needs room for its TopMetal straps. The design has 25 cells after synthesis, six of them flip-flops, and the flow added three clock buffers and eight repair buffers.
+
+The planted fault `tests/faults/requests_one_slot_late.patch` decodes the requests from the present slot instead of the next one, so every request is one MCLK period late. The testbench then reports 759 failures, the first of them at the first edge after release.
+
 ## Design failures met
 
 - Yosys could not map plain flip-flops, because the kit has only flip-flops with reset. The script now turns them into reset flip-flops with RESET_B tied high through a tie cell.
@@ -77,6 +99,7 @@ SHE closed the lower plate in the first nanosecond of P1, after EN had started t
 
 - The phase generator draws about 0.56 mA from VDD at tt, against 0.3 mA in the budget. The output loads alone take 0.35 mA at 3.3 V and 14.3 MHz, so the budget cannot hold with these load estimates.
 - The requests reach the outputs about 3 ns after their source edges (2.1 ns at ff, -20 C and 3.8 ns at ss), because each phase ends on the slow edge of a level shifter. The delay is the same for every phase, so the phase widths are kept.
+- The error model times its phases from this bench's edges after their request edges, which leaves out the sequencer's own clock-to-output delay of a few hundred picoseconds (error model notes).
 - Seen at the switches (a P turning on against the PB of the previous phase), the shortest gap is 0.53 ns at ff, -20 C.
 - The loads are estimates until the switches and op-amps are final, and the wire loads inside the cell are 10 fF guesses.
 - HOLDR is tied low in the bench. Its path was checked only in separate runs at tt and at the sf crossing. There EN stayed at VDD through the fall of P2 when HOLDR covered slots 4 and 5, fell about 3 ns after the end of slot 5, and stayed high for a whole period with HOLDR held.

@@ -1,0 +1,40 @@
+# balfilt datasheet
+
+balfilt is a fourth-order switched-capacitor Butterworth low-pass filter for the video path of a CCD camera readout chip, built on IHP SG13G2 with sg13_hv MOS, cap_cmim and rppd. It samples at 14.3 MHz and has a 2 MHz cutoff and unity DC gain. The filter is two E-type biquads in cascade, each with two integrators in a loop, and its transfer function is
+
+H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(1-0.98582z^-1+0.54484z^-2)]
+
+The four folded-cascode op-amps use dynamic switching bias. Each op-amp is biased only in the active half of the sampling period, in which every charge transfer happens, and draws no current in the other half. An op-amp output that is off floats, so VOUT is valid only at the end of the active phase. A synthesised sequencer on the 1.2 V supply counts MCLK in eight slots and drives the switch phases and the bias enables through level shifters.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VIN | input | VDD/2 ± 0.3 V | signal, from a 50 Ω source |
+| VOUT | output | VDD/2 ± 0.3 V | valid at the end of P2, 2 pF load |
+| VCM | output | VDD/2 | analog ground, for decoupling and for the source's DC level |
+| MCLK | input | 1.2 V CMOS | 8 × 14.3 MHz = 114.4 MHz, 1 ns edges |
+| RSTN | input | 1.2 V CMOS | synchronous sequencer reset, low active |
+| DUTY0, DUTY1 | input | 1.2 V CMOS | bias duty of 4 + DUTY slots out of 8 (0 gives 50%) |
+| HOLD | input | 1.2 V CMOS | bias held on, for comparison with the same filter without gating |
+| VDD | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | sequencer supply |
+| VSS | supply | 0 V | ground |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VDD | 3.0 to 3.6 V |
+| VDDD | 1.08 to 1.32 V |
+| Ambient temperature | -20 to 85 C |
+| MCLK | 114.4 MHz (sampling at 14.3 MHz) |
+| Signal at VIN and VOUT | VDD/2 ± 0.3 V |
+| Source resistance at VIN | 50 Ω |
+| Load at VOUT | 2 pF |
+
+Each rising MCLK edge with RSTN low parks the sequencer in slot 7, where the sample-and-hold tracks and the op-amps are off. The first rising edge with RSTN high starts slot 0, and SH falls at its start, which is the sampling instant of VIN. You read VOUT on the MCLK edge that starts slot 4, where P2 ends.
+
+VIN must take its DC level from VCM. VCM is decoupled equally to VDD and VSS, so it follows (VDD + VSS)/2, and the supply rejection holds only when the input moves with it.
+
+Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The devices are kept at the rated lengths, but you should treat operation between 3.3 and 3.6 V as a stress condition. You should allow about 7 µs after the supply ramp starts before you use VOUT, and 10 µs where mismatch matters.
