@@ -1,5 +1,6 @@
 """Block benches that give the error model its parameters"""
 
+import concurrent.futures
 import json
 import math
 import os
@@ -284,8 +285,22 @@ def opamp_noise(folder, header, netlist):
 def measure(folder, header, netlist):
     """Run every block bench at the header's corner; returns the raw figures, JSON-ready."""
     folder = pathlib.Path(folder)
+
+    # The wake bench is the longest, so it runs beside the others, two ngspice runs at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        wake = pool.submit(wake_curve, folder, header, netlist)
+        figures = measure_rest(folder, header, netlist)
+        curve, step = wake.result()
+    figures["wake_curve"] = {"time_ns": [t for t, _ in curve], "error_mv": [e for _, e in curve],
+                             "step_mv": step}
+    (folder / "blocks.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return figures
+
+
+def measure_rest(folder, header, netlist):
+    """Every block bench but the wake, in turn."""
     branches, instances, hold, wires = capacitors(folder, header, netlist)
-    figures = {
+    return {
         "generated_by": f"python3 -m balfilt.blocks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}",
         "capacitors_f": branches,
         "instances": {name: [[value, area] for value, area in members]
@@ -299,11 +314,6 @@ def measure(folder, header, netlist):
         "branch_slopes_f": branch_charges(folder, header, netlist),
         "opamp_noise_v2": opamp_noise(folder, header, netlist),
     }
-    curve, step = wake_curve(folder, header, netlist)
-    figures["wake_curve"] = {"time_ns": [t for t, _ in curve], "error_mv": [e for _, e in curve],
-                             "step_mv": step}
-    (folder / "blocks.json").write_text(json.dumps(figures, indent=1) + "\n")
-    return figures
 
 
 def from_signoff():

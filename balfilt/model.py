@@ -7,7 +7,7 @@ import os
 import pathlib
 import subprocess
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.linalg import expm
@@ -31,8 +31,6 @@ TONES = {"1m": 1021428.6, "4m": 3972222.2, "5m": 4973913.0}
 
 # Switched branches open at the end of their phase and leave kT/C twice a period
 OPENINGS = 2
-
-TERMS = ("finite_gain", "settling", "feedthrough", "mismatch")
 
 
 class ModelError(ValueError):
@@ -191,8 +189,9 @@ def events(timing, wake):
 class Network:
     """Linear switched-capacitor network, stepped one segment at a time.
 
-    The state is every node voltage (relative to VCM), then the input sample that the
-    hold node tracks, then one entry for each injected charge. Every step is a linear
+    The state is every node voltage, as a small signal about the operating point (VSS,
+    VDD and the ideal VCM at 0), then the input sample that the hold node tracks, then one
+    entry for each injected charge. Every step is a linear
     map on that vector, so one period is a matrix.
     """
 
@@ -337,7 +336,7 @@ def noise_injections(parameters):
 
 
 def period_maps(parameters, injections=()):
-    """Period map M (state to state) and read map R (state to VOUT), and the injection columns."""
+    """The network, the map of one period from the fall of SH, and the map up to the read instant."""
     network = Network(parameters, [(node, edge) for _, node, edge, _ in injections])
     size, width = network.size, network.width
     segments = events(parameters.timing, parameters.wake)
@@ -535,7 +534,6 @@ def with_terms(parameters, terms):
     The capacitors stay as drawn, hold droop and wires included, in every case.
     """
     p = parameters
-    ideal_op = dict(gm=10.0, wake=0.0)
     result = replace(p, gm=10.0, wake=0.0, gain=1e9, feedthrough={}, vcm_cap=1.0)
     if "finite_gain" in terms:
         result = replace(result, gain=p.gain)

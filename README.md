@@ -15,32 +15,35 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 ## Results
 
-The op-amp is drawn and extracted, and every bench simulates its extracted netlist in all four positions (Magic's extraction, capacitance only, with each device's fingers merged by `make pex`). The other blocks are schematics with estimated wire loads. All figures come from one run of `make corners` (`signoff sim` of every bench at tt, ss and ff, run folder `build/corners`), except the start-up row, which was run again after the extracted devices got their schematic names (run `build/startup`). The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). `signoff run` judges the same benches at the same corners. The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+The op-amp is drawn and extracted, and every bench simulates its extracted netlist in all four positions (Magic's extraction, capacitance only, with each device's fingers merged by `make pex`). The other blocks are schematics with estimated wire loads. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 5129097 (`signoff run signoff/balfilt.toml`, run folder `build/signoff/balfilt` of that clone), except the loop-margin row, which comes from `make corners` (run folder `build/corners`). The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes), and VOUT loaded with 2 pF. The datasheet (`doc/datasheet.md`, made by `make datasheet` from the same run) holds the same figures with the model's error and noise budgets.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| DC gain | ±0.5 dB | 0.016 dB | 0.037 dB | -0.031 dB | met, extracted op-amp |
-| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.66 dB | 33.22 dB | 32.34 dB | met, extracted op-amp |
-| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 50.98 dB | 52.27 dB | 50.37 dB | met, extracted op-amp |
-| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.046 dB | 0.050 dB | 0.003 dB | met, extracted op-amp |
-| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -54.16 dBc | -51.65 dBc | -53.64 dBc | met, extracted op-amp |
+| DC gain | ±0.5 dB | 0.012 dB | 0.035 dB | -0.029 dB | met, extracted op-amp |
+| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.64 dB | 33.24 dB | 32.34 dB | met, extracted op-amp |
+| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 51.00 dB | 51.75 dB | 50.36 dB | met, extracted op-amp |
+| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.041 dB | 0.032 dB | 0.004 dB | met, extracted op-amp |
+| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -53.81 dBc | -52.29 dBc | -53.60 dBc | met, extracted op-amp |
 | op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.032 mV | 0.449 mV | 0.111 mV | met, extracted |
 | op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 77.1° | 79.6° | 74.1° | met, extracted |
 | average power, 50% bias duty | ≤ 20 mW | 14.74 mW | | | met, extracted op-amp (the row is at tt) |
-| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.65 µs | 1.88 µs | 1.55 µs | met, extracted op-amp (run `build/startup`) |
-| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 651 µV | 575 µV | 749 µV | not met, extracted op-amp |
+| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.65 µs | 1.88 µs | 1.55 µs | met, extracted op-amp |
+| attenuation at 4 MHz under mismatch, 20 samples | ≥ 28 dB | 32.64 dB (worst) | | | met, model (the row is at tt) |
+| model against transistors, attenuation at 3.972 MHz | ≤ 1.5 dB | 0.10 dB | 0.52 dB | 0.36 dB | met, model against the extracted op-amp |
+| sequencer testbench, failed checks | 0 | 0 | | | met, RTL in Icarus |
+| sequencer reset test, unknown outputs | 0 | 0 | | | met, synthesised netlist in Icarus |
+| sequencer flow, worst setup and hold slack at slow and fast | ≥ 0 ns | 0.105 ns | | | met, routed by the stock OpenROAD flow |
+| sequencer flow, routing and antenna violations | 0 | 0 | | | met, routed by the stock OpenROAD flow |
+| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 478 µV | 420 µV | 551 µV | not met, model on the extracted op-amp |
 | power against bias held on (stretch) | ≤ 55% | 54.2% | 54.6% | 53.7% | met, extracted op-amp |
 | op-amp DC gain over VCM ± 0.35 V (project's row) | ≥ 60 dB | 67.4 dB | 67.5 dB | 61.5 dB | met, extracted; missed at 85 C and 3.0 V (pending) |
-| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.86 dB | 21.22 dB | 20.51 dB | met, extracted op-amp |
-| THD with room for layout (project's row) | ≤ -49 dBc | -54.16 dBc | -51.65 dBc | -53.64 dBc | met, extracted op-amp |
-| smallest loop margin in the filter, op-amp 21 in P1 (project's figure) | ≥ 45° | 58.5° | 64.2° | 52.7° | met, extracted op-amp |
-| attenuation at 4 MHz under mismatch, model | ≥ 28 dB | | | | not built (pending) |
-| model against transistors at 4 MHz | ≤ 1.5 dB | | | | not built (pending) |
-| sequencer bench, reset test, flow slack and violations | 0 | | | | not built (pending) |
+| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.63 dB | 20.98 dB | 20.17 dB | met, extracted op-amp |
+| THD with room for layout (project's row) | ≤ -49 dBc | -53.81 dBc | -52.29 dBc | -53.60 dBc | met, extracted op-amp |
+| smallest loop margin in the filter, op-amp 21 in P1 (project's figure) | ≥ 45° | 58.5° | 64.2° | 52.7° | met, extracted op-amp (run `build/corners`) |
 
-The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist (sign-off run of `.ci/run` on a clean clone of commit c416216). The design notes compare every figure with the schematic's.
+The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist (same sign-off run). The design notes compare every figure with the schematic's, and the model with the transistors at 1, 4 and 5 MHz. The noise is the model's estimate, with each sampled source counted once, and the noise notes record three attempts to lower it.
 
-The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (run `build/corners`, extracted op-amp). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (run `build/corners`, extracted op-amp, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
 
 ### Ready time
 

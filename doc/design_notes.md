@@ -198,6 +198,30 @@ The op-amp's benches and the start-up bench were run again at every crossing wit
 
 The figures differ from the schematic's table above by at most 0.08 mV of wake error, 0.9° of margin, 0.1 dB of gain and 0.01 µs of start-up. The op-amp gain still misses the project's 60 dB at 85 C and 3.0 V and at ss_bcs, as on the schematic, and stays on the pending list.
 
+## Error model
+
+The error and noise model (model notes) reproduces the transistors' stopband within 1.1 dB at every corner, and names its cause. The table compares the model with the sign-off run of `.ci/run` on a clean clone of commit 5129097 (whole filter on transistors with the extracted op-amp and the 2 pF load, every other block a schematic). The model figures are those of its block benches at the same corners (the bench `model_check` of that run for 4 MHz, and `make model` in the same clone, run folders `build/model`, for 1 and 5 MHz). The 1 MHz model figure is its signed error against H(z), the transistor row is the absolute error. The ideal attenuation is 32.33 dB at 3.972 MHz and 49.08 dB at 4.974 MHz.
+
+| Figure | Corner | Model | Transistors, extracted op-amp | Model less transistors |
+|---|---|---|---|---|
+| gain error at 1.021 MHz | tt | -0.028 dB | 0.041 dB (absolute) | |
+| | ss | -0.057 dB | 0.032 dB (absolute) | |
+| | ff | +0.017 dB | 0.004 dB (absolute) | |
+| attenuation at 3.972 MHz | tt | 32.74 dB | 32.64 dB | +0.10 dB |
+| | ss | 32.72 dB | 33.24 dB | -0.52 dB |
+| | ff | 32.70 dB | 32.34 dB | +0.36 dB |
+| attenuation at 4.974 MHz | tt | 51.22 dB | 51.00 dB | +0.22 dB |
+| | ss | 50.80 dB | 51.75 dB | -0.95 dB |
+| | ff | 51.43 dB | 50.36 dB | +1.07 dB |
+
+### The stopband departs through VCM
+
+On transistors the attenuation grows beyond H(z) with frequency, by 0.3 dB at 4 MHz and 1.9 dB at 5 MHz at tt. A diagnostic copy of the `tone_5m` deck at tt that saved every op-amp node (run `/tmp/lead/diag/run5`, without the VOUT load) showed the cause. At the sampling instants the outputs of op-amps 11, 12 and 21 lay within 2.5% of the ideal charge model, and VOUT - VCM lay 0.3 dB above it, but VCM itself carried 0.25 mV of the 5 MHz tone, about 1e-3 of the hold amplitude. The virtual grounds of op-amps 12, 21 and 22 followed VCM within 40 µV. Because VOUT is read against VSS and is only 0.85 mV at 5 MHz, VCM's share took about 2 dB off it.
+
+The branch bench of the model shows where that charge comes from. Each reset of G and C in P1 takes the source-side plate, with its switch junctions and wire, from the signal back to VCM, and puts 39 fF times the signal on VCM (43.6 fF at ss, 32.1 fF at ff). VCM has 30.7 pF of decoupling and 38 kΩ of divider at tt. With VCM as a node of its own, the model gives VCM 0.8e-3 of the hold amplitude at 5 MHz, 17% below the transistors', and VOUT within 0.25 dB of them. Its budget at tt puts +0.61 dB of the 4 MHz attenuation on this reset charge and -0.30 dB on switch feedthrough, most of it the extra charge of the A branches' switches (6 fF for each 1 pF), with 0.08 dB from finite gain and 0.03 dB from settling. Above 5 MHz the model's response has a minimum near 5.6 MHz and then a floor near -63 dB, where the ideal H(z) falls to its zeros at 7.15 MHz. No transistor bench reaches that band.
+
+The departure moves toward more attenuation, so it was left in place. A lower VCM impedance, or resets of the source-side plates to a rail as the A branch does, would remove it.
+
 ## CPU time
 
 Times are the wall time of each ngspice run in the sign-off run of `.ci/run` on a clean clone of commit 1105653 (one revision before the bias generator's PMOS switch and the start-up bench's 0.5 ns step, which change only the start-up bench), taken from the run folders. The machine has 8 cores and the sign-off ran eight runs at once, one thread each. Up to six more ngspice runs of this work shared the machine at the same time, so these wall times are longer than on an idle machine. The first cut's sign-off run, on an idle machine, took 235 s for the longest run (tone_5m at ss, 5.78 µs simulated).
@@ -221,3 +245,13 @@ The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (use
 ### With the extracted op-amp
 
 The sign-off run of `.ci/run` on a clean clone of commit c15ece8, with the extracted op-amp (fingers merged) in every bench and no other ngspice run on the machine, took 16 min 48 s of wall time and 109.8 min of CPU time (user, from `/usr/bin/time`, the install and the tests included). Its spec check took 928 s, and its faults check failed after 54 s (section The top-switch fault no longer reached the wake row), so the run stopped before `signoff/opamp.toml`, which takes about 12 s on its own. The longest runs were tone_5m (359 to 384 s) and tone_4m (352 to 364 s), and the wake bench took 66 to 84 s. These are close to the schematic's times in the table above, which were taken with more runs sharing the machine. Magic's netlist with a device for each finger would have roughly doubled them (section Magic's netlist ran three times slower).
+
+### With the error model and the sequencer's sign-off
+
+The sign-off run of `.ci/run` on a clean clone of commit 5129097 took 47 min 35 s of wall time and 236 min of CPU time (user, from `/usr/bin/time`, the install and the tests included), against the aim of 30 minutes. Its spec check took 1544 s and its faults check 1263 s. The error model's benches added most of it:
+- `model_check` took 518 to 538 s at each corner, of which the transistor 4 MHz record took 387 s and the block benches about 130 s;
+- each of the 20 samples of `model_mc` ran the block benches again, about 2 minutes each;
+- `noise` took 125 to 150 s at each corner;
+- the sequencer's `logic` took about 1 s and its `flow` about 60 s.
+
+The planted fault `missing_i1_unit` reruns the 20 samples of `model_mc`, two at a time, which took 1261 s and set the length of the faults check. The block benches now run the wake bench beside the others, which took a sample from about 120 s to 62 s of wall time with the same figures (two samples at tt, run `/tmp/lead/mmc2`, against the same seeds of the run above).

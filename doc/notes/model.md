@@ -57,6 +57,19 @@ The kit's cmim matching figure is 1% for 1 µm², falling as one over the square
 
 The noise is an estimate, because ngspice has no periodic noise analysis. Each switched capacitor leaves kT C of charge at the node where it delivers, twice a period. The hold node leaves kT/Ch once. Each op-amp's closed-loop noise from `.noise` is sampled once a period, as a charge on its feedback capacitor. Each source is injected into the period map at the edge where its switch opens, and its transfer to VOUT is integrated from 0 to 2 MHz. The noise bench of the specification's stretch row runs this (`python3 -m balfilt.model noise`). The noise notes keep the checks of the `.noise` output.
 
+## Tests
+
+`tests/test_model.py` checks the model against cases with a known answer:
+- with ideal parameters it equals H(z) within 0.01 dB at 1, 2, 4 and 5 MHz;
+- with a finite gain of 30 and of 100 it moves the 1 MHz gain by what a second set of balances, one a phase at each virtual ground with vx = -vo / A0 and written out in the test, gives, within 5% and 10%;
+- the wake bench's loop decays at gm / 5 pF, the hand value for feedback factor 0.5 and 2 pF, and the wake fit returns the transconductance and dead time of a curve made from them;
+- a slower op-amp moves the 1 MHz gain, and half the transconductance moves it more than twice as far;
+- capacitors drawn twice from one seed agree, from two seeds differ, and spread by 1% over the square root of the area;
+- the hold node's kT/C passes as the signal does, and follows the ideal H(z) without the droop;
+- a missing or garbled block figures file fails with a message.
+
+The settling case has no exact hand value at 1 MHz, because the four op-amps settle as one coupled network, so only its direction and growth are checked there. `tests/test_blocks.py` checks the netlist reading, the signs of the branch slopes on a made-up log, the header with the kit's cmim draw taken out, and that a deck with an ngspice error fails.
+
 ## Using it
 
 `python3 -m balfilt.model --corner ss --fin 4e6` runs the block benches at ss through `signoff sim benches/records.toml model_blocks` (about 2.5 minutes on one core, run folder `build/model/ss`) and prints every parameter, the gain relative to DC at the input frequency, its error against H(z), the noise of each source and the error budget. `--blocks FILE` reuses the block figures of an earlier run, and `--json FILE` writes the whole report for the datasheet. `make model` runs tt, ss and ff.
@@ -66,4 +79,4 @@ In `signoff/balfilt.toml` the model is three command benches, each of which runs
 - `model_mc` draws the capacitors from `SIGNOFF_SEED` and prints `atten_4m_db`, 20 samples at tt;
 - `noise` prints `ktc_uvrms`, `opamp_uvrms` and `out_uvrms`.
 
-The planted fault `tests/faults/missing_i1_unit.patch` leaves the unit cell of I1 out of section 1. The model reads the netlist, so its 4 MHz attenuation falls to 25.9 dB at tt (block figures of run `/tmp/lead/mb` with that unit taken out), below the 28 dB of the mismatch row.
+The planted fault `tests/faults/missing_i1_unit.patch` leaves the unit cell of I1 out of section 1. The model reads the netlist, so its 4 MHz attenuation falls below the 28 dB of the mismatch row: 25.82 to 25.94 dB over the 20 samples in the faults check of the sign-off run of `.ci/run` on a clean clone of commit 5129097.

@@ -1,51 +1,97 @@
 # Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise of the filter is an estimate. The bench `benches/noise.sp` runs `.noise` on one op-amp with its bias generator, enabled, at a feedback factor of 0.35 and 1 pF of total load, from 1 kHz to 10 GHz. `python3 -m balfilt.noise` then folds that noise and kT/C through a charge model of the four integrators to the VOUT samples at the end of P2, and integrates the discrete-time spectrum from 0 to 2 MHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise of the filter is an estimate. The error and noise model (`python3 -m balfilt.model`) takes one op-amp's closed-loop noise from `.noise`, adds kT/C, and carries every source through the same charge model of the four integrators that gives the filter's response. The result is the noise of the VOUT samples, read at the end of P2 and integrated from 0 to 2 MHz.
 
-The charge model writes one charge balance a period at each virtual ground (X11, X12, X21, X22), one term for each branch of the biquad table. Its transfer from the hold node to VOUT equals the ideal H(z). Every source is a white sequence, one sample a period, injected where the circuit delivers it.
+## How the estimate is made
 
-| Source | Node | Variance a period |
-|---|---|---|
-| G and C, both sections | X1 of the section | 2kT·C of charge, one kT·C for each opening |
-| A, both sections | X2 of the section | 2kT·A of charge |
-| hold capacitor, 3 pF | hold node | kT/Ch of voltage |
-| op-amp, each of four | its virtual ground | 2·v²·Cf², v² being the bench's integrated output noise |
+The charge model steps the whole switched-capacitor network through one period, phase by phase, with the drawn capacitors, the op-amp model and the phase edges that the block benches measure at the corner. Each noise source is a white sequence of one sample a period, added as a charge at the node and edge where the circuit leaves it. The model finds the transfer of each source to VOUT, takes its one-sided density as 2σ²/fs times the squared transfer, and integrates it over 0 to 2 MHz (801 points).
 
-The op-amp term treats the sampled output noise as if it were held in the feedback capacitor, once for each phase in which the op-amp settles a transfer. That is pessimistic. A side calculation with the same transfers, counting only the charge that each opening switch takes away plus the direct noise of op-amp 22 on VOUT, gives about 460 µV at tt in place of 765 µV. It is not part of the product code. The kT/C terms use the effective G and I of the table, and the hold term uses 3 pF without the node's parasitics.
+| Source | Node | Edge | Variance a period |
+|---|---|---|---|
+| G and C, both sections | X1 of the section | end of P2 | 2kT·C of charge (one kT·C for each opening) |
+| A, both sections | A's plate on X2 | end of P2 | 2kT·A of charge |
+| hold capacitor and its wire | hold node | fall of SH | kT·Ch of charge |
+| op-amp 11 and 21 | X1 of the section | end of P2 | v²·D² of charge |
+| op-amp 12 and 22 | X2 of the section | end of P2 | v²·B² of charge |
 
-## Running it
+The capacitors are the drawn ones at the corner, G and I with their hold-droop correction, and the temperature is the corner's. v² is the integrated closed-loop output noise of one op-amp on `benches/noise.sp`, which runs `.noise` on one op-amp with its own bias generator, enabled, at a feedback factor of 0.35 and 1 pF of total load, from 1 kHz to 10 GHz. Each op-amp's output noise is thus taken as sampled once a period and held as a charge on its feedback capacitor. The same v² is used at all four positions.
 
-The configuration runs the deck and then this post command in the run folder:
-
-```
-python3 -m balfilt.noise $SIGNOFF_DIR/noise_spectra.txt
-```
-
-The temperature comes from `$SIGNOFF_TEMP`, or from `--temp` (in C) when you run it by hand. `--band` and `--hold-cap` change the band edge and the hold capacitance. The deck prints `noise_gain`, `beta`, `out_offset_mv` and `opamp_sampled_uvrms` (onoise_total of ngspice). The post script prints one line saying that the figure is an estimate, then `ktc_uvrms`, `opamp_uvrms` and `out_uvrms` (their root-sum-square).
-
-The post script fails, and prints no figure, when the file is missing or garbled, when `onoise_spectrum` is absent, or when any noise density in the file is negative or not finite. A switch model can give a negative thermal noise, which would make the total read low.
+The model prints each source's share (`noise kT/C, G1: ... uV`, `noise op-amp 11: ... uV`) and then `ktc_uvrms`, `opamp_uvrms` and `out_uvrms`, their root-sum-square. The sign-off bench `noise` runs `python3 -m balfilt.model noise` on the block benches at its corner. From the shell, `python3 -m balfilt.model --corner tt` runs the block benches through `signoff sim benches/records.toml model_blocks` (folder `build/model/tt`) and prints the whole report. `--blocks FILE` reuses a block figures file (`build/model/tt/spec/model_blocks/tt/blocks.json`) without simulating, so you can edit a copy of it, for example `opamp_noise_v2` or a capacitor, to see what a change would give.
 
 ## Results
 
-Schematic, run by `signoff sim signoff/balfilt.toml noise --corner C` and the post command above. The stretch row is 300 µV.
+The stretch row is 300 µV. The model at tt gives these figures (runs under `/tmp/h-noise/`, each a copy of the tree).
 
-| Corner | beta | opamp_sampled_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms |
+| Op-amp | opamp_noise_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms | Run |
 |---|---|---|---|---|---|
-| tt | 0.349 | 267.7 | 183.1 | 764.5 | 786.2 |
-| ss | 0.350 | 237.6 | 168.2 | 678.7 | 699.2 |
-| ff | 0.349 | 306.3 | 200.1 | 874.9 | 897.5 |
+| extracted | 218.8 | 185.2 | 440 | 477.8 | base/build/model/tt |
+| schematic | 220.5 | 185.2 | 443.9 | 481.0 | sch/build/model/tt |
 
-The stretch row is not met. The op-amp's closed-loop noise of 268 µV at tt is about twice the budget's assumption. The six devices that dominate it contribute about equally: the input pair (28%), the PMOS top sources (31%) and the NMOS mirror sinks (32%). That is a noise factor near 3.6 against the budget's 2. At a feedback factor of 0.30 the op-amp gives 282 µV and out_uvrms is 826 µV at tt. The VCM divider's two rppd resistors add about 29 µV each to the op-amp figure, because VCM drives the input of the op-amp.
+The op-amps give most of it: op-amps 11 and 21 give 281 and 273 µV, op-amps 12 and 22 give 139 and 156 µV (schematic). Of the kT/C terms, G and C of both sections give 76 to 84 µV each, A gives 57 and 64 µV, and the hold capacitor 18 µV. The stretch row is not met.
+
+On the noise bench at tt (schematic, run `op/base`), the op-amp's closed-loop noise splits by device as follows.
+
+| Devices | Share of v² |
+|---|---|
+| input pair XM1, XM2 | 28.7% |
+| top sources XP1, XP2 | 28.6% |
+| mirror sinks XN1, XN2 | 27.9% |
+| output resistor XRZ | 5.1% |
+| VCM divider XRV1, XRV2 | 5.2% |
+| cascodes and the rest | under 3% each |
+
+Channel noise (idid) is 62% of the total, the induced gate noise and the gate resistance about 10% each, and flicker noise 5%. At tt the input pair runs at gm/Id = 11.6, the top sources at 3.4 and the sinks at 6.3 (gm of 4.8, 3.3 and 3.6 mS). The per-device figures are sums of each device's component densities, because ngspice's own device totals (noise1 vectors without a suffix, and the noise2 totals) do not add up to onoise_total. The components add up to 226.5 µV against 220.5 µV, because some of them are correlated.
+
+## Attempts on the stretch row
+
+Each attempt was run on a copy of the tree with the schematic op-amp (the `[[cell]] opamp` block removed from the copy's `signoff/balfilt.toml`), so compare it with the schematic row above. None was taken into the design. The other rows' figures before the change (wake, margin, gain and power) are the schematic's from the op-amp notes (section Figures), not rerun here.
+
+| Attempt | opamp_noise_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms at tt | Cost in the other rows | Run |
+|---|---|---|---|---|---|---|
+| before | 220.5 | 185.2 | 443.9 | 481.0 | | sch |
+| 1, sinks and top sources at lower gm/Id | 197.1 | 185.2 | 396.7 | 437.8 | gain 59.19 dB at ff (row 60 dB missed), wake 0.544 mV at ss, margin 74.1° at ff | a1 |
+| 2, capacitors and op-amp current × 1.4 | 193.5 | 157.5 | 389.0 | 419.7 | power 20.13 mW at tt (row 20 mW missed), wake 0.241 mV at ff, margin 70.3° at ff | a2 |
+| 3, each op-amp's own noise in its P2 position | | 185.2 | 372.3 | 415.8 | none, a change of the estimate | a3 |
+| 1 and 3 together | | 185.2 | 339.2 | 386.5 | as attempt 1 | a3/a1pos |
+
+No attempt, alone or combined, reaches 300 µV. The ss and ff corners were not run for the attempts, because none came near the row at tt.
+
+### Attempt 1: lower noise factor
+
+The sinks XN1 and XN2 went from 120/1 µm to 50/1.2 µm, which takes their gm/Id from 6.3 to 4.0 at the same current. Their drain voltage rose with them because VBNC was raised by 0.27 V, with the cascode diode XDNC and its boost copy XBDNC lengthened from 1.8 to 2.8 µm. The top sources XP1 and XP2 went from 100/0.5 µm to 60/0.6 µm, with their replica XDP (1.08/0.6 µm) and its boost copy XBDP (10.8/0.6 µm) scaled with them, which takes their gm/Id from 3.4 to 2.2. Every switched gate kept its length.
+
+On the noise bench at tt the sinks alone gave 208.4 µV (run `op/a1nc`), and both changes 197.1 µV (run `op/a1np`). The top sources then sit 0.12 V above their saturation voltage at tt (0.53 V against 0.65 V), against 0.26 V before, and lose 2% of their current. That headroom is exactly what the gain row at the top of the swing needs, so the DC gain at ff fell from 61.5 to 59.19 dB and the row is missed (run `a1/rows`). The wake error at ss rose to 0.544 mV (0.428 mV before) and the phase margin at ff is 74.1° (73.2° before). The margin at the filter positions was not run. The sinks alone cost no headroom at the top and give about a third of the gain in noise.
+
+### Attempt 2: larger capacitors
+
+`SCALE_F` in `scripts/gen_biquad.py` went from 1 to 1.4 pF, with the biquad switches 1.4 times wider. Every op-amp width, XCOUT and the kick cancellation capacitors went up by 1.4 in area, and XRZ down by 1.4, so the op-amp draws 1.4 times the current from the same bias lines and keeps its speed against the larger capacitors. The noise bench's capacitors were scaled by 1.4 as well (feedback factor 0.34, 1.4 pF), because a fixed 1 pF would not show the op-amp's lower noise. The hold capacitor stayed at 3 pF.
+
+The kT/C terms fell by 1/√1.4 as expected, and the op-amp's noise by 12% (220.5 to 193.5 µV), which gives 419.7 µV. The four op-amps take about 13 mW of the 14.76 mW at tt (1.97 mA each, on for half the period), so a scale of 1.4 was expected to land just under the 20 mW row. The power bench gave 20.13 mW at tt (run `a2/power`), so the row is missed, and the largest scale within it is about 1.38. Reaching 300 µV this way would need a scale of about 2.5, or about 34 mW.
+
+| Figure | Limit | Before (schematic) | Attempt 2 | Run |
+|---|---|---|---|---|
+| average power at tt | 20 mW | 14.76 mW | 20.13 mW | a2/power |
+| wake error, ss / ff | 2 mV | 0.428 / 0.160 mV | 0.050 / 0.241 mV | a2/rows |
+| bias kick at ff | | 19.4 mV | 24.9 mV | a2/rows |
+| phase margin, ss / ff | 55° | 79.0 / 73.2° | 77.1 / 70.3° | a2/rows |
+
+The wake and margin rows hold, because those benches keep their fixed 2 pF while the op-amp is 1.4 times faster. The larger gate load on the bias lines raises the wake kick at ff by 5.5 mV, with the same line decoupling. The margin at the filter positions, the gain row and the whole-filter rows were not run.
+
+### Attempt 3: each op-amp in its own position
+
+The bench's single loop (feedback factor 0.35, 1 pF) stands in for four positions that differ. A copy of `benches/opamp_positions.sp` holds the filter in P2 with every loop closed and every op-amp enabled, and runs `.noise` at each op-amp's output in turn (deck `a3/positions_noise.sp`, script `tools/positions.py`). Only the densities of that op-amp's own devices and of the bias generator are kept, because the model already carries the other op-amps' noise and the switches' kT/C from their own nodes. Each op-amp's share of the model's output was then scaled by its own figure over the bench's (`tools/per_position.py`).
+
+| Op-amp | Own noise at its output in P2 | Share of out_uvrms, bench | Share, own position |
+|---|---|---|---|
+| 11 | 200.3 µV | 281.3 µV | 255.5 µV |
+| 12 | 141.1 µV | 138.6 µV | 88.7 µV |
+| 21 | 198.2 µV | 273.0 µV | 245.3 µV |
+| 22 | 102.8 µV | 155.5 µV | 72.5 µV |
+
+This is more faithful than the single bench, because each op-amp's noise is taken in its own feedback network, load and switches at the edge where the model samples it. It gives 415.8 µV at tt, with no cost in any row. It still holds each op-amp's noise on its feedback capacitor once a period, and it counts the bias generator's noise as independent in each op-amp, as the bench does. The model has one op-amp noise parameter, so this figure was made outside it.
 
 ## Checks made on the bench
 
 - An rppd resistor alone gives exactly 4kTR in `.noise` (76.3 kΩ, 35.6 nV/√Hz at 27 C), so the poly resistors make noise.
-- No spectral density in the noise1 plot is negative at tt, ss or ff. The op-amp's gating switches are fully on and gave positive noise.
-- The deck's onoise_total and the post script's own integral of onoise_spectrum agree to 0.01%.
-
-## Failures met
-
-- The per-device totals of ngspice's noise2 plot do not add up to onoise_total (one cascode device showed 4 mV against a total of 263 µV). The post script therefore ignores them, checks each density of the noise1 plot, and integrates `onoise_spectrum` itself.
-- Trapezoids on a log frequency scale read a flat density 0.1% high. The integral now takes a power law between points, as ngspice does.
-- ngspice writes some flicker entries twice under one name, and the first reader kept them in a dictionary, so a negative value in one copy could have been lost. The reader keeps every vector.
-- The first bench gave a feedback factor of 0.362, because the op-amp's input capacitance is about 0.06 pF rather than 0.16 pF. The grounded capacitor was raised to 1.80 pF, which gives 0.349.
+- The noise reader (`balfilt.noise`) fails, and gives no figure, when the spectra file is missing or garbled, when `onoise_spectrum` is absent, or when any density in it is negative or not finite. A switch model can give a negative thermal noise, which would make the total read low. Every run in these notes passed the check.
+- The reader integrates `onoise_spectrum` itself, as a power law between points as ngspice does, and keeps every vector, because ngspice writes some flicker entries twice under one name.

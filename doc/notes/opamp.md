@@ -41,7 +41,7 @@ Every figure is from the schematic. Run folders are under /tmp/h-opamp/.
 | bias_kick_mv | | 13.6 | 10.0 | 19.4 | final_* |
 | pm_min_deg, every position | 45 deg | 56.6 | 62.5 | 50.5 | final_* |
 
-The whole-filter rows that the op-amp bears on were rerun at tt (pn_tt): average power is 14.76 mW (14.64 mW for the first cut, limit 20 mW), and the output noise estimate is 653.5 uV against the stretch row of 300 uV (786.2 uV for the first cut), with a feedback factor of 0.340 on the noise bench. At ss and ff the noise estimate is 576.8 and 752.9 uV (noise_ss, noise_ff; 699.2 and 897.5 uV for the first cut).
+The whole-filter rows that the op-amp bears on were rerun at tt (pn_tt): average power is 14.76 mW (14.64 mW for the first cut, limit 20 mW), and the output noise estimate is 653.5 uV against the stretch row of 300 uV (786.2 uV for the first cut), with a feedback factor of 0.340 on the noise bench. At ss and ff the noise estimate is 576.8 and 752.9 uV (noise_ss, noise_ff; 699.2 and 897.5 uV for the first cut). These noise figures are from the earlier estimate, which counted each op-amp's sampled noise twice a period. The error and noise model, which counts each sampled source once, gives 478, 420 and 551 uV at tt, ss and ff with the extracted op-amp (noise notes).
 
 The first cut gave gain_min_db of 54.0, 54.3 and 49.2 dB at tt, ss and ff (gain_base_tt, gain_base_ss, gain_base_ff), and 0.082 mV of wake error at ss on the earlier wake bench (wake_base_ss).
 

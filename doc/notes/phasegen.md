@@ -75,15 +75,15 @@ The sequencer has its own testbench, a reset test and a pass through the kit's s
 
 | Figure | Result | Run |
 |---|---|---|
-| testbench, checks and failures | 3448 checks, 0 failures | `/tmp/h-logic/run1` |
-| reset test, unknown outputs | 0 | `/tmp/h-logic/run1` |
-| setup slack, slow and fast | 0.654 ns, 1.094 ns | `/tmp/h-flow/final` |
-| hold slack, slow and fast | 0.413 ns, 0.105 ns | `/tmp/h-flow/final` |
-| routing DRC and antenna violations | 0 and 0 | `/tmp/h-flow/final` |
+| testbench, checks and failures | 3448 checks, 0 failures | sign-off run of `.ci/run`, commit 5129097 |
+| reset test, unknown outputs | 0 | sign-off run of `.ci/run`, commit 5129097 |
+| setup slack, slow and fast | 0.654 ns, 1.094 ns | sign-off run of `.ci/run`, commit 5129097 |
+| hold slack, slow and fast | 0.413 ns, 0.105 ns | sign-off run of `.ci/run`, commit 5129097 |
+| routing DRC and antenna violations | 0 and 0 | sign-off run of `.ci/run`, commit 5129097 |
 
-The flow took 60 s of wall time on one thread. The core is about 67 by 60 µm and only 14% full, because the stock power grid needs room for its TopMetal straps. The design has 25 cells after synthesis, six of them flip-flops, and the flow added three clock buffers and eight repair buffers.
+The flow took about 60 s of wall time on one thread (its own run, `/tmp/h-flow/final`, gave the same figures). The core is about 67 by 60 µm and only 14% full, because the stock power grid needs room for its TopMetal straps. The design has 25 cells after synthesis, six of them flip-flops, and the flow added three clock buffers and eight repair buffers.
 
-The planted fault `tests/faults/requests_one_slot_late.patch` decodes the requests from the present slot instead of the next one, so every request is one MCLK period late. The testbench then reports 759 failures, the first of them at the first edge after release.
+The planted fault `tests/faults/requests_one_slot_late.patch` decodes the requests from the present slot instead of the next one, so every request is one MCLK period late. The testbench then reports 759 failures, the first of them at the first edge after release (faults check of the same sign-off run).
 
 ## Design failures met
 
