@@ -47,7 +47,7 @@ The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator (start-up bench, run `build/startup`, extracted op-amp). At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (run `build/crossings/startup`, extracted op-amp). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`, extracted op-amp). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples, run `/tmp/lead/su_mm2`, schematic), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator (start-up bench, run `build/startup`, extracted op-amp). At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (run `build/crossings/startup`, extracted op-amp). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples, run `/tmp/lead/su_mm2`, schematic), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
 
 ## Ports
 

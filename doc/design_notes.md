@@ -254,4 +254,4 @@ The sign-off run of `.ci/run` on a clean clone of commit 5129097 took 47 min 35 
 - `noise` took 125 to 150 s at each corner;
 - the sequencer's `logic` took about 1 s and its `flow` about 60 s.
 
-The planted fault `missing_i1_unit` reruns the 20 samples of `model_mc`, two at a time, which took 1261 s and set the length of the faults check. The block benches now run the wake bench beside the others, which took a sample from about 120 s to 62 s of wall time with the same figures (two samples at tt, run `/tmp/lead/mmc2`, against the same seeds of the run above).
+The planted fault `missing_i1_unit` reruns the 20 samples of `model_mc`, two at a time, which took 1261 s and set the length of the faults check. The block benches now run the wake bench beside the others, which took a sample from about 120 s to 62 s of wall time with the same figures (two samples at tt, run `/tmp/lead/mmc2`, against the same seeds of the run above). The sign-off run of `.ci/run` on a clean clone of commit 5a39121, which has that change, took 40 min 7 s of wall time and 238 min of CPU time, with the spec check at 1571 s and the faults check at 793 s, and every figure of `spec/values.csv` equal to the run on commit 5129097.

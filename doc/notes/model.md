@@ -17,9 +17,9 @@ The nodes are the hold node, VCM, the virtual ground (X) and output (O) of each 
 
 Each of G, C and A is one function in the code (`branch_g`, `branch_c`, `branch_a`) that gives the ties of its plates in a phase. The phase edges come from the phase generator bench, and split the period into segments. At the start of each segment the closed switches join nodes into groups, and the charge of every group that is not tied to VSS, VDD or the tracking input is kept. Within the segment each enabled op-amp drives its output with i = -gm (vX - vVCM) - gm vO / A0, VCM is held by its divider, and the network's capacitance matrix turns that into a linear system, which is solved exactly over the segment. One period is then a matrix from the state at the fall of SH to the state a period later, and the response at a frequency follows from it in closed form.
 
-VCM is a node of its own, with its decoupling and divider, and not an ideal source. This matters, because each reset of G and C takes the charge of the source-side plate's parasitic (the junctions of the two transmission gates and the wire) and puts it on VCM. That charge follows the signal, so VCM carries about 0.25 mV at 5 MHz for a 0.3 V input, and VOUT is measured against VSS.
+VCM is a node of its own, with its decoupling and divider, and not an ideal source. This matters, because each reset of G and C takes the charge of the source-side plate's parasitic (the junctions of the two transmission gates and the wire) and puts it on VCM. That charge follows the signal, so VCM carries about 0.25 mV at 5 MHz for a 0.3 V input on transistors (design notes, section Error model), and VOUT is measured against VSS.
 
-With ideal parameters (the capacitors of the table, an op-amp of 10 S and a gain of 1e9, an ideal VCM), the model reproduces H(z) to better than 1e-6 dB at 1, 2, 4 and 5 MHz (tests in `tests/test_model.py`).
+With ideal parameters (the capacitors of the table, an op-amp of 10 S and a gain of 1e9, an ideal VCM), the model reproduced H(z) within 3e-7 dB at 1, 2, 4 and 5 MHz in a run outside the tests, and `tests/test_model.py` holds it to 0.01 dB.
 
 ## Parameters
 
