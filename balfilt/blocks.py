@@ -1,5 +1,6 @@
 """Block benches that give the error model its parameters"""
 
+import argparse
 import concurrent.futures
 import json
 import math
@@ -11,6 +12,7 @@ import sys
 import time
 
 from balfilt import noise
+from balfilt.measure import quantity
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -100,16 +102,11 @@ def instance_parameters(words):
 
 
 def si_value(text):
-    """A SPICE number with an optional scale suffix and unit."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
-    if not match:
-        raise BenchError(f"not a number: {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    suffix = match.group(2).lower()
-    for key in ("meg", "f", "p", "n", "u", "m", "k", "g"):
-        if suffix.startswith(key):
-            return float(match.group(1)) * scale[key]
-    return float(match.group(1))
+    """A SPICE number with an optional scale suffix, read as the measurement code reads one."""
+    try:
+        return quantity(text)
+    except argparse.ArgumentTypeError as error:
+        raise BenchError(str(error)) from None
 
 
 def cmim_instances(cells, cell):
@@ -158,12 +155,10 @@ def capacitors(folder, header, netlist):
     # the top level's wires and the bench load at VOUT, from the project's own files
     top = subcircuits((ROOT / "cells" / "balfilt.spice").read_text())
     _, top_wires = cmim_instances(top, "balfilt")
-    load = [(w, l) for line in (ROOT / "benches" / "fixture.spi").read_text().splitlines()
-            for words in [line.split()] if len(words) >= 4 and words[0].upper() == "XLOAD"
-            for values in [instance_parameters(words)]
-            for w, l in [(si_value(values["w"]) * 1e6, si_value(values["l"]) * 1e6)]]
+    fixture = {"fixture": (ROOT / "benches" / "fixture.spi").read_text().splitlines()}
+    load = [(w, l) for node, _, w, l in cmim_instances(fixture, "fixture")[0] if node.lower() == "vout"]
     if len(load) != 1:
-        raise BenchError("benches/fixture.spi has no single XLOAD at VOUT")
+        raise BenchError("benches/fixture.spi has no single cmim load at VOUT")
     sizes = sorted({(w, l) for caps, _ in found.values() for _, _, w, l in caps}
                    | {(w, l) for _, _, w, l in hold_caps} | set(load))
     log = run_deck("capacitors", capacitor_deck(sizes), folder, [nominal_header(header, folder)])

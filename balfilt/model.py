@@ -299,12 +299,10 @@ class Network:
         return mapping
 
 
-def feedthrough_charges(network, phase_ending):
+def feedthrough_charges(network):
     """Charge that each switched branch leaves at the end of P2, as rows on the state."""
     p = network.parameters
     rows = np.zeros((network.size, network.width))
-    if phase_ending != "P2":
-        return rows
     for section in SECTIONS:
         source = "hold" if section == 1 else "o12"
         # The bench saw the virtual ground deliver that much more charge, so the inverting
@@ -344,11 +342,11 @@ def period_maps(parameters, injections=()):
     read = None
     previous = segments[-1][2]
     for begin, end, phase, tracking, active in segments:
-        charges = np.zeros((size, width))
-        if previous == "P2" and phase != "P2":
-            charges += feedthrough_charges(network, "P2")
+        p2_ends = previous == "P2" and phase != "P2"
+        edge_now = "P2" if p2_ends else "SH" if begin == segments[0][0] else None
+        charges = feedthrough_charges(network) if p2_ends else np.zeros((size, width))
         for k, (node, edge) in enumerate(network.injections):
-            if (edge == "P2" and previous == "P2" and phase != "P2") or (edge == "SH" and begin == segments[0][0]):
+            if edge == edge_now:
                 charges[network.index[node], size + 1 + k] += 1.0
         total = network.step(phase, tracking, active, end - begin, charges) @ total
         if read is None and abs(end - parameters.timing.read) < 1e-15:
@@ -387,10 +385,24 @@ def response_db(parameters, frequency):
 
 # Ideal parameters
 
-TABLE = (
-    Section(a=1.0e-12, b=1.0e-12, c=0.42291e-12, d=1.0e-12, e=0.83131e-12, g=0.42292e-12, i=0.10573e-12),
-    Section(a=1.0e-12, b=1.0e-12, c=0.55902e-12, d=1.0e-12, e=0.45516e-12, g=0.55904e-12, i=0.13976e-12),
-)
+def table_sections():
+    """Capacitors of each section from the coefficients of H(z), with A = B = D = 1 pF.
+
+    A section's numerator I(1 - z^-1)^2 + G z^-1 is k(1 + z^-1)^2 when I = |k| and G = 4I,
+    and its denominator (1 - z^-1)^2 + E z^-1 (1 - z^-1) + C z^-1 is 1 + b1 z^-1 + b2 z^-2
+    when E = 1 - b2 and C = b1 + 2 - E.
+    """
+    unit = 1.0e-12
+    sections = []
+    for numerator, (_, b1, b2) in ideal.sections():
+        i = abs(numerator[0])
+        e = 1.0 - b2
+        sections.append(Section(a=unit, b=unit, c=(b1 + 2.0 - e) * unit, d=unit, e=e * unit,
+                                g=4.0 * i * unit, i=i * unit))
+    return tuple(sections)
+
+
+TABLE = table_sections()
 
 NOMINAL_TIMING = Timing(sh_fall=0.3e-9, en_rise=0.8e-9, p1_rise=1.0e-9, p1_fall=2 * SLOT - 0.5e-9,
                         p2_rise=2 * SLOT + 0.5e-9, p2_fall=4 * SLOT + 0.5e-9,
@@ -789,10 +801,7 @@ def run_check(parameters):
     header, netlist, folder = given
     model_db = -float(response_db(parameters, [TONES["4m"]])[0])
     output = blocks.transistor_record("tone_4m", pathlib.Path(folder) / "record", header, netlist)
-    found = [line for line in output.splitlines() if line.startswith("atten_db = ")]
-    if len(found) != 1:
-        raise ModelError(f"tone_4m printed {len(found)} lines 'atten_db = number'")
-    transistor_db = float(found[0].split("=")[1])
+    transistor_db = blocks.figure(output, "atten_db", "tone_4m")
     print(f"model_atten_4m_db = {model_db:.5g}")
     print(f"transistor_atten_4m_db = {transistor_db:.5g}")
     print(f"agreement_db = {abs(model_db - transistor_db):.5g}")

@@ -94,6 +94,7 @@ def table_lines(points, run, bench):
         "",
         "The bias is on for 4 + DUTY slots of the 8 in each sampling period, and HOLD keeps it on in all 8. "
         f"The 4-slot point is the specification's power row, whose limit is {LIMIT_MW:g} mW. "
+        "Every point is the whole filter on transistors with the extracted op-amp. "
         "A run that failed is listed with the first error line of its log.",
         "",
         "| Bias-on slots | Duty | Average power | Run folder |",

@@ -22,8 +22,9 @@ def test_numbers_with_scale_and_unit():
     assert blocks.si_value("20f") == pytest.approx(20e-15)
     assert blocks.si_value("1meg") == pytest.approx(1e6)
     assert blocks.si_value("2.5") == 2.5
-    with pytest.raises(blocks.BenchError):
-        blocks.si_value("u8")
+    for text in ("u8", "8.11um"):
+        with pytest.raises(blocks.BenchError):
+            blocks.si_value(text)
 
 
 def test_cmim_instances_of_a_cell():

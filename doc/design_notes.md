@@ -48,7 +48,7 @@ The power and duty decks computed power from `v(vdd)[0]` but saved only the supp
 
 ### VOUT had no load
 
-The whole-filter benches had left VOUT unloaded, although the ports table gives it 2 pF and the position bench loads it so. This was found while the error model was built, whose parameters read the bench fixture. The fixture now loads VOUT with a 2 pF cmim (`XLOAD`). In two runs of a diagnostic copy of the `tone_5m` deck at tt (runs `/tmp/lead/diag/run5`, no load, and `/tmp/lead/diag/run5L`, with the load), VOUT's amplitude at the sampling instants fell by 0.35%. Every whole-filter figure of these notes that names a run before this change is without the load.
+The whole-filter benches had left VOUT unloaded, although the ports table gives it 2 pF and the position bench loads it so. This was found while the error model was built, whose parameters read the bench fixture. The fixture now loads VOUT with a 2 pF cmim (`XLOAD`). In two runs of a diagnostic copy of the `tone_5m` deck at tt (runs `/tmp/lead/diag/run5`, no load, and `/tmp/lead/diag/run5L`, with the load, both with the extracted op-amp), VOUT's amplitude at the sampling instants fell by 0.35%. Every whole-filter figure of these notes that names a run before this change is without the load.
 
 ### Simulator tolerances
 
@@ -216,7 +216,7 @@ The error and noise model (model notes) reproduces the transistors' stopband wit
 
 ### The stopband departs through VCM
 
-On transistors the attenuation grows beyond H(z) with frequency, by 0.3 dB at 4 MHz and 1.9 dB at 5 MHz at tt. A diagnostic copy of the `tone_5m` deck at tt that saved every op-amp node (run `/tmp/lead/diag/run5`, without the VOUT load) showed the cause. At the sampling instants the outputs of op-amps 11, 12 and 21 lay within 2.5% of the ideal charge model, and VOUT - VCM lay 0.3 dB above it, but VCM itself carried 0.25 mV of the 5 MHz tone, about 1e-3 of the hold amplitude. The virtual grounds of op-amps 12, 21 and 22 followed VCM within 40 µV. Because VOUT is read against VSS and is only 0.85 mV at 5 MHz, VCM's share took about 2 dB off it.
+On transistors the attenuation grows beyond H(z) with frequency, by 0.3 dB at 4 MHz and 1.9 dB at 5 MHz at tt. A diagnostic copy of the `tone_5m` deck at tt that saved every op-amp node (run `/tmp/lead/diag/run5`, extracted op-amp, without the VOUT load) showed the cause. At the sampling instants the outputs of op-amps 11, 12 and 21 lay within 2.5% of the ideal charge model, and VOUT - VCM lay 0.3 dB above it, but VCM itself carried 0.25 mV of the 5 MHz tone, about 1e-3 of the hold amplitude. The virtual grounds of op-amps 12, 21 and 22 followed VCM within 40 µV. Because VOUT is read against VSS and is only 0.85 mV at 5 MHz, VCM's share took about 2 dB off it.
 
 The branch bench of the model shows where that charge comes from. Each reset of G and C in P1 takes the source-side plate, with its switch junctions and wire, from the signal back to VCM, and puts 39 fF times the signal on VCM (43.6 fF at ss, 32.1 fF at ff). VCM has 30.7 pF of decoupling and 38 kΩ of divider at tt. With VCM as a node of its own, the model gives VCM 0.8e-3 of the hold amplitude at 5 MHz, 17% below the transistors', and VOUT within 0.25 dB of them. Its budget at tt puts +0.61 dB of the 4 MHz attenuation on this reset charge and -0.30 dB on switch feedthrough, most of it the extra charge of the A branches' switches (6 fF for each 1 pF), with 0.08 dB from finite gain and 0.03 dB from settling. Above 5 MHz the model's response has a minimum near 5.6 MHz and then a floor near -63 dB, where the ideal H(z) falls to its zeros at 7.15 MHz. No transistor bench reaches that band.
 

@@ -34,11 +34,13 @@ With ideal parameters (the capacitors of the table, an op-amp of 10 S and a gain
 | phase edges | `benches/phasegen.sp` | each edge after its request edge |
 | op-amp noise | `benches/noise.sp` | closed-loop output noise of one op-amp from `.noise` |
 
-The wake curve sets the model's settling. The model's op-amp is placed in the wake bench's loop (feedback factor 0.5, 2 pF), and its transconductance is chosen so that its decay matches the curve's between the points well above the curve's floor. A dead time after EN then lays the curve over the bench's. At tt this gives 5.64 mS and 1.43 ns. The fitted curve lies within 2% of the bench's from 4 to 10 ns and 16% above it at 12 ns, and from 16 ns on the bench sits on a floor of about 0.04 mV that the model does not have (run `/tmp/lead/mb`). The small-signal transconductance of the AC bench (4.57 mS) is printed but not used, because it does not hold the fold node's pole.
+The wake curve sets the model's settling. The model's op-amp is placed in the wake bench's loop (feedback factor 0.5, 2 pF), and its transconductance is chosen so that its decay matches the curve's between the points well above the curve's floor. A dead time after EN then lays the curve over the bench's. At tt this gives 5.64 mS and 1.43 ns. The fitted curve lies within 2% of the bench's from 4 to 10 ns and 16% above it at 12 ns, and from 16 ns on the bench sits on a floor of about 0.04 mV that the model does not have (run `/tmp/lead/mb`, extracted op-amp). The small-signal transconductance of the AC bench (4.57 mS) is printed but not used, because it does not hold the fold node's pole.
 
 The benches differ from the filter in these ways:
 - The branch bench holds every virtual ground and every output with a source, where the filter has op-amps. Its phases come from the phase generator, driven by request sources.
+- The op-amp bench holds the op-amp enabled, and holds its output or its input still with 1 F capacitors behind the test sources, where the filter has its branch network. Its DC level is set by an inductor from OUT to INN.
 - The VCM admittance includes the gate of one op-amp, and the model adds the input capacitance of the other three.
+- The capacitor bench measures one cmim of each size alone, so the plate parasitics come only from the branch bench and the wires from the netlist's `cparasitic` estimates.
 - The phase edges are taken from the request edges of the phase generator bench, so the sequencer's own clock-to-output delay is left out, and the read instant is four slots after the request edge.
 - The S/H is taken as ideal: its tracking, its charge injection and its pedestal are not modelled. Neither are slewing or the fold-node pole, other than through the fitted wake.
 
@@ -56,6 +58,13 @@ The kit's cmim matching figure is 1% for 1 µm², falling as one over the square
 ## Noise
 
 The noise is an estimate, because ngspice has no periodic noise analysis. Each switched capacitor leaves kT C of charge at the node where it delivers, twice a period. The hold node leaves kT/Ch once. Each op-amp's closed-loop noise from `.noise` is sampled once a period, as a charge on its feedback capacitor. Each source is injected into the period map at the edge where its switch opens, and its transfer to VOUT is integrated from 0 to 2 MHz. The noise bench of the specification's stretch row runs this (`python3 -m balfilt.model noise`). The noise notes keep the checks of the `.noise` output.
+
+## Failures met
+
+- The plate parasitics first came out negative, because the sign of the charge into each section's VCM source was read the wrong way round, and the model refused them. The slope is now taken as the charge that the VCM source takes in at +0.3 V less that at -0.3 V, over 0.6 V.
+- The A branch's feedthrough first made the stopband worse where it should partly offset the VCM charge. The branch bench measures the extra charge that the virtual ground delivers, which for a non-inverting branch means that its plate arrives with less charge. The model now takes that charge off the A plate, and leaves it on the virtual ground for G and C.
+- The first wake fit gave a transconductance of 34 mS, because it took the wake loop's zero eigenvalue (the charge kept at INN) as its settling rate. The fit now takes the most negative one.
+- A fit of the dead time alone, with the 4.57 mS of the AC bench, gave a curve that decayed about 20% too slowly (1.59 mV against the bench's 1.04 mV at 10 ns, tt). The fit now takes the transconductance from the curve's decay as well.
 
 ## Tests
 

@@ -87,6 +87,8 @@ The planted fault `tests/faults/requests_one_slot_late.patch` decodes the reques
 
 ## Design failures met
 
+- The stock power grid stopped on a 48 µm core with "Insufficient width (48.00 um) to add straps on layer TopMetal1" (PDN-0185). The core is now about 67 by 60 µm, with both origins on the cell grid so that the tracks line up with the pins.
+- Run with `make -C $FLOW_HOME`, the flow's final parasitic extraction wrote and deleted a scratch file in the current folder, which then was the flow's own. `flow/run.sh` now runs make in the work folder with `-f $FLOW_HOME/Makefile`, and nothing in `$FLOW_HOME` changes.
 - Yosys could not map plain flip-flops, because the kit has only flip-flops with reset. The script now turns them into reset flip-flops with RESET_B tied high through a tie cell.
 - Without the Liberty cells read as black boxes, Yosys did not know the cell pin directions and reported the outputs as undriven. The script now reads the Liberty file first.
 - The latch node of each level shifter rises through a deliberately weak PMOS, so the first cut took 1.6 ns for one edge at tt. Wider pull-downs allowed stronger latch loads at the same ratio, and a small buffer and the removal of the unused complement buffer lightened the latch nodes.
