@@ -37,8 +37,8 @@ tone  The DC part as above, plus a sine fit (DC, tone and harmonics 2 to
         dc_gain_db     as in dc
         atten_db       dc_gain_db - gain_db, positive for attenuation
         ideal_db       |H| of the ideal H(z) at --freq
-        gain_error_db  |(gain_db - dc_gain_db) - (ideal_db - ideal_dc_db)|,
-                       where ideal_dc_db is |H| of the ideal H(z) at DC
+        gain_error_db  |gain_db - ideal_db|, the tone gain against the ideal
+                       H(z) itself, so an error of the DC gain counts in full
         freq_mhz       --freq in MHz
         samples        samples in --window
 thd   A sine fit of the samples in --window at --freq. Prints thd_dbc (fitted
@@ -203,13 +203,12 @@ def run_tone(instants, values, arguments):
     dc_gain_db = 20.0 * math.log10(abs(dc_gain))
     gain_db = 20.0 * math.log10(fit.amplitude / arguments.amplitude)
     ideal_db = float(ideal.magnitude_db(arguments.freq, arguments.sample_rate))
-    ideal_dc_db = float(ideal.magnitude_db(0.0, arguments.sample_rate))
     return [
         ("gain_db", gain_db),
         ("dc_gain_db", dc_gain_db),
         ("atten_db", dc_gain_db - gain_db),
         ("ideal_db", ideal_db),
-        ("gain_error_db", abs((gain_db - dc_gain_db) - (ideal_db - ideal_dc_db))),
+        ("gain_error_db", abs(gain_db - ideal_db)),
         ("freq_mhz", arguments.freq / 1e6),
         ("samples", fit.samples),
     ]

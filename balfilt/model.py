@@ -32,6 +32,13 @@ TONES = {"1m": 1021428.6, "4m": 3972222.2, "5m": 4973913.0}
 # Switched branches open at the end of their phase and leave kT/C twice a period
 OPENINGS = 2
 
+# Block benches of each mode. The response reads no op-amp noise, so check and mc leave
+# the noise bench out.
+RESPONSE_BENCHES = ("capacitors", "opamp", "phasegen", "branches", "opamp_wake")
+MODE_BENCHES = {"report": RESPONSE_BENCHES + ("noise",), "check": RESPONSE_BENCHES,
+                "mc": RESPONSE_BENCHES, "nominal": RESPONSE_BENCHES,
+                "noise": RESPONSE_BENCHES + ("noise",)}
+
 
 class ModelError(ValueError):
     pass
@@ -84,7 +91,7 @@ class Parameters:
     feedthrough: dict                # charge slope each switched branch adds, by "G1", "C2", ...
     timing: Timing
     temperature: float               # kelvin
-    opamp_noise: float               # integrated closed-loop output noise of one op-amp (V^2)
+    opamp_noise: float               # integrated closed-loop output noise of one op-amp (V^2) or None
 
 
 # Branch table
@@ -327,6 +334,8 @@ def noise_injections(parameters):
 
     # Each op-amp's closed-loop noise is sampled once a period, at the end of P2, and held
     # as a charge on its feedback capacitor.
+    if parameters.opamp_noise is None:
+        raise ModelError("no op-amp noise: the noise bench was not run")
     for section, s in zip(SECTIONS, parameters.sections):
         sources.append((f"op-amp {section}1", f"x{section}1", "P2", parameters.opamp_noise * s.d**2))
         sources.append((f"op-amp {section}2", f"x{section}2", "P2", parameters.opamp_noise * s.b**2))
@@ -500,7 +509,7 @@ def parameters_from(figures, temperature_celsius):
             feedthrough=feedthrough,
             timing=timing,
             temperature=temperature_celsius + ZERO_CELSIUS,
-            opamp_noise=figures["opamp_noise_v2"],
+            opamp_noise=figures.get("opamp_noise_v2"),
         )
     except (KeyError, TypeError) as error:
         raise ModelError(f"block figures lack {error}") from None
@@ -531,8 +540,9 @@ def listing(parameters):
         ("opamp_cin_ff", p.input_cap * 1e15, "fF", "opamp_ac"),
         ("opamp_cout_ff", p.output_cap * 1e15, "fF", "opamp_ac"),
         ("wake_dead_ns", p.wake * 1e9, "ns", "opamp_wake"),
-        ("opamp_noise_uvrms", math.sqrt(p.opamp_noise) * 1e6, "uV", "noise"),
     ]
+    if p.opamp_noise is not None:
+        rows.append(("opamp_noise_uvrms", math.sqrt(p.opamp_noise) * 1e6, "uV", "noise"))
     for edge in ("sh_fall", "en_rise", "p1_rise", "p1_fall", "p2_rise", "p2_fall", "en_fall", "sh_rise"):
         rows.append((f"{edge}_ns", getattr(p.timing, edge) * 1e9, "ns", "phasegen"))
     return rows
@@ -641,14 +651,17 @@ def corner_temperature(corner):
     raise ModelError(f"no corner {corner} in signoff/balfilt.limits.toml")
 
 
-def block_figures(corner):
-    """Figures of the block benches at a corner: run here under signoff, else through signoff sim."""
+def block_figures(corner, benches=MODE_BENCHES["report"]):
+    """Figures of the block benches at a corner: run here under signoff, else through signoff sim.
+
+    Under signoff only the given benches run. From the shell, model_blocks runs them all.
+    """
     from balfilt import blocks
 
     given = blocks.from_signoff()
     if given is not None:
         header, netlist, folder = given
-        return blocks.measure(pathlib.Path(folder) / "blocks", header, netlist), float(
+        return blocks.measure(pathlib.Path(folder) / "blocks", header, netlist, benches), float(
             os.environ["SIGNOFF_TEMP"])
 
     out = blocks.ROOT / "build" / "model" / corner
@@ -679,13 +692,13 @@ def report(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def load(corner, blocks_file=None):
+def load(corner, blocks_file=None, benches=MODE_BENCHES["report"]):
     """Parameters, the cmim instances and the raw figures at a corner."""
     if blocks_file is not None:
         figures = read_figures(blocks_file)
         temperature = corner_temperature(corner)
     else:
-        figures, temperature = block_figures(corner)
+        figures, temperature = block_figures(corner, benches)
     parameters, ac_gm = parameters_from(figures, temperature)
     instances = {name: [tuple(member) for member in members]
                  for name, members in figures.get("instances", {}).items()}
@@ -732,6 +745,7 @@ Modes:
   report  (default) gain at --fin, error against H(z), noise, error budget
   check   the model against the transistor 4 MHz record (tone_4m): agreement_db
   mc      4 MHz attenuation with the capacitors drawn from SIGNOFF_SEED: atten_4m_db
+  nominal 4 MHz attenuation with the capacitors as drawn, never from a seed: atten_4m_db
   noise   output noise in 2 MHz: ktc_uvrms, opamp_uvrms, out_uvrms
 """
 
@@ -742,7 +756,7 @@ ESTIMATE_LINE = ("noise is an estimate from .noise of one op-amp in closed loop 
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m balfilt.model", description=DESCRIPTION,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
-    top.add_argument("mode", nargs="?", default="report", choices=("report", "check", "mc", "noise"))
+    top.add_argument("mode", nargs="?", default="report", choices=("report", "check", "mc", "nominal", "noise"))
     top.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                      help="sign-off corner (default $SIGNOFF_CORNER)")
     top.add_argument("--fin", type=float, default=TONES["4m"], help="input frequency in Hz")
@@ -812,9 +826,16 @@ def main(argv=None):
     try:
         if not arguments.corner:
             raise ModelError("no corner: give --corner or set SIGNOFF_CORNER")
-        parameters, instances, figures_in, ac_gm = load(arguments.corner, arguments.blocks)
         seed = seed_from(arguments.seed)
-        if seed is not None:
+
+        # Refuse mc without a seed, because it would print the nominal attenuation as a sample.
+        if arguments.mode == "mc" and seed is None:
+            raise ModelError("mc needs a seed: set SIGNOFF_SEED or give --seed")
+        parameters, instances, figures_in, ac_gm = load(arguments.corner, arguments.blocks,
+                                                        MODE_BENCHES[arguments.mode])
+        if seed is not None and arguments.mode == "nominal":
+            report(f"seed {seed} not used: nominal keeps the capacitors as drawn")
+        elif seed is not None:
             report(f"capacitors drawn from seed {seed}")
             parameters = draw_mismatch(parameters, instances, seed)
         report(f"corner {arguments.corner}, {parameters.temperature - ZERO_CELSIUS:g} C")
@@ -823,7 +844,7 @@ def main(argv=None):
         elif arguments.mode == "check":
             print_parameters(parameters, ac_gm)
             run_check(parameters)
-        elif arguments.mode == "mc":
+        elif arguments.mode in ("mc", "nominal"):
             print_parameters(parameters, ac_gm)
             print(f"atten_4m_db = {figures(parameters)['atten_4m_db']:.5g}")
         else:

@@ -16,6 +16,9 @@ tran 0.2n 1.4u
 meas tran i_vdd avg i(vdd) from=0.7u to=1.3993u
 meas tran i_vddd avg i(vddd) from=0.7u to=1.3993u
 let avg_mw = -1e3 * (v(vdd)[0] * i_vdd + v(vddd)[0] * i_vddd)
+* VDDD feeds the level shifters and output buffers only, because d_cosim draws no supply current
+let vddd_mw = -1e3 * v(vddd)[0] * i_vddd
 echo "avg_mw = $&avg_mw"
+echo "vddd_mw = $&vddd_mw"
 .endc
 .end

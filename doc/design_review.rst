@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of balfilt was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and recomputed its budgets. The table keeps each failing case they showed, its severity, the fix taken into the design, and the bench or run that covers it. A second review of the plan added the last two cases.
+The design description of balfilt was reviewed before circuit work, by reading and small numeric models, with no transistor simulation. Concrete cases were worked through it and its budgets were recomputed. The table keeps each failing case shown, its severity, the fix taken into the design, and the bench or run that covers it. A second review of the design description added the last two cases.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - ``function``, ``tone_1m``
    * - EN stayed high across the gap between P2 and SH, and the wake recharge and always-on currents were not counted, so the duty-ratio budget was spent.
      - Breaks the duty-ratio stretch row
-     - EN falls about 1 ns after P2 falls. The phase generator still draws about 0.56 mA at tt against its 0.3 mA budget, and the ratio comes to 53.8 to 54.8% on the schematic.
+     - EN falls about 1 ns after P2 falls. The phase generator still draws about 0.56 mA at tt against its 0.3 mA budget, and the ratio comes to 53.8 to 54.8% on the schematic (recorded in commits e66e0b8 and 1a32667, design notes).
      - ``duty``
    * - Phase margin was judged only at the bench load (feedback factor 0.5, 2 pF). Op-amps 21 and 11 in P1 and op-amp 12 in P2 see lighter loads and higher feedback factors.
      - Risk to stability in the filter
@@ -37,13 +37,13 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
      - ``tests/test_gate_length.py`` fails on any shorter rail-driven HV device in ``cells/``
    * - The noise budget was a typical figure. At ff the kT/C and sampled op-amp noise add to about the stretch limit.
      - Risks the noise stretch row
-     - Not fixed yet. The op-amp's noise factor is about 3.6, not 2, and the estimate gives 574 to 750 uV on the schematic, so the stretch row is on the pending list.
+     - Not fixed yet. The op-amp's noise factor is about 3.6, not 2, and the estimate gave 574 to 750 uV on the schematic (`make corners`, recorded in commit 1a32667), so the stretch row is on the pending list.
      - ``noise`` at every corner
    * - The CPU time of the longest whole-filter run was not measured, and the number of runs was undercounted.
      - Risk to CI time
      - The first whole-filter runs are timed and their times recorded.
      - CPU times in the design notes
-   * - No port tells when VOUT is valid or when VIN is sampled, and the plan did not say which slot follows the release of RSTN. A chip that counts by another reading reads VOUT one slot late, from a floating output.
+   * - No port tells when VOUT is valid or when VIN is sampled, and the design did not say which slot follows the release of RSTN. A chip that counts by another reading reads VOUT one slot late, from a floating output.
      - Wrong output at the system level
      - RSTN is synchronous. Each MCLK edge with RSTN low parks the sequencer in slot 7, and the first edge with RSTN high starts slot 0. VOUT is read on the MCLK edge that starts slot 4.
      - The sequencer's own bench (pending) checks the slot after release
@@ -55,7 +55,7 @@ The plan of balfilt was reviewed before design work by reviewers who had no part
 Review of the first cut
 -----------------------
 
-The first whole circuit was read as netlists and benches, with one THD record at ss and the supply and start-up cases simulated. Each failing case below got a repair on the schematic and a bench or run. Figures are from the schematic, and the design notes name the runs.
+The first whole circuit was read as netlists and benches, with one THD record at ss and the supply and start-up cases simulated. Each failing case below got a repair on the schematic and a bench or run. Figures are from the schematic and were recorded in commit 51bcce5 unless the row gives another commit. The design notes name the runs.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ The first whole circuit was read as netlists and benches, with one THD record at
      - ``startup``, and the planted fault that removes the start-up injector
    * - The position bench loaded op-amps 21 and 11 in P1 with 0.2 pF where the filter has about 40 fF, and op-amp 21 fell to 44.4 degrees at ff with the right load.
      - Risk to stability in the filter
-     - The bench holds two copies of the filter, one in each phase, and breaks one op-amp's loop at a time. The op-amp's output carries 0.7 pF behind about 300 ohm, and the smallest margin is 50.4 degrees (op-amp 21 in P1 at ff).
+     - The bench holds two copies of the filter, one in each phase, and breaks one op-amp's loop at a time. The op-amp's output carries 0.7 pF behind about 300 ohm, and the smallest margin is 50.4 degrees (op-amp 21 in P1 at ff, `make corners`, recorded in commit 1a32667).
      - ``make positions``
    * - The n and p charges of the S/H gate add with the input level, about +1.1% of gain.
      - Uses the DC gain budget before layout
@@ -97,7 +97,75 @@ The first whole circuit was read as netlists and benches, with one THD record at
      - Unknown ready time after power-up
      - The filter was started with every integrator at a rail, at tt and ss, and VOUT was within 1 mV of its settled samples after 2.42 µs at both (and at ff).
      - ``recovery``, in the design notes
-   * - Found by one reviewer with no part in the repairs, who read the boost, the S/H dummies and the enable order against the specification. At ss, 85 C and 3.0 V the boost's NMOS drain switch on VBNC worked as a source follower and dropped 1.1 V, so VBNC sat 100 mV low for the whole boost and took 9.2 µs to come within 5 mV, against the 2.8 µs stated.
+   * - Found by a review of the repairs, which read the boost, the S/H dummies and the enable order against the specification. At ss, 85 C and 3.0 V the boost's NMOS drain switch on VBNC worked as a source follower and dropped 1.1 V, so VBNC sat 100 mV low for the whole boost and took 9.2 µs to come within 5 mV, against the 2.8 µs stated.
      - Wrong ready time at the hot, low-supply end of the range, no row failed
-     - VBNC's drain switch is a PMOS on the copy's side. The slowest line is now within 5 mV after 4.3 µs at every sign-off corner and crossing, and the README's ready time covers the crossings and states what a supply dip does. The reviewer found no fault to show in the S/H dummies or the enable order.
+     - VBNC's drain switch is a PMOS on the copy's side. The slowest line is now within 5 mV after 4.3 µs at every sign-off corner and crossing (recorded in commit 1fcd4ac, whose run folder was not kept), and the README's ready time covers the crossings and states what a supply dip does. That review showed no fault in the S/H dummies or the enable order.
      - ``startup`` at the crossings (``lines_us``), in the design notes
+
+Review of the signed-off filter
+-------------------------------
+
+The signed-off filter was read as a whole (netlists, the extracted op-amp, benches, measurement code and results), and the way each figure is obtained and cited was checked. No serious circuit fault was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. The 1 MHz gain figure took the measured DC gain out before it compared the tone with H(z), so it measured the shape only. A DC gain error of +0.45 dB and a shape error of +0.45 dB would have read 0.45 dB, where the error against H(z) is 0.9 dB.
+     - Could pass a 1 MHz gain that misses the row. The signed-off figures hide at most 0.035 dB.
+     - ``gain_error_db`` is the tone gain less the gain of H(z) at the tone, so an error of the DC gain counts in full.
+     - ``tests/test_measure.py`` (``test_tone_gain_error_counts_the_dc_gain``), which fails the old formula on a record whose DC gain is 0.3 dB high
+   * - S2. The fixture's 2 pF holds VOUT through the off half, so op-amp 22 never recharges its load at wake. A chip that samples VOUT onto its own 2 pF kicks VOUT in P2 by up to half the change since the last sample, which must settle before the read.
+     - Unknown error of the 1 MHz gain and THD with a sampling reader
+     - ``reader_tone_1m`` and ``reader_thd`` replace the fixed load with a 2 pF reader switched onto VOUT, and ``make reader`` runs them at ss.
+     - ``make reader`` (``benches/records.toml``)
+   * - S3. About 20 figures cited run folders under /tmp that no clone has, the noise stretch's best figure rested on scripts that were never committed, and the last pending row mixed a 5-of-20 diagnostic count with the 2-of-5 count of the whole-filter mismatch run.
+     - Figures that cannot be remade or checked
+     - Each figure names its make target or sign-off run and the commit that recorded it. A figure whose run folder was not kept says so and that it cannot be remade. The figures that rested on scripts never committed were dropped, and the pending row gives the two counts apart, each with its run.
+     - No test. The design notes, block notes, README and pending list cite no folder under /tmp.
+   * - S4. ``python3 -m balfilt.model mc`` with no SIGNOFF_SEED printed the nominal attenuation as if it were a mismatch sample.
+     - A mismatch row could pass on nominal samples
+     - ``mc`` fails with an error and exit status 1 when neither SIGNOFF_SEED nor ``--seed`` gives a seed.
+     - ``tests/test_model.py`` (``test_mc_without_a_seed_fails``, ``test_mc_draws_from_the_seed``)
+   * - S5. The datasheet printed an unformatted field in its op-amp wake section. The power and duty rows left out the sequencer's own VDDD power, because d_cosim runs its logic. The rule-script test counted a rule with nothing to measure as met. Project files referred to documents outside the project.
+     - Misleading text, no row moved
+     - The field is formatted. The power bench prints the simulated VDDD power (level shifters and output buffers) as ``vddd_mw``, and the README and datasheet state that the logic's own switching power, about 0.06 mW, is not simulated. The rule script reports a rule with nothing to measure as not judged, neither met nor missed, and fails a layout on which no rule is judged. The text names the project's own documents.
+     - ``tests/test_datasheet.py`` (``test_no_unformatted_field_survives``), ``tests/test_rules.py`` (``test_rule_with_nothing_to_measure_is_not_met``, ``test_layout_with_nothing_to_measure_fails``), and ``power`` at tt
+
+Review of the stage beyond the specification
+--------------------------------------------
+
+The stage beyond the specification (every block drawn, the core extracted as one, and the 1 MHz mode) was reviewed before it was built, by reading and small computations, with no simulation. Several fixes belong to blocks that are not drawn yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1. The netlists hold about 162,700 µm² of MIM, 152,000 µm² of it bias-line decoupling in the bias generator, against the kit's recommended 174,800 µm² for a whole chip (MIM.gR). Dummy units bring it to about 168,800 µm² and leave the rest of the chip nothing.
+     - Breaks DRC of the drawn core
+     - The bias lines are to be decoupled with MOS capacitors, with VCM and the filter kept on cmim and the IP's MIM held to 40,000 µm². Not built yet: the fix belongs to the drawing of the bias generator.
+     - The rule script's MIM-area figure, and DRC of every drawn configuration
+   * - B2. CI took 40 to 47 minutes, and the three new configurations and the 1 MHz mode add at least 13 runs of twice the simulated period and an extraction of about 270 MIM units.
+     - Breaks the 30-minute CI aim
+     - ``.ci/run`` prints each stage's wall time, and the design notes record them. The budget is set from those times.
+     - The stage times of each ``.ci/run``, in the design notes
+   * - B3. With only leaf blocks in ``signoff/balfilt.toml``, every whole-filter row runs the blocks' extractions without the wires between them. Only the 4 MHz row of ``signoff/core.toml`` sees the drawn routes, while supply rejection (0.17 dB above its row at ff), the smallest loop margin (52.7 degrees) and the wake depend on them.
+     - Hides supply rejection, THD and loop margins of the drawn wiring
+     - Every whole-filter row is to run on the extracted core, listed in ``signoff/balfilt.toml``. Not built yet: the fix belongs to the drawing of the core.
+     - Whole-filter rows on the extracted core (not built yet)
+   * - B4. The I1 fault patched only the biquad's schematic and the start-up fault only the bias generator's. Once those blocks are drawn, the sign-off refuses a schematic that its extraction does not match, so the fault gives no figure.
+     - Breaks fault coverage
+     - Each planted fault in a drawn block patches its layout script too and remakes the layout and extraction in its build.
+     - The ``[[fault]]`` entries and their builds in the configurations
+   * - B5. The phase generator's bench loads each phase line with 1.5 pF and EN and ENB with 0.6 pF. At about 0.4 pF a drawn line, the 0.53 ns gap at ff and -20 C falls to about 0.45 ns and the margin of EN before P1 below 0.1 ns (estimates).
+     - Risks the 0.5 ns gap and EN before P1
+     - The bench is to carry the extracted lines and the gates they drive, and to hold a gap of at least 0.5 ns and EN before P1 there. Not built yet: the fix belongs to the drawing of the phase generator and the core.
+     - ``phasegen`` on the extracted line loads (not built yet)

@@ -20,7 +20,7 @@ def test_dc_gain_is_unity_and_non_inverting():
     "frequency, expected, tolerance",
     [(2e6, -3.0, 0.1), (4e6, -32.8, 0.2), (5e6, -49.6, 0.2)],
 )
-def test_figures_of_the_architecture(frequency, expected, tolerance):
+def test_cutoff_and_stopband_figures(frequency, expected, tolerance):
     assert ideal.magnitude_db(frequency) == pytest.approx(expected, abs=tolerance)
 
 

@@ -95,6 +95,31 @@ def test_tone_gain_error_catches_factor_of_two(tmp_path, synthetic, capsys, scal
     assert values["gain_db"] == pytest.approx(expected, abs=1e-5)
 
 
+@pytest.mark.parametrize("dc_db, shape_db, error_db", [
+    (0.3, 0.0, 0.3),
+    (-0.3, 0.0, 0.3),
+    (0.3, -0.3, 0.0),
+    (0.45, 0.45, 0.9),
+])
+def test_tone_gain_error_counts_the_dc_gain(tmp_path, synthetic, capsys, dc_db, shape_db, error_db):
+    # Scale the whole output for the DC gain, and declare a different input amplitude for the
+    # shape, so that the tone gain is ideal + dc_db + shape_db.
+    inputs = synthetic.step_and_tone(1e6, 0.2)
+    outputs = synthetic.VCM + 10 ** (dc_db / 20) * (synthetic.filter_output(inputs) - synthetic.VCM)
+    path = write(tmp_path, synthetic, outputs)
+    status, out, err = run(
+        ["tone", path, *step_arguments(synthetic), "--freq", "1meg",
+         "--amplitude", 0.2 * 10 ** (-shape_db / 20), "--window", *seconds(synthetic.WINDOW)],
+        capsys,
+    )
+    assert status == 0, err
+    values = figures(out)
+    print(f"DC gain {dc_db:+g} dB, shape {shape_db:+g} dB: gain_error_db {values['gain_error_db']:.6f}")
+    assert values["dc_gain_db"] == pytest.approx(ideal.dc_gain_db() + dc_db, abs=1e-5)
+    assert values["gain_db"] == pytest.approx(float(ideal.magnitude_db(1e6)) + dc_db + shape_db, abs=1e-5)
+    assert values["gain_error_db"] == pytest.approx(error_db, abs=1e-5)
+
+
 @pytest.mark.parametrize("step", [0.1, -0.1])
 @pytest.mark.parametrize("swap_windows", [False, True])
 def test_dc_gain_in_both_directions(tmp_path, synthetic, capsys, step, swap_windows):

@@ -239,3 +239,118 @@ def test_garbled_block_file_fails(tmp_path, capsys, text):
     status = model.main(["--corner", "tt", "--blocks", str(path)])
     assert status == 1
     assert "model: error:" in capsys.readouterr().err
+
+
+# mismatch samples
+
+def test_mc_without_a_seed_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    print("mc with no SIGNOFF_SEED and no --seed")
+    status = model.main(["mc", "--corner", "tt", "--blocks", str(CASE)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "mc needs a seed" in captured.err
+    assert "atten_4m_db" not in captured.out
+
+
+def test_mc_draws_from_the_seed(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    attenuations = []
+    for arguments in (["--seed", "3"], []):
+        if not arguments:
+            monkeypatch.setenv("SIGNOFF_SEED", "3")
+        print(f"mc with {' '.join(arguments) or 'SIGNOFF_SEED=3'}")
+        status = model.main(["mc", "--corner", "tt", "--blocks", str(CASE), *arguments])
+        captured = capsys.readouterr()
+        assert status == 0, captured.err
+        lines = [line for line in captured.out.splitlines() if line.startswith("atten_4m_db = ")]
+        assert len(lines) == 1
+        attenuations.append(float(lines[0].split(" = ")[1]))
+    parameters, instances = model.parameters_from(json.loads(CASE.read_text()), 27.0)
+    nominal = model.figures(parameters)["atten_4m_db"]
+    assert attenuations[0] == attenuations[1]
+    assert attenuations[0] != pytest.approx(nominal, abs=1e-4)
+
+
+def test_nominal_keeps_the_drawn_capacitors(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    print("nominal with SIGNOFF_SEED=3")
+    status = model.main(["nominal", "--corner", "tt", "--blocks", str(CASE)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert "not used" in captured.err
+    lines = [line for line in captured.out.splitlines() if line.startswith("atten_4m_db = ")]
+    assert len(lines) == 1
+    parameters, _ = model.parameters_from(json.loads(CASE.read_text()), 27.0)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(model.figures(parameters)["atten_4m_db"], abs=1e-3)
+
+
+# block benches of each mode
+
+def block_run(monkeypatch, tmp_path):
+    """Block benches run as under signoff, from the stored tt figures; returns the benches asked."""
+    from balfilt import blocks
+
+    asked = []
+    stored = json.loads(CASE.read_text())
+
+    def measure(folder, header, netlist, benches=blocks.BENCHES):
+        asked.append(tuple(benches))
+        figures = dict(stored)
+        if "noise" not in benches:
+            del figures["opamp_noise_v2"]
+        return figures
+
+    monkeypatch.setattr(blocks, "measure", measure)
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    return asked
+
+
+def test_every_mode_asks_for_known_benches():
+    from balfilt import blocks
+
+    assert set(model.MODE_BENCHES["report"]) == set(blocks.BENCHES)
+    for mode, benches in model.MODE_BENCHES.items():
+        print(f"{mode}: {', '.join(benches)}")
+        assert set(benches) <= set(blocks.BENCHES)
+        assert "opamp_wake" in benches and "branches" in benches
+
+
+def test_mc_asks_for_no_noise_bench(monkeypatch, tmp_path, capsys):
+    asked = block_run(monkeypatch, tmp_path)
+    status = model.main(["mc", "--corner", "tt", "--seed", "3"])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert len(asked) == 1 and "noise" not in asked[0]
+    assert "atten_4m_db = " in captured.out
+    assert "opamp_noise_uvrms" not in captured.out
+
+
+def test_mc_without_the_noise_bench_gives_the_same_attenuation(monkeypatch, tmp_path, capsys):
+    block_run(monkeypatch, tmp_path)
+    printed = []
+    for arguments in (["mc", "--corner", "tt", "--seed", "3"],
+                      ["mc", "--corner", "tt", "--seed", "3", "--blocks", str(CASE)]):
+        assert model.main(arguments) == 0
+        printed.append([line for line in capsys.readouterr().out.splitlines()
+                        if line.startswith("atten_4m_db = ")])
+    assert printed[0] == printed[1] and len(printed[0]) == 1
+
+
+def test_noise_asks_for_the_noise_bench(monkeypatch, tmp_path, capsys):
+    asked = block_run(monkeypatch, tmp_path)
+    status = model.main(["noise", "--corner", "tt"])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    assert asked == [model.MODE_BENCHES["noise"]] and "noise" in asked[0]
+    assert "out_uvrms = " in captured.out
+
+
+def test_noise_without_its_bench_fails():
+    figures = json.loads(CASE.read_text())
+    del figures["opamp_noise_v2"]
+    parameters, _ = model.parameters_from(figures, 27.0)
+    with pytest.raises(model.ModelError, match="noise bench was not run"):
+        model.noise_budget(parameters)

@@ -1,0 +1,60 @@
+* balfilt bench fixture with a switched reader at VOUT
+.include $ROOT/cells/balfilt.spice
+.include $ROOT/benches/seq_cosim.spi
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* sampling period and MCLK slot
+.param tsample={1/14.3e6} tslot={tsample/8}
+
+* supplies
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* master clock through 50 ohm with 1 ns edges
+VCLK mclk_src 0 pulse(0 {vddd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
+RCLK mclk_src mclk 50
+
+* reset held for two periods and released between clock edges
+VRST rstn_src 0 pwl(0 0 {2*tsample} 0 {2*tsample+1n} {vddd})
+RRST rstn_src rstn 50
+
+* input through 50 ohm
+RIN vin_src vin 50
+
+Xdut vin vout vcm mclk rstn duty0 duty1 hold vdd vddd 0 balfilt
+
+* Switched 2 pF reader at VOUT, a sampler of the chip outside the IP. It connects in slot 3,
+* the second half of P2, and opens on the MCLK edge that starts slot 4, where VOUT is read.
+* Between windows it keeps its last sample, so op-amp 22 recharges it at every wake.
+* 12 um each side: about 400 ohm at mid-supply, as the IP's own sample-and-hold switch
+XRN vout rdg vread 0 sg13_hv_nmos w=12u l=0.6u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XRP vout rdgb vread vdd sg13_hv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XREAD vread 0 cap_cmim w=36.5u l=36.5u
+
+* Reader gate from the bench, in step with MCLK through 50 ohm with 1 ns edges. Each edge
+* starts where MCLK crosses half its swing, so the reader is still connected at the read
+* instant and opens just after it.
+VRDG rdg_src 0 pulse(0 {vdd} {19.5*tslot+0.5n} 1n 1n {tslot-1n} {tsample})
+VRDGB rdgb_src 0 pulse({vdd} 0 {19.5*tslot+0.5n} 1n 1n {tslot-1n} {tsample})
+RRDG rdg_src rdg 50
+RRDGB rdgb_src rdgb 50
+
+* A 1 Tohm shunt on every node lets the operating point solve the floating capacitor plates
+* and switch-side nodes. It leaks about 2 pA, which moves a 1 pF node by 0.1 uV in a period.
+.option rshunt=1e12
+
+* Start the phases in slot 7, because the cross-coupled NANDs have no unique operating point
+.nodeset v(xdut.sh)={vdd} v(xdut.shb)=0 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)=0 v(xdut.p2b)={vdd}
+.nodeset v(xdut.en)=0 v(xdut.enb)={vdd}
+
+* Start the bias generator's boost finished. Without this the operating point at tt failed and
+* fell back to a transient, which began as a power-up with the boost running.
+.nodeset v(xdut.xbias.timer)=0 v(xdut.xbias.timer_a)={vdd} v(xdut.xbias.boost)=0 v(xdut.xbias.boost_b)={vdd}
+.nodeset v(xdut.xbias.boost_late)=0 v(xdut.xbias.boost_late_b)={vdd}
+
+* Start the integrators empty, as after a long idle at VIN = VDD/2.
+* The shunt would otherwise set their floating nodes, and the charge left on the integrating
+* capacitors would take the first microseconds of every run to work off.
+.ic v(xdut.x11)={vdd/2} v(xdut.o11)={vdd/2} v(xdut.x12)={vdd/2} v(xdut.o12)={vdd/2}
+.ic v(xdut.x21)={vdd/2} v(xdut.o21)={vdd/2} v(xdut.x22)={vdd/2} v(vout)={vdd/2}
+.ic v(xdut.held)={vdd/2} v(vread)={vdd/2}

@@ -43,11 +43,11 @@ The op-amp is drawn and extracted, and every bench simulates its extracted netli
 
 The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist (same sign-off run). The design notes compare every figure with the schematic's, and the model with the transistors at 1, 4 and 5 MHz. The noise is the model's estimate, with each sampled source counted once, and the noise notes record three attempts to lower it.
 
-The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (run `build/corners`, extracted op-amp, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (run `build/mismatch/filter`). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (`make mismatch`, run `build/mismatch/filter`, recorded in commit 1a32667). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator (start-up bench, run `build/startup`, extracted op-amp). At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (run `build/crossings/startup`, extracted op-amp). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (run `build/corners`, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples, run `/tmp/lead/su_mm2`, schematic), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.9 µs and the bias lines within 5 mV after 2.8 µs at the worst sign-off corner, helped by a power-up boost in the bias generator (`signoff sim` of the start-up bench at tt, ss and ff, run `build/startup`, recorded in commit c15ece8, extracted op-amp; `make corners` runs the same bench). At 85 C and 3.0 V these grow to 2.2 µs and 4.3 µs (`signoff sim` of the same bench at the crossings of `benches/crossings.toml`, run `build/crossings/startup`, recorded in commit c15ece8, extracted op-amp; `make crossings` runs the same bench). The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples of the start-up bench, schematic, recorded in commit 1fcd4ac, whose run folder was not kept, so the figure cannot be remade from the project), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
 
 ## Ports
 
@@ -64,7 +64,7 @@ After the supply ramp starts, the op-amp currents are within 5% of their final v
 | VDDD | supply | 1.08 to 1.32 V | sequencer supply |
 | VSS | supply | 0 V | ground |
 
-The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge (function bench at tt in the sign-off run of `.ci/run` on commit 1f269ab, schematic) and EN about 1.1 ns after P2 (tt, run `build/corners`, schematic), so every output is still driven when it is read.
+The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge (function bench at tt in the sign-off run of `.ci/run` on commit 1f269ab, schematic) and EN about 1.1 ns after P2 (tt, `make corners`, run `build/corners`, recorded in commit 1a32667, schematic), so every output is still driven when it is read.
 
 VIN must take its DC level from VCM. VCM is decoupled equally to VDD and VSS, so it follows (VDD + VSS)/2, and the filter's supply rejection holds only when the input moves with it.
 
@@ -73,6 +73,8 @@ Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating 
 ## Simulation of the sequencer
 
 The sequencer is synthesised to the kit's sg13g2 cells, and `make seq` writes that netlist both as transistors (`build/seq/balfilt_seq.spice`) and as the Liberty functions of the same cells, compiled for Icarus. The whole-filter benches run the second through ngspice's d_cosim, and its four outputs leave through sg13g2_buf_2 cells on transistors. On transistors the sequencer took about 70% of a whole-filter run (83 s against 25 s without it, in two runs of the function deck at tt cut to 0.5 µs, schematic, from the first cut's work, whose run folders were not recorded), and ngspice stopped at MCLK edges with "timestep too small" in six of the seven whole-filter settings that were tried. The design notes give the details.
+
+Because d_cosim draws no supply current, VDDD feeds only the level shifters of the phase generator and the four output buffers in every whole-filter bench. The power bench prints that part of the power as `vddd_mw`, and `avg_mw` holds both supplies. The switching power of the sequencer's own logic is therefore left out of the power and duty rows. It is estimated at about 0.06 mW (design review, section Review of the signed-off filter, not simulated), under 0.5% of the power row.
 
 ## Using it
 

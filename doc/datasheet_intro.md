@@ -38,3 +38,5 @@ Each rising MCLK edge with RSTN low parks the sequencer in slot 7, where the sam
 VIN must take its DC level from VCM. VCM is decoupled equally to VDD and VSS, so it follows (VDD + VSS)/2, and the supply rejection holds only when the input moves with it.
 
 Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The devices are kept at the rated lengths, but you should treat operation between 3.3 and 3.6 V as a stress condition. You should allow about 7 µs after the supply ramp starts before you use VOUT, and 10 µs where mismatch matters.
+
+The power figures count both supplies as the benches simulate them. The benches run the sequencer's logic through ngspice's d_cosim, which draws no supply current, so VDDD feeds only the level shifters of the phase generator and the sequencer's four sg13g2_buf_2 output buffers. The switching power of the sequencer's own logic is left out of the power and duty rows. It is estimated at about 0.06 mW (design review, section Review of the signed-off filter, an estimate that was not simulated), under 0.5% of the power row.

@@ -2,7 +2,7 @@
 
 These notes keep what was learned while the whole circuit was built and repaired: the failures met, with their cause and fix, the figures over corners, crossings and mismatch, and the measured CPU times. The notes of each block are in `doc/notes/`: the op-amp and its bias lines (`opamp.md`), the bias generator's boost, start-up and supply rejection (`biasgen.md`), the sequencer and phase generator (`phasegen.md`), the sample-and-hold (`sh.md`), the sine fit (`measure.md`), the noise estimate (`noise.md`) and the error and noise model (`model.md`).
 
-The op-amp is drawn and extracted (op-amp notes, section Layout), and the section Drawn op-amp below and the op-amp notes' section Layout give figures with its extracted netlist in all four positions. Every other figure in these notes and in the block notes is from the schematic, except those of the section Error model, which say what they come from. A figure names the run folder that made it where one was recorded (folders under `build/` or `/tmp` of this machine, which the project does not keep). A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
+The op-amp is drawn and extracted (op-amp notes, section Layout), and the section Drawn op-amp below and the op-amp notes' section Layout give figures with its extracted netlist in all four positions. Every other figure in these notes and in the block notes is from the schematic, except those of the section Error model, which say what they come from. A figure names the make target or sign-off run that made it, the commit that recorded it and the folder under `build/` that the target writes, which the project does not keep. You remake such a figure by running the target at that commit. A figure from a diagnostic copy of a deck outside the make targets says that its run folder was not kept, and it cannot be remade from the project. A figure that names no run comes from a diagnostic run whose folder was not recorded, and stands as a record of what was seen.
 
 ## Whole filter
 
@@ -16,9 +16,9 @@ The cross-coupled NANDs of the phase generator have no unique operating point, a
 
 The shunt is 1 TΩ. It leaks about 2 pA from a node at mid-supply, which moves a 1 pF node by 0.1 µV in a period.
 
-Under mismatch the operating point still failed in two of five samples of the whole filter (seeds 3 and 5, run `build/mismatch/filter`), with every gmin and source step failing. In the slot-7 state all four op-amps are off, so their internal nodes are set only by leakage and the shunt, and the solution is badly conditioned. A shunt of 100 GΩ solved seed 3 but not seed 5, and one of 10 GΩ still failed in 5 of 20 samples of a diagnostic deck outside CI that only solves the operating point (run `/tmp/lead/optest_mc`). With the first cut's bias generator in those five samples, two still failed, so the boost is not the cause. ngspice's own fallback, an operating point found by a short transient, failed with its default 100 ns step. With 1 ns steps over 1 µs it solved seeds 3 and 5 at 1 TΩ and three of the failing samples at 10 GΩ, the only ones tried. The shunt stays at 1 TΩ, and the configuration sets `optran 1 1 1 1n 1u 0`, which keeps the normal iteration, gmin and source stepping first, so a circuit that solved before solves as it did. Note that a sample that falls back to the transient starts as a power-up: the integrators start from that transient's state and not from the `.ic` values (VOUT started at 1.21 V in place of 1.65 V in the three samples at 10 GΩ), and the bias generator's boost runs for its first few microseconds, because its timer capacitor hangs from VDD.
+Under mismatch the operating point still failed in two of five samples of the whole filter (seeds 3 and 5, `make mismatch`, run `build/mismatch/filter`, recorded in commit 507485b), with every gmin and source step failing. In the slot-7 state all four op-amps are off, so their internal nodes are set only by leakage and the shunt, and the solution is badly conditioned. A shunt of 100 GΩ solved seed 3 but not seed 5, and one of 10 GΩ still failed in 5 of 20 samples of a diagnostic deck outside CI that only solves the operating point (recorded in commit 507485b, whose run folder was not kept). With the first cut's bias generator in those five samples, two still failed, so the boost is not the cause. ngspice's own fallback, an operating point found by a short transient, failed with its default 100 ns step. With 1 ns steps over 1 µs it solved seeds 3 and 5 at 1 TΩ and three of the failing samples at 10 GΩ, the only ones tried. The shunt stays at 1 TΩ, and the configuration sets `optran 1 1 1 1n 1u 0`, which keeps the normal iteration, gmin and source stepping first, so a circuit that solved before solves as it did. Note that a sample that falls back to the transient starts as a power-up: the integrators start from that transient's state and not from the `.ic` values (VOUT started at 1.21 V in place of 1.65 V in the three samples at 10 GΩ), and the bias generator's boost runs for its first few microseconds, because its timer capacitor hangs from VDD.
 
-Once the boost's VBNC switch became a PMOS, the operating point at tt failed as well, and the sign-off run of `.ci/run` on commit 1fcd4ac read 17.35 mW of power at tt in place of 14.76 mW, with the boost's 0.8 mA still flowing, and missed the duty-ratio stretch row (64.3%). The fixture now also presets the boost's timer and its inverter chain to their finished state with `.nodeset`. With that, the operating point solved without the fallback at tt, ss, ff and all ten crossings, but 5 of 20 mismatch samples at tt still fell back (diagnostic deck outside CI, runs `/tmp/lead/optest2_c` and `/tmp/lead/optest2_mc`). The whole-filter mismatch figures below include two samples that fell back (seeds 3 and 5 of run `build/mismatch/filter`), and the pending list keeps this open.
+Once the boost's VBNC switch became a PMOS, the operating point at tt failed as well, and the sign-off run of `.ci/run` on commit 1fcd4ac read 17.35 mW of power at tt in place of 14.76 mW, with the boost's 0.8 mA still flowing, and missed the duty-ratio stretch row (64.3%). The fixture now also presets the boost's timer and its inverter chain to their finished state with `.nodeset`. With that, the operating point solved without the fallback at tt, ss, ff and all ten crossings, but 5 of 20 mismatch samples at tt still fell back in the diagnostic deck outside CI (recorded in commit 1f269ab, whose run folders were not kept, so this count cannot be remade from the project). The whole-filter mismatch run of `make mismatch` has 5 samples, and 2 of them fell back (seeds 3 and 5, run `build/mismatch/filter`, recorded in commit 507485b). Its figures below include those two samples, and the pending list keeps this open.
 
 The sign-off run of `.ci/run` on a clean clone of commit 1f269ab, which holds this preset, read 14.764 mW of power at tt and a duty ratio of 53.8 to 54.8% (schematic). None of its ngspice runs fell back: their logs were searched for ngspice's message "Transient op started", and none held it.
 
@@ -28,7 +28,7 @@ With the shunt, the floating virtual grounds solved near 0 V and the op-amp outp
 
 ### The sequencer on transistors stopped the transient
 
-With the synthesised sequencer as kit cells on transistors, ngspice stopped at MCLK edges with "timestep too small, trouble with node mclk". The sequencer alone, with MCLK through its 50 Ω source, stopped the same way with the gear method, and ran with the trapezoidal method, with MCLK driven without the source, or with 500 fF on MCLK. Once the integrators started at VDD/2, the whole filter stopped at 0.16 to 0.95 µs in six of the seven 1.2 µs runs tried (gear or trapezoidal, reltol 1e-4 or the default, itl4=50, 500 fF on MCLK). The seventh, trapezoidal with the default reltol and itl4=50, reached 1.2 µs; it was not taken further, because the sequencer's CPU cost stayed and no corner or longer run was tried with it. The sequencer also took about 70% of the CPU time of a run. Two runs of the function deck at tt, cut to 0.5 µs (schematic, gear, default reltol), took 83 s with the transistor sequencer and 25 s with its four outputs driven by pulse sources instead. The plan's fallback therefore applies: the whole-filter benches run the same synthesised netlist through d_cosim in Icarus, as the Liberty functions of its kit cells, and its four outputs leave through sg13g2_buf_2 cells on transistors. `make seq` still writes the transistor netlist (`build/seq/balfilt_seq.spice`), for the sequencer's own bench.
+With the synthesised sequencer as kit cells on transistors, ngspice stopped at MCLK edges with "timestep too small, trouble with node mclk". The sequencer alone, with MCLK through its 50 Ω source, stopped the same way with the gear method, and ran with the trapezoidal method, with MCLK driven without the source, or with 500 fF on MCLK. Once the integrators started at VDD/2, the whole filter stopped at 0.16 to 0.95 µs in six of the seven 1.2 µs runs tried (gear or trapezoidal, reltol 1e-4 or the default, itl4=50, 500 fF on MCLK). The seventh, trapezoidal with the default reltol and itl4=50, reached 1.2 µs; it was not taken further, because the sequencer's CPU cost stayed and no corner or longer run was tried with it. The sequencer also took about 70% of the CPU time of a run. Two runs of the function deck at tt, cut to 0.5 µs (schematic, gear, default reltol), took 83 s with the transistor sequencer and 25 s with its four outputs driven by pulse sources instead. The fallback named in the design review (finding 8) therefore applies: the whole-filter benches run the same synthesised netlist through d_cosim in Icarus, as the Liberty functions of its kit cells, and its four outputs leave through sg13g2_buf_2 cells on transistors. `make seq` still writes the transistor netlist (`build/seq/balfilt_seq.spice`), for the sequencer's own bench.
 
 ### The sequencer counted every MCLK edge twice
 
@@ -48,7 +48,18 @@ The power and duty decks computed power from `v(vdd)[0]` but saved only the supp
 
 ### VOUT had no load
 
-The whole-filter benches had left VOUT unloaded, although the ports table gives it 2 pF and the position bench loads it so. This was found while the error model was built, whose parameters read the bench fixture. The fixture now loads VOUT with a 2 pF cmim (`XLOAD`). In two runs of a diagnostic copy of the `tone_5m` deck at tt (runs `/tmp/lead/diag/run5`, no load, and `/tmp/lead/diag/run5L`, with the load, both with the extracted op-amp), VOUT's amplitude at the sampling instants fell by 0.35%. Every whole-filter figure of these notes that names a run before this change is without the load.
+The whole-filter benches had left VOUT unloaded, although the ports table gives it 2 pF and the position bench loads it so. This was found while the error model was built, whose parameters read the bench fixture. The fixture now loads VOUT with a 2 pF cmim (`XLOAD`). In two runs of a diagnostic copy of the `tone_5m` deck at tt (no load and with the load, both with the extracted op-amp, recorded in commit 5129097, whose run folders were not kept), VOUT's amplitude at the sampling instants fell by 0.35%. Every whole-filter figure of these notes that names a run before this change is without the load.
+
+### A switched reader at VOUT
+
+The fixed 2 pF at VOUT holds the output through the off half, so op-amp 22 never recharges its load when it wakes. A chip reads VOUT with a sampler of its own, whose capacitor still holds the previous sample when it connects. `benches/fixture_reader.spi` replaces the fixed load with such a reader: the same 2 pF cmim behind a transmission gate of a 12 µm sg13_hv_nmos (0.6 µm) and a 12 µm sg13_hv_pmos (0.5 µm), connected in slot 3, the second half of P2. Its gates are driven from the testbench through 50 Ω with 1 ns edges, each edge starting where MCLK crosses half its swing, so the reader is still connected at the read instant and opens just after it. The reader keeps its charge between windows. `make reader` runs the `tone_1m` and `thd` decks with this fixture at ss (`reader_tone_1m` and `reader_thd` in `benches/records.toml`, measured as the sign-off benches are) and prints their table.
+
+| Figure at ss | Fixed 2 pF | Switched reader |
+|---|---|---|
+| gain error against H(z) at 1.021 MHz | 0.032 dB | 0.065 dB |
+| THD at 510.7 kHz, 0.6 Vpp | -52.29 dBc | -51.01 dBc |
+
+The fixed-load figures are from the sign-off run of `.ci/run` on commit 5129097, and the reader's from `make reader` on commit to follow, with the extracted op-amp and every other block a schematic in both. The reader's gain error is 0.065 dB both as the absolute difference from H(z) and with the DC gain taken out first (the formula of the 0.032 dB). In the waveform of the same run, the reader pulls VOUT by up to 38 mV when it connects at 1 MHz, and VOUT still moves by up to 1.0 mV in the last nanosecond before the read. Both figures stay inside their rows (0.5 dB and -49 dBc).
 
 ### Simulator tolerances
 
@@ -60,7 +71,7 @@ The design review lists each repair with its fix. This section keeps the measure
 
 ### THD
 
-THD at ss was the thinnest margin of the first cut. Diagnostic copies of the `thd` deck at ss, outside CI, saved the hold node, every op-amp output and every virtual ground, and each node was fitted at the instants where VOUT is sampled (run folders under /tmp/h-opamp/ for the first two columns and /tmp/lead/diag_thd_ss for the last).
+THD at ss was the thinnest margin of the first cut. Diagnostic copies of the `thd` deck at ss, outside CI, saved the hold node, every op-amp output and every virtual ground, and each node was fitted at the instants where VOUT is sampled (recorded in commit 1a32667). The run folders named in the table were not kept, so these figures cannot be remade from the project.
 
 | Node | First cut (diag_thd_base_ss) | New op-amp (diag_thd_after_ss) | New op-amp and S/H dummies (diag_thd_ss) |
 |---|---|---|---|
@@ -72,15 +83,15 @@ The review took the HD2 for op-amp 22's finite gain at the top of its swing. It 
 
 ### Start-up and ready time
 
-The op-amp currents are within 5% of their final values 1.55 to 1.88 µs after the supply ramp starts, and the slowest bias line is within 5 mV after 2.37 to 2.76 µs, at tt, ss and ff. At the crossings these grow to 2.17 µs and 4.29 µs (ss, 85 C, 3.0 V). The figures are from run /tmp/lead/su_c2, with the bias generator of this revision. From there the integrators must work off whatever charge they hold. Started with every integrator at a rail (`recovery` bench, integrators of each section charged in opposite senses, hold node empty), VOUT came within 1 mV of its settled samples after 2.42 µs at tt, ss and ff (run build/corners). You should therefore allow about 7 µs after the supply ramp starts, or after any disturbance that leaves the integrators full, before you use VOUT. This sum of the two runs is an estimate, because no single run took the whole filter from a supply ramp to its settled output. Under mismatch the slowest line took up to 8.0 µs at tt (run /tmp/lead/su_mm2), so allow about 10 µs where mismatch matters, and after a supply dip that does not take VDD below about 1.4 V the boost does not run again (bias generator notes).
+The op-amp currents are within 5% of their final values 1.55 to 1.88 µs after the supply ramp starts, and the slowest bias line is within 5 mV after 2.37 to 2.76 µs, at tt, ss and ff. At the crossings these grow to 2.17 µs and 4.29 µs (ss, 85 C, 3.0 V). The figures are from a run of the start-up bench at the sign-off corners and the crossings with the bias generator of this revision (recorded in commit 1fcd4ac, whose run folder was not kept). `make corners` and `make crossings` run the same bench. From there the integrators must work off whatever charge they hold. Started with every integrator at a rail (`recovery` bench, integrators of each section charged in opposite senses, hold node empty), VOUT came within 1 mV of its settled samples after 2.42 µs at tt, ss and ff (`make corners`, run build/corners, recorded in commit 1a32667). You should therefore allow about 7 µs after the supply ramp starts, or after any disturbance that leaves the integrators full, before you use VOUT. This sum of the two runs is an estimate, because no single run took the whole filter from a supply ramp to its settled output. Under mismatch the slowest line took up to 8.0 µs at tt (20 samples of the start-up bench, recorded in commit 1fcd4ac, whose run folder was not kept; `make mismatch` runs the same samples), so allow about 10 µs where mismatch matters, and after a supply dip that does not take VDD below about 1.4 V the boost does not run again (bias generator notes).
 
 ### Supply rejection
 
-With VCM decoupled equally to both rails and VIN's level taken from VCM, 10 mV at 1.021 MHz on VDD leaves 0.87 to 0.93 mV peak, a rejection of 20.6 to 21.2 dB at VOUT - VCM (run build/corners). The remaining terms, from the hold capacitor and the A branches, partly cancel (bias generator notes), so you must rerun `psrr` after any change to the S/H, the branches or the phase generator.
+With VCM decoupled equally to both rails and VIN's level taken from VCM, 10 mV at 1.021 MHz on VDD leaves 0.87 to 0.93 mV peak, a rejection of 20.6 to 21.2 dB at VOUT - VCM (`make corners`, run build/corners, recorded in commit 1a32667). The remaining terms, from the hold capacitor and the A branches, partly cancel (bias generator notes), so you must rerun `psrr` after any change to the S/H, the branches or the phase generator.
 
 ### Loop gain in the filter
 
-The position bench (`benches/opamp_positions.sp`) now carries the filter's own loads. It holds two copies of the filter, one in each phase, and breaks the loop of one op-amp at a time at INN, so every op-amp sees its own feedback network, switch gates and wire estimates. Phase margin at each position (run build/corners):
+The position bench (`benches/opamp_positions.sp`) now carries the filter's own loads. It holds two copies of the filter, one in each phase, and breaks the loop of one op-amp at a time at INN, so every op-amp sees its own feedback network, switch gates and wire estimates. Phase margin at each position (`make corners`, run build/corners, recorded in commit bab22ab):
 
 | Position | tt | ss | ff |
 |---|---|---|---|
@@ -99,7 +110,7 @@ The smallest margin is op-amp 21 in P1 at ff, against 45 degrees. The same bench
 
 ### Sign-off corners
 
-`make corners` (run build/corners) gave the figures of the README's results table. The figures outside the rows:
+`make corners` (run build/corners, recorded in commit 1a32667) gave the figures of the README's results table. The figures outside the rows:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -116,7 +127,7 @@ The recovery time is the same at every corner because it is counted in whole sam
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench and the whole filter's DC gain at corners outside the sign-off set (`benches/crossings.toml`): ss at 85 C and 3.0 V (ss_hot_low) and at -20 C and 3.6 V (ss_cold_high), ff at 85 C and 3.0 V and at -20 C and 3.6 V, sf and fs at -20 C with 3.6 V and at 85 C with 3.0 V, and slow devices with fast passives (ss_bcs) and the reverse (ff_wcs), these two at 27 C and 3.3 V. The phase generator ran at each crossing with VDDD at 1.08 V and at 1.32 V. The figures are from runs build/crossings/blocks, /tmp/lead/su_c2 (the start-up bench with its PMOS switch on VBNC and its 0.5 ns step limit, see below) and build/crossings/phasegen.
+`make crossings` runs each block's shortest bench and the whole filter's DC gain at corners outside the sign-off set (`benches/crossings.toml`): ss at 85 C and 3.0 V (ss_hot_low) and at -20 C and 3.6 V (ss_cold_high), ff at 85 C and 3.0 V and at -20 C and 3.6 V, sf and fs at -20 C with 3.6 V and at 85 C with 3.0 V, and slow devices with fast passives (ss_bcs) and the reverse (ff_wcs), these two at 27 C and 3.3 V. The phase generator ran at each crossing with VDDD at 1.08 V and at 1.32 V. The figures are from `make crossings` (runs build/crossings/blocks and build/crossings/phasegen, recorded in commit 1a32667), except those of the start-up bench, which come from its later run with the PMOS switch on VBNC and the 0.5 ns step limit (see below, recorded in commit 1fcd4ac, whose run folder was not kept).
 
 | Crossing | DC gain | offset | wake error | phase margin | op-amp gain | start-up | S/H gain error | S/H tracking error | smallest phase gap |
 |---|---|---|---|---|---|---|---|---|---|
@@ -133,11 +144,11 @@ The recovery time is the same at every corner because it is counted in whole sam
 
 Every block works at every crossing, and every row of the specification that these benches carry is met. VDDD moved no phase gap by more than 0.3 ps. The one miss is the project's own row on the op-amp's gain over VCM ± 0.35 V, at 85 C and 3.0 V (and at ss_bcs by 1 dB). At the top of the swing the top source and the output cascode share too little headroom there. Three attempts on the cascode bias reached 57.9 dB at best and raised the wake error at ss from 0.43 to 1.47 mV against the 2 mV row, so the bias was kept and the case is on the pending list (op-amp notes, section Gain at 85 C and 3.0 V). THD at ff_hot_low was -50.0 dBc with this bias (run base_thd of those attempts).
 
-Two start-up runs of the first crossing run (ff_cold_high and fs_cold) stopped with "timestep too small" where the boost ends, and the same failure stopped one sample of the mismatch run with a 2 ns step limit and another with 1 ns. With 0.5 ns every crossing and every sample ran. At the hot, low-supply crossings the slowest bias line took up to 9.2 µs to come within 5 mV, because the boost's NMOS switch on VBNC dropped 1.1 V there (bias generator notes). With a PMOS switch it is within 5 mV after 4.3 µs at every crossing (VBP at ss_hot_low, run /tmp/lead/su_c2).
+Two start-up runs of the first crossing run (ff_cold_high and fs_cold) stopped with "timestep too small" where the boost ends, and the same failure stopped one sample of the mismatch run with a 2 ns step limit and another with 1 ns. With 0.5 ns every crossing and every sample ran. At the hot, low-supply crossings the slowest bias line took up to 9.2 µs to come within 5 mV, because the boost's NMOS switch on VBNC dropped 1.1 V there (bias generator notes). With a PMOS switch it is within 5 mV after 4.3 µs at every crossing (VBP at ss_hot_low, in the start-up run recorded in commit 1fcd4ac).
 
 ### Mismatch
 
-`make mismatch` runs 20 fixed seeds of the op-amp and start-up benches and 5 of the whole filter's `tone_4m` and `function` benches, at tt. The start-up samples were rerun after the PMOS switch and the step limit above (run /tmp/lead/su_mm2), and the filter samples after the operating-point fallback of the section on the operating point (run build/mismatch/filter). The op-amp figures are from build/mismatch/blocks.
+`make mismatch` runs 20 fixed seeds of the op-amp and start-up benches and 5 of the whole filter's `tone_4m` and `function` benches, at tt. The start-up samples were rerun after the PMOS switch and the step limit above (recorded in commit 1fcd4ac, whose run folder was not kept), and the filter samples after the operating-point fallback of the section on the operating point (run build/mismatch/filter, recorded in commit 1a32667). The op-amp figures are from run build/mismatch/blocks of the same target, recorded in commit 1a32667.
 
 | Figure | Samples | Nominal | Worst | Spread (sigma) |
 |---|---|---|---|---|
@@ -154,9 +165,9 @@ The start-up spread most likely comes from the boost copies, whose own mismatch 
 
 ## Drawn op-amp
 
-The op-amp was drawn by `layout/opamp.py` with the sizes left by the review repairs. The first DRC run found vias off the 5 nm grid (op-amp notes, section Design failures met), and after that fix it passed DRC and matched in LVS. Its extracted netlist (capacitance only, with the fingers merged) now stands in all four positions of every bench. The op-amp notes give the floorplan, the checks, the extracted node capacitances and a table of every figure on the schematic and extracted. Every row and every project row still holds at tt, ss and ff (make corners, run build/corners), and the smallest loop margin in the filter is 52.7° (op-amp 21 in P1, ff), against 50.4° on the schematic.
+The op-amp was drawn by `layout/opamp.py` with the sizes left by the review repairs. The first DRC run found vias off the 5 nm grid (op-amp notes, section Design failures met), and after that fix it passed DRC and matched in LVS. Its extracted netlist (capacitance only, with the fingers merged) now stands in all four positions of every bench. The op-amp notes give the floorplan, the checks, the extracted node capacitances and a table of every figure on the schematic and extracted. Every row and every project row still holds at tt, ss and ff (make corners, run build/corners, recorded in commit c15ece8), and the smallest loop margin in the filter is 52.7° (op-amp 21 in P1, ff), against 50.4° on the schematic.
 
-Phase margin at each position with the extracted op-amp (make corners, run build/corners):
+Phase margin at each position with the extracted op-amp (make corners, run build/corners, recorded in commit c15ece8):
 
 | Position | tt | ss | ff |
 |---|---|---|---|
@@ -173,15 +184,15 @@ That run reused the folder build/corners, so a figure in the sections above that
 
 ### Magic's netlist ran three times slower
 
-Magic writes a device for each finger, so each op-amp had 128 transistors in place of 14, and a whole-filter bench took about 13 minutes at eight runs at once in place of about 7 (run /tmp/lead/corners_split, stopped). `make pex` now merges the parallel fingers of each device back into one device of ng fingers, with the same junction areas and every coupling capacitor, and both configurations sign off on that netlist through `extracted`. The wake bench at tt took 73 s of CPU time on it against 242 s on Magic's netlist, and read 0.032 mV against 0.034 mV (runs /tmp/lead/merge/wake_m and wake_x).
+Magic writes a device for each finger, so each op-amp had 128 transistors in place of 14, and a whole-filter bench took about 13 minutes at eight runs at once in place of about 7 (a `make corners` run recorded in commit c15ece8 and stopped, whose folder was not kept). `make pex` now merges the parallel fingers of each device back into one device of ng fingers, with the same junction areas and every coupling capacitor, and both configurations sign off on that netlist through `extracted`. The wake bench at tt took 73 s of CPU time on it against 242 s on Magic's netlist, and read 0.032 mV against 0.034 mV (two runs of the wake bench at tt, recorded in commit c15ece8, whose run folders were not kept).
 
 ### The top-switch fault no longer reached the wake row
 
-The planted fault that narrows the op-amp's top switch patched only `cells/opamp.spice`. With the layout drawn, signoff refused that schematic against the unchanged extraction, so the wake row gave no figure and the fault was not caught (sign-off run of `.ci/run` on a clean clone of commit c15ece8). The patch now narrows the switch in `layout/opamp.py` too, and the fault entry rebuilds the extracted netlist with `make pex`. The wake error then reads 40.1 to 83.3 mV against the 2 mV row (run build/signoff/balfilt/faults/narrow_top_switch).
+The planted fault that narrows the op-amp's top switch patched only `cells/opamp.spice`. With the layout drawn, signoff refused that schematic against the unchanged extraction, so the wake row gave no figure and the fault was not caught (sign-off run of `.ci/run` on a clean clone of commit c15ece8). The patch now narrows the switch in `layout/opamp.py` too, and the fault entry rebuilds the extracted netlist with `make pex`. The wake error then reads 40.1 to 83.3 mV against the 2 mV row (faults check of the sign-off run, folder build/signoff/balfilt/faults/narrow_top_switch, recorded in commit 1fd7f54).
 
 ### Crossings with the extracted op-amp
 
-The op-amp's benches and the start-up bench were run again at every crossing with the extracted op-amp (runs build/crossings/opamp and build/crossings/startup). The phase generator, the S/H and the whole filter's DC gain at the crossings were not run again.
+The op-amp's benches and the start-up bench were run again at every crossing with the extracted op-amp (`signoff sim` of those benches on `benches/crossings.toml`, runs build/crossings/opamp and build/crossings/startup, recorded in commit c15ece8; `make crossings` runs the same benches). The phase generator, the S/H and the whole filter's DC gain at the crossings were not run again.
 
 | Crossing | wake error | phase margin | op-amp gain | start-up | slowest line |
 |---|---|---|---|---|---|
@@ -200,7 +211,7 @@ The figures differ from the schematic's table above by at most 0.08 mV of wake e
 
 ## Error model
 
-The error and noise model (model notes) reproduces the transistors' stopband within 1.1 dB at every corner, and names its cause. The table compares the model with the sign-off run of `.ci/run` on a clean clone of commit 5129097 (whole filter on transistors with the extracted op-amp and the 2 pF load, every other block a schematic). The model figures are those of its block benches at the same corners (the bench `model_check` of that run for 4 MHz, and `make model` in the same clone, run folders `build/model`, for 1 and 5 MHz). The 1 MHz model figure is its signed error against H(z), the transistor row is the absolute error. The ideal attenuation is 32.33 dB at 3.972 MHz and 49.08 dB at 4.974 MHz.
+The error and noise model (model notes) reproduces the transistors' stopband within 1.1 dB at every corner, and names its cause. The table compares the model with the sign-off run of `.ci/run` on a clean clone of commit 5129097 (whole filter on transistors with the extracted op-amp and the 2 pF load, every other block a schematic). The model figures are those of its block benches at the same corners (the bench `model_check` of that run for 4 MHz, and `make model` in the same clone, run folders `build/model`, for 1 and 5 MHz). The 1 MHz model figure is its signed error against H(z) relative to DC. The transistor figures are absolute, and were measured before `gain_error_db` counted the DC gain, so they hold the error of the shape alone (measurement notes). The ideal attenuation is 32.33 dB at 3.972 MHz and 49.08 dB at 4.974 MHz.
 
 | Figure | Corner | Model | Transistors, extracted op-amp | Model less transistors |
 |---|---|---|---|---|
@@ -216,11 +227,15 @@ The error and noise model (model notes) reproduces the transistors' stopband wit
 
 ### The stopband departs through VCM
 
-On transistors the attenuation grows beyond H(z) with frequency, by 0.3 dB at 4 MHz and 1.9 dB at 5 MHz at tt. A diagnostic copy of the `tone_5m` deck at tt that saved every op-amp node (run `/tmp/lead/diag/run5`, extracted op-amp, without the VOUT load) showed the cause. At the sampling instants the outputs of op-amps 11, 12 and 21 lay within 2.5% of the ideal charge model, and VOUT - VCM lay 0.3 dB above it, but VCM itself carried 0.25 mV of the 5 MHz tone, about 1e-3 of the hold amplitude. The virtual grounds of op-amps 12, 21 and 22 followed VCM within 40 µV. Because VOUT is read against VSS and is only 0.85 mV at 5 MHz, VCM's share took about 2 dB off it.
+On transistors the attenuation grows beyond H(z) with frequency, by 0.3 dB at 4 MHz and 1.9 dB at 5 MHz at tt. A diagnostic copy of the `tone_5m` deck at tt that saved every op-amp node (extracted op-amp, without the VOUT load, recorded in commit 5129097) showed the cause. Its run folder was not kept, so the figures of this paragraph cannot be remade from the project. At the sampling instants the outputs of op-amps 11, 12 and 21 lay within 2.5% of the ideal charge model, and VOUT - VCM lay 0.3 dB above it, but VCM itself carried 0.25 mV of the 5 MHz tone, about 1e-3 of the hold amplitude. The virtual grounds of op-amps 12, 21 and 22 followed VCM within 40 µV. Because VOUT is read against VSS and is only 0.85 mV at 5 MHz, VCM's share took about 2 dB off it.
 
 The branch bench of the model shows where that charge comes from. Each reset of G and C in P1 takes the source-side plate, with its switch junctions and wire, from the signal back to VCM, and puts 39 fF times the signal on VCM (43.6 fF at ss, 32.1 fF at ff). VCM has 30.7 pF of decoupling and 38 kΩ of divider at tt. With VCM as a node of its own, the model gives VCM 0.8e-3 of the hold amplitude at 5 MHz, 17% below the transistors', and VOUT within 0.25 dB of them. Its budget at tt puts +0.61 dB of the 4 MHz attenuation on this reset charge and -0.30 dB on switch feedthrough, most of it the extra charge of the A branches' switches (6 fF for each 1 pF), with 0.08 dB from finite gain and 0.03 dB from settling. Above 5 MHz the model's response has a minimum near 5.6 MHz and then a floor near -63 dB, where the ideal H(z) falls to its zeros at 7.15 MHz. No transistor bench reaches that band.
 
 The departure moves toward more attenuation, so it was left in place. A lower VCM impedance, or resets of the source-side plates to a rail as the A branch does, would remove it.
+
+### The branch bench depends on its time step
+
+The branch bench (`benches/model/branches.sp`) integrates the current of each held source over a period, and that charge depends on the largest time step. At tt, on the block figures of commit 5b17970 (extracted op-amp, other blocks schematic), a step of 200 ps in place of 100 ps changed the A branch's feedthrough from 6.07 to -0.55 fF and the model's 4 MHz attenuation from 32.738 to 33.066 dB, and a step of 50 ps changed them to 9.46 fF and 32.574 dB. A step of 25 ps stopped with "timestep too small" at 491 ns. The feedthrough term of the model is therefore known only to within a few fF, about 0.2 dB of the 4 MHz attenuation, which is well inside the 1.5 dB of the agreement row. The bench keeps its 100 ps step, because a finer one would move the figures of two locked rows, and this is still open.
 
 ## CPU time
 
@@ -240,7 +255,7 @@ Times are the wall time of each ngspice run in the sign-off run of `.ci/run` on 
 | startup | 20 µs | 42 s | 37 s | 33 s |
 | opamp_gain, opamp_loop, noise | | 16 s or less | | |
 
-The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (user, from `/usr/bin/time`), the install, the tests and the two planted faults included (the faults took 96 s). The plan's budget was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores. Against the first cut, the sign-off gained the supply-rejection bench at three corners, the gain bench, a longer function bench (4.2 µs in place of 3.4 µs), and a wake bench that drives the phase generator and steps both ways (66 to 101 s in place of 7 s, run again at every corner by the planted top-switch fault). The sign-off run of `.ci/run` on a clean clone of commit 1f269ab, on a machine with no other ngspice run, took 15 min 34 s of wall time (CPU time not measured), of which the spec check took 841 s and the planted faults 73 s.
+The whole `.ci/run` took 20 min 52 s of wall time and 116.8 min of CPU time (user, from `/usr/bin/time`), the install, the tests and the two planted faults included (the faults took 96 s). The budget set before the design work was 6 minutes for the longest run and 20 minutes for the whole run on 8 cores. Against the first cut, the sign-off gained the supply-rejection bench at three corners, the gain bench, a longer function bench (4.2 µs in place of 3.4 µs), and a wake bench that drives the phase generator and steps both ways (66 to 101 s in place of 7 s, run again at every corner by the planted top-switch fault). The sign-off run of `.ci/run` on a clean clone of commit 1f269ab, on a machine with no other ngspice run, took 15 min 34 s of wall time (CPU time not measured), of which the spec check took 841 s and the planted faults 73 s.
 
 ### With the extracted op-amp
 
@@ -254,4 +269,12 @@ The sign-off run of `.ci/run` on a clean clone of commit 5129097 took 47 min 35 
 - `noise` took 125 to 150 s at each corner;
 - the sequencer's `logic` took about 1 s and its `flow` about 60 s.
 
-The planted fault `missing_i1_unit` reruns the 20 samples of `model_mc`, two at a time, which took 1261 s and set the length of the faults check. The block benches now run the wake bench beside the others, which took a sample from about 120 s to 62 s of wall time with the same figures (two samples at tt, run `/tmp/lead/mmc2`, against the same seeds of the run above). The sign-off run of `.ci/run` on a clean clone of commit 5a39121, which has that change, took 40 min 7 s of wall time and 238 min of CPU time, with the spec check at 1571 s and the faults check at 793 s, and every figure of `spec/values.csv` equal to the run on commit 5129097.
+The planted fault `missing_i1_unit` reruns the 20 samples of `model_mc`, two at a time, which took 1261 s and set the length of the faults check. The block benches now run the wake bench beside the others, which took a sample from about 120 s to 62 s of wall time with the same figures (two samples at tt against the same seeds of the run above, recorded in commit 5a39121, whose run folder was not kept). The sign-off run of `.ci/run` on a clean clone of commit 5a39121, which has that change, took 40 min 7 s of wall time and 238 min of CPU time, with the spec check at 1571 s and the faults check at 793 s, and every figure of `spec/values.csv` equal to the run on commit 5129097.
+
+### Stage times and cheaper model samples
+
+`.ci/run` prints the wall time of each stage (install, tools, build, pytest, rules, sign-off) and the total when it ends, also after a failure. `make signoff` starts every configuration in `signoff/` at once, each into its own log (`build/signoff/NAME.log`), prints each log whole with its wall time as that configuration ends, and fails if any of them fails. `signoff run` uses every core for its own runs (eight runs at once on this machine), but the filter's run on commit 5a39121 used 238 min of CPU time in 40 min of wall time, which leaves about a quarter of the eight cores idle, so the small configurations can finish inside it. A `signoff run` of `signoff/opamp.toml` alone took 15 s of wall time and 24 s of CPU time on the tree of commit to follow, and `signoff/arrays.toml` could not be timed yet, because its layouts are still being drawn.
+
+The model's `mc` and `check` modes now run only the block benches that the 4 MHz response reads, so the op-amp noise bench is left out of every sample (it is still run by `report` and `noise`). The saving is small, because that bench takes about 1 s. Two samples of `model_mc` at tt (`signoff sim signoff/balfilt.toml model_mc --corner tt --samples 2 -j 1`, on the netlists of commit 5b17970, extracted op-amp, other blocks schematic) took 243.6 s of CPU time and 2 min 19 s of wall time with the old model and 277.8 s and 2 min 36 s with the new one, signoff's own steps included. Other work shared the machine during both runs, and the difference is that load rather than the change. Both gave 32.653 and 32.674 dB for seeds 1 and 2. In the first sample of the old model the block benches took 0 s (capacitors), 1 s (op-amp admittances), 4 s (gain), 7 s (phase generator), 35 s (branches) and 1 s (noise) in turn, and 65 s for the wake bench beside them, which sets a sample's wall time.
+
+Two shorter branch benches were tried and dropped, because neither kept the model's figures within their printed digits. A 200 ps step took 33 s in place of 42 s but moved the figures (section The branch bench depends on its time step). Leaving out the all-VCM level, which the model does not read, took 34 s and moved the 4 MHz attenuation from 32.738 to 32.737 dB. The wake bench carries the locked wake row, so it was not shortened.

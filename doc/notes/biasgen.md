@@ -4,6 +4,8 @@ The bias generator `biasgen` is a self-biased constant-gm core (10 µA a branch,
 
 The line decoupling (about 22 to 73 pF a line) keeps the wake kick of four op-amps below 5 mV, but on its own it would take the lines 14 to 20 µs to charge after a supply ramp. A power-up boost shortens this.
 
+The runs named by a short name in these notes (blocks_final, filter_final, fault_final, startup_noboost, startup_boost0b_tt, ramps_final, psrr_final, psrr_b7_tt and diag/dA to diag/dD) were recorded in commit 52152a3. Their folders were outside the project and were not kept, so their figures cannot be remade from the project.
+
 ## Power-up boost
 
 While the boost runs, every line branch has ten copies in parallel: a copy of its current source (ten times XPM1, XPM2, XNM1 or XNM2) and a copy of its diode with its switch. Source and diode scale together, so each boosted line aims at its own operating point with eleven times the current. A source copy is switched in its drain, where the switch drop changes only the copy's drain voltage, and a diode copy is switched at its source as the diode is.
@@ -40,7 +42,7 @@ The lines_us figures of run blocks_final were taken with a 2 ns step limit. With
 | settle_us (row, at most 10) | 1.66 µs | 1.88 µs | 1.55 µs | 2.17 µs | 1.96 µs | 1.76 µs | 1.92 µs |
 | lines_us | 2.50 µs | 2.76 µs | 2.37 µs | 4.29 µs | 3.36 µs | 3.11 µs | 3.86 µs |
 
-The run folder is /tmp/lead/su_c2, which also holds the other crossings. The ready time is therefore 2.2 µs for the currents and 4.3 µs for the slowest line (VBP at ss, 85 C, 3.0 V), both from the start of the ramp. When the boost ends, the lines move by at most 5.3 mV at tt, 3.5 mV at ss and 5.0 mV at ff, and the tail current by at most 2.5%, 1.9% and 1.6% (run blocks_final, read from a copy of the bench that saves the waveforms). With the injector left out, the core stays at zero current and the boost has nothing to copy, so the row still fails at every corner.
+The run was recorded in commit 1fcd4ac, whose run folder was not kept, so these figures cannot be remade from the project. `make corners` and `make crossings` run the same bench. The ready time is therefore 2.2 µs for the currents and 4.3 µs for the slowest line (VBP at ss, 85 C, 3.0 V), both from the start of the ramp. When the boost ends, the lines move by at most 5.3 mV at tt, 3.5 mV at ss and 5.0 mV at ff, and the tail current by at most 2.5%, 1.9% and 1.6% (run blocks_final, read from a copy of the bench that saves the waveforms). With the injector left out, the core stays at zero current and the boost has nothing to copy, so the row still fails at every corner.
 
 The boost depends on the ramp carrying the timer up. With a 5 µs ramp at tt it still runs (currents ready at 3.98 µs, lines at 6.48 µs). With a 20 µs ramp the timer reaches only 0.93 V, the boost ends at 7.7 µs, and the lines are ready 4.5 µs after the end of the ramp (24.5 µs). These two runs are diagnostics outside CI (run folder ramps_final, tt).
 
@@ -74,12 +76,12 @@ The two largest terms belong to the sample-and-hold and the biquads. The hold no
 - When the drain switches opened with the copy gates still on the core, the copy drains went to the rails, the copies entered triode, and their gate charge pulled core_n down by 55 mV. The lines then stood 40 mV off for about 1.5 µs. The copy gates are now cut from the core before the drain switches open.
 - The VBP drain switch with its body on VDD dropped 1.25 V, which left its copy near triode and the boosted VBP 19 mV high. Its well is now tied to VBP.
 - A timer charged towards VDD, by a copy of the core current or by a resistor, made the operating point of the whole filter fail, because the gmin steps pull the timer to VSS and the stages after it then switch the copies in and out. The timer now hangs from VDD and is discharged, so its operating point is at VSS, where the gmin steps also pull it.
-- An independent review of the boost found VBNC 100 mV low for the whole boost at ss, 85 C, 3.0 V. Its NMOS drain switch, with VBNC at 1.7 V on its source, worked as a source follower and dropped 1.1 V, which left the copy in triode (160 µA against the diode copy's 163 µA), so the line did not aim at its operating point and took 9.2 µs to come within 5 mV (run build/crossings/startup). The switch is now a PMOS on the copy's side, and the line is within 5 mV after 2.6 µs there (run su_c2).
-- One mismatch sample and two crossings (ff and fs at -20 C) of the start-up bench stopped with "timestep too small" where the boost ends, with a 2 ns step limit, and another sample with a 1 ns limit once VBNC had its PMOS switch. The bench now limits the step to 0.5 ns, and all 20 samples (run /tmp/lead/su_mm2) and every crossing (run /tmp/lead/su_c2) ran.
+- An independent review of the boost found VBNC 100 mV low for the whole boost at ss, 85 C, 3.0 V. Its NMOS drain switch, with VBNC at 1.7 V on its source, worked as a source follower and dropped 1.1 V, which left the copy in triode (160 µA against the diode copy's 163 µA), so the line did not aim at its operating point and took 9.2 µs to come within 5 mV (`signoff sim` on `benches/crossings.toml`, run build/crossings/startup, recorded in commit 1fcd4ac). The switch is now a PMOS on the copy's side, and the line is within 5 mV after 2.6 µs there (recorded in commit 1fcd4ac, whose run folder was not kept).
+- One mismatch sample and two crossings (ff and fs at -20 C) of the start-up bench stopped with "timestep too small" where the boost ends, with a 2 ns step limit, and another sample with a 1 ns limit once VBNC had its PMOS switch. The bench now limits the step to 0.5 ns, and all 20 samples and every crossing ran (runs recorded in commit 1fcd4ac, whose folders were not kept).
 - The nodes that the open switches leave floating stopped the operating point of the op-amp benches, which have no shunt resistors. Keepers now hold each of them at a rail or at its line.
 
 ## Open items
 
-- The supply rejection has 0.6 dB of margin at tt and ff with the S/H's dummies (20.63 and 20.64 dB, make corners run build/corners), and its largest terms lie outside the bias generator (see above).
-- After a supply dip the boost does not run again unless the supply falls to about 1.4 V, so the lines take their unboosted time to recover (the reviewer of the repairs saw VBPC 47 to 504 mV high and back within 5 mV after 6.2 to 7.4 µs, while the op-amp currents were within 5% in 0.2 µs; schematic, diagnostic dip decks of that review, whose run folders were not recorded here).
+- The supply rejection has 0.6 dB of margin at tt and ff with the S/H's dummies (20.63 and 20.64 dB, make corners run build/corners, recorded in commit 1fcd4ac), and its largest terms lie outside the bias generator (see above).
+- After a supply dip the boost does not run again unless the supply falls to about 1.4 V, so the lines take their unboosted time to recover (the review of the repairs saw VBPC 47 to 504 mV high and back within 5 mV after 6.2 to 7.4 µs, while the op-amp currents were within 5% in 0.2 µs; schematic, diagnostic dip decks of that review, whose run folders were not recorded here).
 - None of these figures come from an extracted layout. The design notes hold the start-up figures at the crossings.

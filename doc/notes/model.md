@@ -34,7 +34,7 @@ With ideal parameters (the capacitors of the table, an op-amp of 10 S and a gain
 | phase edges | `benches/phasegen.sp` | each edge after its request edge |
 | op-amp noise | `benches/noise.sp` | closed-loop output noise of one op-amp from `.noise` |
 
-The wake curve sets the model's settling. The model's op-amp is placed in the wake bench's loop (feedback factor 0.5, 2 pF), and its transconductance is chosen so that its decay matches the curve's between the points well above the curve's floor. A dead time after EN then lays the curve over the bench's. At tt this gives 5.64 mS and 1.43 ns. The fitted curve lies within 2% of the bench's from 4 to 10 ns and 16% above it at 12 ns, and from 16 ns on the bench sits on a floor of about 0.04 mV that the model does not have (run `/tmp/lead/mb`, extracted op-amp). The small-signal transconductance of the AC bench (4.57 mS) is printed but not used, because it does not hold the fold node's pole.
+The wake curve sets the model's settling. The model's op-amp is placed in the wake bench's loop (feedback factor 0.5, 2 pF), and its transconductance is chosen so that its decay matches the curve's between the points well above the curve's floor. A dead time after EN then lays the curve over the bench's. At tt this gives 5.64 mS and 1.43 ns. The fitted curve lies within 2% of the bench's from 4 to 10 ns and 16% above it at 12 ns, and from 16 ns on the bench sits on a floor of about 0.04 mV that the model does not have (extracted op-amp, block benches at tt, recorded in commit 5129097, whose run folder was not kept). The small-signal transconductance of the AC bench (4.57 mS) is printed but not used, because it does not hold the fold node's pole.
 
 The benches differ from the filter in these ways:
 - The branch bench holds every virtual ground and every output with a source, where the filter has op-amps. Its phases come from the phase generator, driven by request sources.
@@ -65,6 +65,7 @@ The noise is an estimate, because ngspice has no periodic noise analysis. Each s
 - The A branch's feedthrough first made the stopband worse where it should partly offset the VCM charge. The branch bench measures the extra charge that the virtual ground delivers, which for a non-inverting branch means that its plate arrives with less charge. The model now takes that charge off the A plate, and leaves it on the virtual ground for G and C.
 - The first wake fit gave a transconductance of 34 mS, because it took the wake loop's zero eigenvalue (the charge kept at INN) as its settling rate. The fit now takes the most negative one.
 - A fit of the dead time alone, with the 4.57 mS of the AC bench, gave a curve that decayed about 20% too slowly (1.59 mV against the bench's 1.04 mV at 10 ns, tt). The fit now takes the transconductance from the curve's decay as well.
+- `python3 -m balfilt.model mc` without SIGNOFF_SEED printed the nominal attenuation as if it were a mismatch sample. It now fails with an error and exit status 1 unless SIGNOFF_SEED or `--seed` gives a seed.
 
 ## Tests
 

@@ -20,16 +20,16 @@ The model prints each source's share (`noise kT/C, G1: ... uV`, `noise op-amp 11
 
 ## Results
 
-The stretch row is 300 µV. The model at tt gives these figures (runs under `/tmp/h-noise/`, each a copy of the tree).
+The stretch row is 300 µV. The model at tt gives these figures. The extracted row is the `noise` bench of the sign-off run of `.ci/run` on a clean clone of commit 5129097 and `make model` in the same clone, which the datasheet of commit 5a39121 was generated from. The schematic row was run on a copy of the tree with the `[[cell]] opamp` block removed from its `signoff/balfilt.toml` (recorded in commit 5a39121, whose run folder was not kept).
 
-| Op-amp | opamp_noise_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms | Run |
-|---|---|---|---|---|---|
-| extracted | 218.8 | 185.2 | 440 | 477.8 | base/build/model/tt |
-| schematic | 220.5 | 185.2 | 443.9 | 481.0 | sch/build/model/tt |
+| Op-amp | opamp_noise_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms |
+|---|---|---|---|---|
+| extracted | 218.8 | 185.2 | 440.4 | 477.8 |
+| schematic | 220.5 | 185.2 | 443.9 | 481.0 |
 
-The op-amps give most of it: op-amps 11 and 21 give 281 and 273 µV, op-amps 12 and 22 give 139 and 156 µV (schematic). Of the kT/C terms, G and C of both sections give 76 to 84 µV each, A gives 57 and 64 µV, and the hold capacitor 18 µV. The stretch row is not met.
+The op-amps give most of it: op-amps 11 and 21 give 279 and 271 µV, op-amps 12 and 22 give 138 and 154 µV (extracted, same run). Of the kT/C terms, G and C of both sections give 76 to 84 µV each, A gives 57 and 64 µV, and the hold capacitor 18 µV. The stretch row is not met.
 
-On the noise bench at tt (schematic, run `op/base`), the op-amp's closed-loop noise splits by device as follows.
+On the noise bench at tt (schematic, a run recorded in commit 5a39121 whose folder was not kept), the op-amp's closed-loop noise splits by device as follows.
 
 | Devices | Share of v² |
 |---|---|
@@ -44,51 +44,40 @@ Channel noise (idid) is 62% of the total, the induced gate noise and the gate re
 
 ## Attempts on the stretch row
 
-Each attempt was run on a copy of the tree with the schematic op-amp (the `[[cell]] opamp` block removed from the copy's `signoff/balfilt.toml`), so compare it with the schematic row above. None was taken into the design. The other rows' figures before the change (wake, margin, gain and power) are the schematic's from the op-amp notes (section Figures), not rerun here.
+Each attempt was run on a copy of the tree with the schematic op-amp (the `[[cell]] opamp` block removed from the copy's `signoff/balfilt.toml`), so compare it with the schematic row above. None was taken into the design, and none of the changed copies was committed. The attempts were recorded in commit 5a39121, and their run folders were not kept, so the figures of this section cannot be remade from the project. Attempts 1 and 2 are described fully enough to be made again by hand. The other rows' figures before the change (wake, margin, gain and power) are the schematic's from the op-amp notes (section Figures), not rerun here.
 
-| Attempt | opamp_noise_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms at tt | Cost in the other rows | Run |
-|---|---|---|---|---|---|---|
-| before | 220.5 | 185.2 | 443.9 | 481.0 | | sch |
-| 1, sinks and top sources at lower gm/Id | 197.1 | 185.2 | 396.7 | 437.8 | gain 59.19 dB at ff (row 60 dB missed), wake 0.544 mV at ss, margin 74.1° at ff | a1 |
-| 2, capacitors and op-amp current × 1.4 | 193.5 | 157.5 | 389.0 | 419.7 | power 20.13 mW at tt (row 20 mW missed), wake 0.241 mV at ff, margin 70.3° at ff | a2 |
-| 3, each op-amp's own noise in its P2 position | | 185.2 | 372.3 | 415.8 | none, a change of the estimate | a3 |
-| 1 and 3 together | | 185.2 | 339.2 | 386.5 | as attempt 1 | a3/a1pos |
+| Attempt | opamp_noise_uvrms | ktc_uvrms | opamp_uvrms | out_uvrms at tt | Cost in the other rows |
+|---|---|---|---|---|---|
+| before | 220.5 | 185.2 | 443.9 | 481.0 | |
+| 1, sinks and top sources at lower gm/Id | 197.1 | 185.2 | 396.7 | 437.8 | gain 59.19 dB at ff (row 60 dB missed), wake 0.544 mV at ss, margin 74.1° at ff |
+| 2, capacitors and op-amp current × 1.4 | 193.5 | 157.5 | 389.0 | 419.7 | power 20.13 mW at tt (row 20 mW missed), wake 0.241 mV at ff, margin 70.3° at ff |
 
-No attempt, alone or combined, reaches 300 µV. The ss and ff corners were not run for the attempts, because none came near the row at tt.
+Neither attempt reaches 300 µV. The ss and ff corners were not run for the attempts, because neither came near the row at tt.
 
 ### Attempt 1: lower noise factor
 
 The sinks XN1 and XN2 went from 120/1 µm to 50/1.2 µm, which takes their gm/Id from 6.3 to 4.0 at the same current. Their drain voltage rose with them because VBNC was raised by 0.27 V, with the cascode diode XDNC and its boost copy XBDNC lengthened from 1.8 to 2.8 µm. The top sources XP1 and XP2 went from 100/0.5 µm to 60/0.6 µm, with their replica XDP (1.08/0.6 µm) and its boost copy XBDP (10.8/0.6 µm) scaled with them, which takes their gm/Id from 3.4 to 2.2. Every switched gate kept its length.
 
-On the noise bench at tt the sinks alone gave 208.4 µV (run `op/a1nc`), and both changes 197.1 µV (run `op/a1np`). The top sources then sit 0.12 V above their saturation voltage at tt (0.53 V against 0.65 V), against 0.26 V before, and lose 2% of their current. That headroom is exactly what the gain row at the top of the swing needs, so the DC gain at ff fell from 61.5 to 59.19 dB and the row is missed (run `a1/rows`). The wake error at ss rose to 0.544 mV (0.428 mV before) and the phase margin at ff is 74.1° (73.2° before). The margin at the filter positions was not run. The sinks alone cost no headroom at the top and give about a third of the gain in noise.
+On the noise bench at tt the sinks alone gave 208.4 µV, and both changes 197.1 µV. The top sources then sit 0.12 V above their saturation voltage at tt (0.53 V against 0.65 V), against 0.26 V before, and lose 2% of their current. That headroom is exactly what the gain row at the top of the swing needs, so the DC gain at ff fell from 61.5 to 59.19 dB and the row is missed. The wake error at ss rose to 0.544 mV (0.428 mV before) and the phase margin at ff is 74.1° (73.2° before). The margin at the filter positions was not run. The sinks alone cost no headroom at the top and give about a third of the gain in noise.
 
 ### Attempt 2: larger capacitors
 
 `SCALE_F` in `scripts/gen_biquad.py` went from 1 to 1.4 pF, with the biquad switches 1.4 times wider. Every op-amp width, XCOUT and the kick cancellation capacitors went up by 1.4 in area, and XRZ down by 1.4, so the op-amp draws 1.4 times the current from the same bias lines and keeps its speed against the larger capacitors. The noise bench's capacitors were scaled by 1.4 as well (feedback factor 0.34, 1.4 pF), because a fixed 1 pF would not show the op-amp's lower noise. The hold capacitor stayed at 3 pF.
 
-The kT/C terms fell by 1/√1.4 as expected, and the op-amp's noise by 12% (220.5 to 193.5 µV), which gives 419.7 µV. The four op-amps take about 13 mW of the 14.76 mW at tt (1.97 mA each, on for half the period), so a scale of 1.4 was expected to land just under the 20 mW row. The power bench gave 20.13 mW at tt (run `a2/power`), so the row is missed, and the largest scale within it is about 1.38. Reaching 300 µV this way would need a scale of about 2.5, or about 34 mW.
+The kT/C terms fell by 1/√1.4 as expected, and the op-amp's noise by 12% (220.5 to 193.5 µV), which gives 419.7 µV. The four op-amps take about 13 mW of the 14.76 mW at tt (1.97 mA each, on for half the period), so a scale of 1.4 was expected to land just under the 20 mW row. The power bench gave 20.13 mW at tt, so the row is missed, and the largest scale within it is about 1.38. Reaching 300 µV this way would need a scale of about 2.5, or about 34 mW.
 
-| Figure | Limit | Before (schematic) | Attempt 2 | Run |
-|---|---|---|---|---|
-| average power at tt | 20 mW | 14.76 mW | 20.13 mW | a2/power |
-| wake error, ss / ff | 2 mV | 0.428 / 0.160 mV | 0.050 / 0.241 mV | a2/rows |
-| bias kick at ff | | 19.4 mV | 24.9 mV | a2/rows |
-| phase margin, ss / ff | 55° | 79.0 / 73.2° | 77.1 / 70.3° | a2/rows |
+| Figure | Limit | Before (schematic) | Attempt 2 |
+|---|---|---|---|
+| average power at tt | 20 mW | 14.76 mW | 20.13 mW |
+| wake error, ss / ff | 2 mV | 0.428 / 0.160 mV | 0.050 / 0.241 mV |
+| bias kick at ff | | 19.4 mV | 24.9 mV |
+| phase margin, ss / ff | 55° | 79.0 / 73.2° | 77.1 / 70.3° |
 
 The wake and margin rows hold, because those benches keep their fixed 2 pF while the op-amp is 1.4 times faster. The larger gate load on the bias lines raises the wake kick at ff by 5.5 mV, with the same line decoupling. The margin at the filter positions, the gain row and the whole-filter rows were not run.
 
 ### Attempt 3: each op-amp in its own position
 
-The bench's single loop (feedback factor 0.35, 1 pF) stands in for four positions that differ. A copy of `benches/opamp_positions.sp` holds the filter in P2 with every loop closed and every op-amp enabled, and runs `.noise` at each op-amp's output in turn (deck `a3/positions_noise.sp`, script `tools/positions.py`). Only the densities of that op-amp's own devices and of the bias generator are kept, because the model already carries the other op-amps' noise and the switches' kT/C from their own nodes. Each op-amp's share of the model's output was then scaled by its own figure over the bench's (`tools/per_position.py`).
-
-| Op-amp | Own noise at its output in P2 | Share of out_uvrms, bench | Share, own position |
-|---|---|---|---|
-| 11 | 200.3 µV | 281.3 µV | 255.5 µV |
-| 12 | 141.1 µV | 138.6 µV | 88.7 µV |
-| 21 | 198.2 µV | 273.0 µV | 245.3 µV |
-| 22 | 102.8 µV | 155.5 µV | 72.5 µV |
-
-This is more faithful than the single bench, because each op-amp's noise is taken in its own feedback network, load and switches at the edge where the model samples it. It gives 415.8 µV at tt, with no cost in any row. It still holds each op-amp's noise on its feedback capacitor once a period, and it counts the bias generator's noise as independent in each op-amp, as the bench does. The model has one op-amp noise parameter, so this figure was made outside it.
+The bench's single loop (feedback factor 0.35, 1 pF) stands in for four positions that differ. Attempt 3 ran `.noise` at each op-amp's output in turn, in a copy of `benches/opamp_positions.sp` that held the filter in P2 with every loop closed and every op-amp enabled, and scaled each op-amp's share of the model's output by its own figure over the bench's. The deck and the two scripts that did this were never committed, so its figures were dropped from these notes. It changed the estimate only, not the circuit, and the model still has one op-amp noise parameter for all four positions.
 
 ## Checks made on the bench
 

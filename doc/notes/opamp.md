@@ -20,13 +20,13 @@ The phase generator's complex gate makes ENX, the complement of the bias enable.
 
 The wake bench (`benches/opamp_wake.sp`) drives EN and ENB through the filter's own phase generator, with four op-amps on one enable pair and the 60 fF enable wires of the top level. The requests come from sources through 1 kohm, and P1, P2 and SH carry the phase generator bench's load estimates (1.5 pF and 0.15 pF). HOLDR keeps the bias on for the set-up and for a 200 ns on-phase after each wake, which gives the settled value, and each wake follows a normal off half. The input steps by 0.5 V in the middle of that off half, so the output must rise by 0.5 V after the first wake and fall by 0.5 V after the second. `error_mv` is the worse of the two errors 15 ns after the wake edge (`error_up_mv`, `error_down_mv`), and `drift_up_mv` and `drift_down_mv` give the output's move during the off half before the step.
 
-With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources. With the VBPC diode of attempt 1 in the section Gain at 85 C and 3.0 V, the same fault gave 50.7 mV and 0.43 mV at tt (run fault_narrow_tt under /tmp/h-opamp2/). Since the op-amp is drawn, the patch narrows the switch in the layout script as well as in the schematic, and the fault entry rebuilds the extracted netlist (`make pex`). signoff refuses a schematic that the extraction does not match, so a patch to the schematic alone gave no figure. With both patched, the wake error read 40.1 to 83.3 mV over tt, ss and ff (83.3 mV at ss, run build/signoff/balfilt/faults/narrow_top_switch, extracted).
+With the planted fault `tests/faults/narrow_top_switch.patch` applied to a copy of the tree, the bench gave error_up_mv = 45.7 mV and error_down_mv = 0.43 mV at tt (fault_narrow_tt), so the row fails. Only the rising step sees the starved top sources. With the VBPC diode of attempt 1 in the section Gain at 85 C and 3.0 V, the same fault gave 50.7 mV and 0.43 mV at tt (run fault_narrow_tt, recorded in commit 2e037e0, whose run folder was not kept). Since the op-amp is drawn, the patch narrows the switch in the layout script as well as in the schematic, and the fault entry rebuilds the extracted netlist (`make pex`). signoff refuses a schematic that the extraction does not match, so a patch to the schematic alone gave no figure. With both patched, the wake error read 40.1 to 83.3 mV over tt, ss and ff (83.3 mV at ss, faults check of the sign-off run, folder build/signoff/balfilt/faults/narrow_top_switch, recorded in commit 1fd7f54, extracted).
 
 ## Figures
 
 `benches/opamp_gain.sp` holds one op-amp at feedback factor 0.5 with 2 pF, as the loop bench does, on its own bias generator. An inductor closes the loop at DC only, and a DC offset in series with INN moves the output in 50 mV steps from VCM - 0.35 V to VCM + 0.35 V. At each step an AC run at 100 Hz reads the open-loop gain at that level. The bench differs from the filter in two ways: the op-amp sees a capacitor pair in place of its own branch network, which does not change its DC gain, and it sits at each level at DC, whereas in the filter it reaches the level only at the end of a transfer and is switched off in the other half.
 
-Every figure is from the schematic. Run folders are under /tmp/h-opamp/.
+Every figure is from the schematic. Runs named by a short name were folders outside the project that were not kept, so their figures cannot be remade from the project. They were recorded in commit 51d4706, except fault_narrow_tt (commit 48fd560), pn_tt (commit 7b656e5) and the runs of the section Gain at 85 C and 3.0 V (commit 2e037e0).
 
 | Figure | Limit | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
@@ -109,8 +109,8 @@ The fold nodes run on columns at x = 19 and 27 um, symmetric about x = 23 um, wh
 
 | Check | Command | Result (run) |
 |---|---|---|
-| PDK DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc) |
-| LVS against `cells/opamp.spice` | `make lvs`, `signoff extract` | circuits match uniquely (build/signoff/opamp.extract) |
+| PDK DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc, recorded in commit c15ece8) |
+| LVS against `cells/opamp.spice` | `make lvs`, `signoff extract` | circuits match uniquely (build/signoff/opamp.extract, recorded in commit c15ece8) |
 | LU.b and wide-line spacing, own script | `make rules` | worst tie distance 15.88 um against 20 um, closest wide-line space 0.28 um on Metal2 against 0.24 um (`make test` of `.ci/run` on commit c416216) |
 
 Density rules are left out because the cell is a block without fill. `signoff run signoff/opamp.toml` runs the same deck, LVS and extraction (capacitance only) and judges the phase margin of the extracted op-amp on `benches/opamp_loop.sp`.
@@ -131,7 +131,7 @@ The planted fault `tests/faults/no_cascode_tie.patch` leaves out the substrate t
 
 Magic writes every finger as its own device, so its netlist has 128 transistors, 12 of them dummy fingers, where the schematic has 14. `make pex` merges each set of parallel fingers back into one device of ng fingers, with the junction areas and perimeters of each net summed, drops the dummies, and gives each device the name and drain of its schematic device (`scripts/merge_fingers.py`). Both configurations sign off on that netlist through their `extracted` key, and signoff checks that it matches the schematic and keeps Magic's capacitance. It keeps every coupling capacitor of Magic's netlist.
 
-The table compares the schematic, with its estimated wire loads (the make corners run recorded in the design notes before the layout, build/corners), with the extracted op-amp in all four positions (make corners, run build/corners, and the start-up bench, run build/startup).
+The table compares the schematic, with its estimated wire loads (the make corners run recorded in the design notes before the layout, build/corners), with the extracted op-amp in all four positions (make corners, run build/corners, and `signoff sim` of the start-up bench, run build/startup, both recorded in commit c15ece8).
 
 | Figure | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff |
 |---|---|---|---|
@@ -148,13 +148,14 @@ The table compares the schematic, with its estimated wire loads (the make corner
 | start-up, settle_us | 10 us | 1.66 / 1.88 / 1.55 us | 1.65 / 1.88 / 1.55 us |
 | average power at tt | 20 mW | 14.76 mW | 14.74 mW |
 
-Every row and the project's own rows hold with the extracted op-amp, and every position of the filter keeps at least 52.7 degrees against 45, so neither the layout nor the circuit was changed for them. The wake error at ss rose by 0.02 mV and the output offset by 1.3 to 2.6 mV. The margins rose by 0.6 to 2.3 degrees, although the extraction gives the fold nodes and the mirror node several times the capacitance that the schematic estimated (table above). The cause of that small gain was not traced. On Magic's own netlist (a device for each finger), the phase margin at ff was 74.56 deg against 74.09 deg after the merge (signoff run of signoff/opamp.toml before and after the merge, build/signoff/opamp), and the wake error at tt was 0.034 mV against 0.032 mV (runs /tmp/lead/merge/wake_x and wake_m).
+Every row and the project's own rows hold with the extracted op-amp, and every position of the filter keeps at least 52.7 degrees against 45, so neither the layout nor the circuit was changed for them. The wake error at ss rose by 0.02 mV and the output offset by 1.3 to 2.6 mV. The margins rose by 0.6 to 2.3 degrees, although the extraction gives the fold nodes and the mirror node several times the capacitance that the schematic estimated (table above). The cause of that small gain was not traced. On Magic's own netlist (a device for each finger), the phase margin at ff was 74.56 deg against 74.09 deg after the merge (signoff run of signoff/opamp.toml before and after the merge, build/signoff/opamp), and the wake error at tt was 0.034 mV against 0.032 mV (two runs of the wake bench recorded in commit c15ece8, whose folders were not kept).
 
 ## Design failures met
 
-- The first DRC run of the layout found 800 Via1 shapes off the 5 nm grid, because via centres were computed from PCell strip positions and halved sizes. Every coordinate is now snapped to the 5 nm grid before it is drawn, and the next run found no violation (runs under /tmp/lead/lay, where the second report replaced the first).
-- With Magic's netlist, a device for each finger, the whole-filter benches ran about twice as long as before (about 13 minutes each at eight runs at once, run /tmp/lead/corners_split, stopped), and the wake bench at tt took 242 s of CPU time against 73 s once the fingers were merged (runs /tmp/lead/merge/wake_x and wake_m). `make pex` now merges the fingers (section The extracted op-amp in the filter).
-- The start-up bench reads the tail and a top source of op-amp 1 by their schematic names, and it stopped with an error on the first merged netlist, whose devices were numbered (run build/corners). The merge now gives each device its schematic name.
+- The rule script counted a rule with nothing to measure as met ("none found"), so a layer that it misread, or a layout without the shapes a rule applies to, would have passed. A rule with no N+ area or no line wider than its width is now reported as not judged, neither met nor missed, and a layout on which no rule is judged cannot be checked (exit status 2).
+- The first DRC run of the layout found 800 Via1 shapes off the 5 nm grid, because via centres were computed from PCell strip positions and halved sizes. Every coordinate is now snapped to the 5 nm grid before it is drawn, and the next run found no violation (the kit's DRC deck, recorded in commit 2f71aeb, whose run folders were not kept, where the second report replaced the first).
+- With Magic's netlist, a device for each finger, the whole-filter benches ran about twice as long as before (about 13 minutes each at eight runs at once, in a `make corners` run that was stopped), and the wake bench at tt took 242 s of CPU time against 73 s once the fingers were merged (runs recorded in commit c15ece8, whose folders were not kept). `make pex` now merges the fingers (section The extracted op-amp in the filter).
+- The start-up bench reads the tail and a top source of op-amp 1 by their schematic names, and it stopped with an error on the first merged netlist, whose devices were numbered (make corners, run build/corners, recorded in commit c15ece8). The merge now gives each device its schematic name.
 - The top sources sat in triode with the first cascode bias (fold node 0.25 V below the switch), so the op-amp drew 1.6 mA and reached 163 MHz. VBPC was lowered to give the top sources about 0.45 V, and VBPC and VBNC now come from long diode-connected devices sized for about 0.1 V of margin above saturation at ss.
 - With the real bias generator and no decoupling, the gain-bandwidth fell from 217 MHz to 125 MHz, because the output and fold-node swings reached the bias lines and VCM through the gate capacitances. Every line and VCM now has its own cmim decoupling.
 - At 20 times the gate load, the wake kick on VBP and VBPC was 19 to 22 mV at tt. The top sources of one op-amp take about 0.16 pC from VBP at each edge, which is their gate capacitance times 0.5 V, because the switch-side node falls by about 0.5 V while the op-amp is off and the overlap capacitance adds to the channel charge. A cancelling cmim from EN or ENB to each line in every op-amp now removes most of the settled kick.
@@ -197,7 +198,7 @@ The three attempts, each on `opamp_gain` at every corner below (gain_min_db):
 
 Attempt 1 changes only the bias generator and raises the worst gain from 38.7 dB to 57.9 dB. Attempt 2 gains 1.1 dB more at ff_hot_low and still misses the row, and it doubles the top sources' gate and drain capacitance, so the kick cancellation (XCK1) and the fold-node pole would have to be redone. It was run on `opamp_gain` only, in a copy of the tree.
 
-The runs of attempt 1 are under /tmp/h-opamp2/. With it the other rows of the op-amp and the bias generator stay met at every corner of the table, as the whole-filter THD does at ss and ff_hot_low:
+The runs of attempt 1 were recorded in commit 2e037e0, and their folders were not kept. With it the other rows of the op-amp and the bias generator stay met at every corner of the table, as the whole-filter THD does at ss and ff_hot_low:
 
 | Figure | Limit | tt | ss | ff | ss_hot_low | ff_hot_low | sf_hot | fs_hot | ss_bcs | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -217,5 +218,5 @@ The wake error at ss rose from 0.43 mV to 1.47 mV (base_rows, a1_rows), because 
 - The on-current tracks the constant-gm core and the rppd corner.
 - When EN falls, every output now moves down by 0.05 to 0.14 V before it floats, because the sinks stay on until the mirror node collapses. The charge on INN is kept, so the next wake returns to the same value, but you must not read an op-amp output while it is off.
 - The kick cancellation capacitors (XCK1 to XCK4) are sized to the source and cascode devices. If you resize one of them, rerun `benches/opamp_wake.sp` at every corner and resize them.
-- The gain row misses at the hot, low-supply crossings (38.7 dB at ff_hot_low in make crossings, run build/crossings/blocks, and 57.9 dB at best after three attempts, run a1_gain). Reaching 60 dB there needs more headroom at the top of the swing than this op-amp has at 3.0 V, for example lower saturation voltages in the top source and cascode at the same current.
+- The gain row misses at the hot, low-supply crossings (38.7 dB at ff_hot_low in make crossings, run build/crossings/blocks, recorded in commit 2e037e0, and 57.9 dB at best after three attempts, run a1_gain). Reaching 60 dB there needs more headroom at the top of the swing than this op-amp has at 3.0 V, for example lower saturation voltages in the top source and cascode at the same current.
 - The figures above the section Layout are from the schematic, with its estimated wire loads. Those of the section Layout name the extracted op-amp.

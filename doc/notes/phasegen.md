@@ -15,7 +15,7 @@ The phase generator `phasegen` shifts each request to VDD with a cross-coupled H
 
 ## Results
 
-`benches/phasegen.sp` drives the requests from sources through 1 kohm and loads the outputs with 1.5 pF (P1, P1B, P2, P2B), 0.15 pF (SH, SHB) and 0.6 pF (EN, ENB). Gaps and enable delays are taken at 50% of VDD in the second period, and edges are 10-90%. The last two columns are the crossings for the weakest level shifter and for the shortest gap. These runs are of the schematic.
+`benches/phasegen.sp` drives the requests from sources through 1 kohm and loads the outputs with 1.5 pF (P1, P1B, P2, P2B), 0.15 pF (SH, SHB) and 0.6 pF (EN, ENB). The runs named by a short name in these notes (explore, pg_tt, pg_B and pg_B_cross) were recorded in commit 3c55116, and their folders were not kept, so their figures cannot be remade from the project. Gaps and enable delays are taken at 50% of VDD in the second period, and edges are 10-90%. The last two columns are the crossings for the weakest level shifter and for the shortest gap. These runs are of the schematic.
 
 | Figure | tt | ss | ff | sf, -20 C, VDD 3.6 V, VDDD 1.08 V | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The table above was taken before the enable order was changed. EN is now a NAND 
 | en_after_p2_ns | 1.149 | 1.348 | 1.043 | 0.928 | 0.817 |
 | edge_ns | 0.550 | 0.686 | 0.472 | 0.426 | 0.380 |
 
-These come from runs build/corners and build/crossings/phasegen. The gaps between the phases moved by 3 ps or less.
+These come from `make corners` and `make crossings` (runs build/corners and build/crossings/phasegen, recorded in commit 1a32667). The gaps between the phases moved by 3 ps or less.
 
 At the weak level-shifter case the shifters still work with VDDD lowered to 0.90 V and fail at 0.85 V, so the pull-downs have about four times the current that they need. In every run EN rises 0.33 to 0.43 ns before P1.
 
@@ -81,7 +81,7 @@ The sequencer has its own testbench, a reset test and a pass through the kit's s
 | hold slack, slow and fast | 0.413 ns, 0.105 ns | sign-off run of `.ci/run`, commit 5129097 |
 | routing DRC and antenna violations | 0 and 0 | sign-off run of `.ci/run`, commit 5129097 |
 
-The flow took about 60 s of wall time on one thread (its own run, `/tmp/h-flow/final`, gave the same figures). The core is about 67 by 60 µm and only 14% full, because the stock power grid needs room for its TopMetal straps. The design has 25 cells after synthesis, six of them flip-flops, and the flow added three clock buffers and eight repair buffers.
+The flow took about 60 s of wall time on one thread (a `make flow` run recorded in commit 5129097, whose folder was not kept, gave the same figures). The core is about 67 by 60 µm and only 14% full, because the stock power grid needs room for its TopMetal straps. The design has 25 cells after synthesis, six of them flip-flops, and the flow added three clock buffers and eight repair buffers.
 
 The planted fault `tests/faults/requests_one_slot_late.patch` decodes the requests from the present slot instead of the next one, so every request is one MCLK period late. The testbench then reports 759 failures, the first of them at the first edge after release (faults check of the same sign-off run).
 

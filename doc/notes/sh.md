@@ -1,6 +1,6 @@
 # Sample-and-hold notes
 
-The sample-and-hold `sh` is a CMOS transmission gate (12 µm n and p devices, L = 0.6 µm) onto a 3 pF hold capacitor of four cmim cells to VSS. Two half-size dummies sit on the hold node, an NMOS driven by SHB and a PMOS driven by SH, each with its source and drain tied to HOLD. Section 1 reads the hold node through G1 (in P2) and I1 (unswitched), as the architecture describes.
+The sample-and-hold `sh` is a CMOS transmission gate (12 µm n and p devices, L = 0.6 µm) onto a 3 pF hold capacitor of four cmim cells to VSS. Two half-size dummies sit on the hold node, an NMOS driven by SHB and a PMOS driven by SH, each with its source and drain tied to HOLD. Section 1 reads the hold node through G1 (in P2) and I1 (unswitched).
 
 | Port | Direction | Use |
 |---|---|---|
@@ -33,13 +33,13 @@ The sampling instant of the transmission gate moves with the input level by a fe
 | pedestal_*_mv | HOLD in P1 (two slots after the end of slot 7) less the input level |
 | pedestal_span_mv | largest less smallest pedestal, the part that depends on the signal |
 | sh_gain_error_pct | least-squares slope of the pedestal against the input level, in percent |
-| hold_droop | slope of HOLD at the end of P2 against HOLD in P1, which is the droop a of the architecture |
+| hold_droop | slope of HOLD at the end of P2 against HOLD in P1, which is the droop a of the hold node (design review, second row) |
 
 The bench differs from the filter in one way. X1, X2, O1 and O2 of section 1 sit on an ideal VCM source, whereas in the filter X2 floats in slots 4 to 7 and is pulled back by op-amp 12 when EN rises. In the filter the hold node therefore also takes the wake step of X2 through I1.
 
 ## Results
 
-All runs are of the schematic. Runs named `firstcut` hold the first cut's S/H in this bench or the current main in the function bench.
+All runs are of the schematic. Runs named `firstcut` hold the first cut's S/H in this bench or the current main in the function bench. Each run is named by its folder, which was outside the project and was not kept, so its figures cannot be remade from the project. The runs sh_firstcut, sh_nodummy_tt, pg_try1_cross and those named function_* were recorded in commit 58c8b7f, and explore, sh_lowerplate, sh_B, sh_B_cross and pg_cross in commit 3c55116.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
