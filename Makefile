@@ -4,14 +4,19 @@ PYTHON ?= python3
 CONFIG := signoff/balfilt.toml
 CROSSING_CONFIG := benches/crossings.toml
 RECORD_CONFIG := benches/records.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DUTY_CONFIG := benches/duty_sweep.toml
 JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 OPAMP_GDS := build/layout/opamp.gds
 OPAMP_NETLIST := build/layout/opamp.spice
+ARRAY_CELLS := sh biquad1 biquad2
+ARRAY_GDS := $(ARRAY_CELLS:%=build/layout/%.gds)
+ARRAY_NETLISTS := $(ARRAY_CELLS:%=build/layout/%.spice)
 # merged is emptied so that the match runs before the merged netlist exists
 EXTRACT := signoff extract signoff/opamp.toml -D merged= opamp
+ARRAY_EXTRACT := signoff extract signoff/arrays.toml -D merged=
 FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
 BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
 CORNERS := tt,ss,ff
@@ -22,7 +27,7 @@ SIM := signoff sim -j $(JOBS)
 JOIN_TABLES := awk 'FNR <= 2 && NR > FNR { next } { print }'
 export TMPDIR := /tmp
 
-.PHONY: FORCE all seq biquads layout drc lvs pex rules layout-plot logic flow model typ corners mismatch crossings positions duty-sweep datasheet test pytest signoff clean
+.PHONY: FORCE all seq biquads layout drc lvs pex rules layout-plot logic flow model typ corners mismatch crossings reader positions duty-sweep datasheet test pytest signoff clean
 
 all: seq layout
 
@@ -46,34 +51,50 @@ build/seq/balfilt_seq.vvp: build/seq/balfilt_seq_flat.v benches/seq_cosim.v
 biquads:
 	$(PYTHON) scripts/gen_biquad.py
 
-# Drawn op-amp: PCells and typed wires, then the kit's DRC on one thread
-layout: $(OPAMP_GDS)
+# Drawn op-amp, capacitor arrays and sample-and-hold: PCells and typed wires
+layout: $(OPAMP_GDS) $(ARRAY_GDS)
 
-$(OPAMP_GDS): layout/opamp.py
+$(OPAMP_GDS): layout/opamp.py layout/draw.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/opamp.py
 
+$(ARRAY_GDS): build/layout/%.gds: layout/arrays.py layout/draw.py cells/%.spice
+	ARRAYS_CELLS=$* KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/arrays.py
+
+# The kit's DRC on one thread, density rules left out, into build/layout/drc (op-amp) and drc_CELL
 drc: layout
-	rm -rf build/layout/drc
+	rm -rf build/layout/drc $(ARRAY_CELLS:%=build/layout/drc_%)
 	$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(OPAMP_GDS) --topcell=opamp \
 		--run_dir=build/layout/drc --mp=1 --no_density
+	for cell in $(ARRAY_CELLS); do \
+		$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=build/layout/$$cell.gds --topcell=$$cell \
+			--run_dir=build/layout/drc_$$cell --mp=1 --no_density || exit 1; \
+	done
 
-# Magic's extraction matched against cells/opamp.spice, written to build/extracted/opamp.spice
+# Magic's extraction matched against each schematic, written to build/extracted/CELL.spice
 lvs: layout
 	$(EXTRACT)
+	$(ARRAY_EXTRACT) $(ARRAY_CELLS)
 
-# The same netlist with each device's fingers merged back, which simulates three times faster
-pex: $(OPAMP_NETLIST)
+# The same netlists with each device's fingers merged back, which simulate three times faster
+pex: $(OPAMP_NETLIST) $(ARRAY_NETLISTS)
 
 $(OPAMP_NETLIST): $(OPAMP_GDS) cells/opamp.spice scripts/merge_fingers.py
 	$(EXTRACT)
 	$(PYTHON) scripts/merge_fingers.py build/extracted/opamp.spice cells/opamp.spice $@
 
-# Latch-up tie distance and wide-line spacing, measured by the project's own script
+$(ARRAY_NETLISTS): build/layout/%.spice: build/layout/%.gds cells/%.spice scripts/merge_fingers.py
+	$(ARRAY_EXTRACT) $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice $@
+
+# Latch-up tie distance, wide-line spacing and MIM area, measured by the project's own script
 rules: layout
-	$(PYTHON) -m balfilt.rules $(OPAMP_GDS)
+	@status=0; for gds in $(OPAMP_GDS) $(ARRAY_GDS); do \
+		echo "rules $$gds"; $(PYTHON) -m balfilt.rules $$gds || status=1; \
+	done; exit $$status
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py $(OPAMP_GDS) doc/opamp_layout.png
+	$(PYTHON) layout/plot.py $(ARRAY_GDS) doc/arrays_layout.png
 
 # Sequencer slot-table bench and netlist reset test in Icarus
 logic: build/seq/balfilt_seq.v
@@ -106,6 +127,11 @@ crossings: seq pex
 	$(SIM) $(CROSSING_CONFIG) phasegen --corner $(CROSSINGS) --at vddd=1.08,1.32 --out build/crossings/phasegen || status=1; \
 	$(JOIN_TABLES) build/crossings/blocks/spec/table.md build/crossings/phasegen/spec/table.md; exit $$status
 
+# Whole filter at ss with a switched 2 pF reader at VOUT in place of the fixed load
+reader: seq pex
+	@$(SIM) $(RECORD_CONFIG) reader_tone_1m reader_thd --corner ss --out build/reader; status=$$?; \
+	cat build/reader/spec/table.md; exit $$status
+
 # Loop gain of each op-amp in its place in the filter, in P1 and P2
 positions: pex
 	$(SIM) $(RECORD_CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
@@ -134,14 +160,27 @@ test: pytest rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, each into its own log, which is printed whole when it ends.
+# The small ones finish inside the filter's run, which leaves about a quarter of the cores idle.
 signoff: seq pex
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		log=build/signoff/$$(basename $$config .toml).log; \
+		echo "signoff run $$config, log $$log"; \
+		( start=$$(date +%s); status=0; \
+		  signoff run $$config > $$log 2>&1 || status=$$?; \
+		  seconds=$$(( $$(date +%s) - start )); \
+		  ( flock 9; echo "== signoff run $$config"; cat $$log; \
+		    echo "== signoff run $$config took $$seconds s, exit $$status" ) 9> build/signoff/print.lock; \
+		  exit $$status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

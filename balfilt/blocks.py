@@ -110,7 +110,11 @@ def si_value(text):
 
 
 def cmim_instances(cells, cell):
-    """(node, node, w um, l um) of each cap_cmim of a cell, and (node, farads) of each wire."""
+    """(node, node, w um, l um) of each cap_cmim of a cell, and (node, farads) of each wire.
+
+    A schematic gives its wire estimates as cparasitic to VSS. An extraction gives plain
+    capacitors between nets, and each counts as wire on both of its nodes.
+    """
     if cell not in cells:
         raise BenchError(f"netlist has no subcircuit {cell}")
     caps, wires = [], []
@@ -121,7 +125,18 @@ def cmim_instances(cells, cell):
             caps.append((words[1], words[2], si_value(values["w"]) * 1e6, si_value(values["l"]) * 1e6))
         elif len(words) >= 4 and words[3].lower() == "cparasitic":
             wires.append((words[1], si_value(instance_parameters(words)["c"])))
+        elif len(words) == 4 and words[0][0].lower() == "c":
+            farads = si_value(words[3])
+            wires += [(words[1], farads), (words[2], farads)]
     return caps, wires
+
+
+def wire_totals(wire_list):
+    """Total wire capacitance of each node."""
+    totals = {}
+    for node, farads in wire_list:
+        totals[node] = totals.get(node, 0.0) + farads
+    return totals
 
 
 # Branches by the nodes of their capacitors in the biquad cells
@@ -174,12 +189,12 @@ def capacitors(folder, header, netlist):
                 raise BenchError(f"biquad{section} has no capacitor between {nodes[0]} and {nodes[1]}")
             branches[f"{name}{section}"] = sum(c for c, _ in members)
             instances[f"{name}{section}"] = members
-    hold = sum(value[(w, l)] for _, _, w, l in hold_caps)
+    hold = sum(value[(w, l)] for p, q, w, l in hold_caps if "HOLD" in (p.upper(), q.upper()))
 
-    # wire estimates of the section nodes
+    # wires of the section nodes, from section 1 where both sections have one
     wires = {}
-    for section, (_, wire_list) in found.items():
-        for node, farads in wire_list:
+    for section in sorted(found):
+        for node, farads in wire_totals(found[section][1]).items():
             wires.setdefault(node, farads)
     hold += sum(farads for node, farads in hold_wires if node.upper() == "HOLD")
     wires["top"] = {node: farads for node, farads in top_wires}
@@ -277,38 +292,52 @@ def opamp_noise(folder, header, netlist):
     return noise.integrated_output(frequency, vectors)
 
 
-def measure(folder, header, netlist):
-    """Run every block bench at the header's corner; returns the raw figures, JSON-ready."""
+BENCHES = ("capacitors", "opamp", "phasegen", "branches", "noise", "opamp_wake")
+
+
+def measure(folder, header, netlist, benches=BENCHES):
+    """Run the given block benches at the header's corner; returns the raw figures, JSON-ready."""
+    unknown = sorted(set(benches) - set(BENCHES))
+    if unknown:
+        raise BenchError(f"no block bench {', '.join(unknown)}")
     folder = pathlib.Path(folder)
 
     # The wake bench is the longest, so it runs beside the others, two ngspice runs at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        wake = pool.submit(wake_curve, folder, header, netlist)
-        figures = measure_rest(folder, header, netlist)
-        curve, step = wake.result()
-    figures["wake_curve"] = {"time_ns": [t for t, _ in curve], "error_mv": [e for _, e in curve],
-                             "step_mv": step}
+        wake = pool.submit(wake_curve, folder, header, netlist) if "opamp_wake" in benches else None
+        figures = measure_rest(folder, header, netlist, benches)
+        if wake is not None:
+            curve, step = wake.result()
+            figures["wake_curve"] = {"time_ns": [t for t, _ in curve],
+                                     "error_mv": [e for _, e in curve], "step_mv": step}
     (folder / "blocks.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
 
 
-def measure_rest(folder, header, netlist):
-    """Every block bench but the wake, in turn."""
-    branches, instances, hold, wires = capacitors(folder, header, netlist)
-    return {
-        "generated_by": f"python3 -m balfilt.blocks at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}",
-        "capacitors_f": branches,
-        "instances": {name: [[value, area] for value, area in members]
-                      for name, members in instances.items()},
-        "hold_f": hold,
-        "wires_f": {node: farads for node, farads in wires.items() if node not in ("top", "load")},
-        "top_wires_f": wires["top"],
-        "load_f": wires["load"],
-        "opamp": opamp(folder, header, netlist),
-        "edges_ns": phase_edges(folder, header, netlist),
-        "branch_slopes_f": branch_charges(folder, header, netlist),
-        "opamp_noise_v2": opamp_noise(folder, header, netlist),
-    }
+def measure_rest(folder, header, netlist, benches=BENCHES):
+    """The given block benches but the wake, in turn."""
+    figures = {"generated_by": f"python3 -m balfilt.blocks at "
+                               f"{os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"}
+    if "capacitors" in benches:
+        branches, instances, hold, wires = capacitors(folder, header, netlist)
+        figures.update({
+            "capacitors_f": branches,
+            "instances": {name: [[value, area] for value, area in members]
+                          for name, members in instances.items()},
+            "hold_f": hold,
+            "wires_f": {node: farads for node, farads in wires.items() if node not in ("top", "load")},
+            "top_wires_f": wires["top"],
+            "load_f": wires["load"],
+        })
+    if "opamp" in benches:
+        figures["opamp"] = opamp(folder, header, netlist)
+    if "phasegen" in benches:
+        figures["edges_ns"] = phase_edges(folder, header, netlist)
+    if "branches" in benches:
+        figures["branch_slopes_f"] = branch_charges(folder, header, netlist)
+    if "noise" in benches:
+        figures["opamp_noise_v2"] = opamp_noise(folder, header, netlist)
+    return figures
 
 
 def from_signoff():

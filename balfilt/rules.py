@@ -24,6 +24,8 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
+MIM = (36, 0)
+
 # LU.b reach of a substrate tie (um)
 TIE_DISTANCE = 20.0
 
@@ -65,10 +67,18 @@ Each wide-line figure is the smallest space beside a line wider than the
 rule's width where the facing run is longer than its run, searched out to
 twice the limit. It must be at least the limit.
 
+A rule with nothing to measure (no N+ area for LU.b, no line wider than the
+rule's width) is not judged, and is neither met nor missed. A layout on which
+no rule is judged cannot be checked.
+
+The first line of standard output, mim_um2 = A, gives the drawn MIM area
+(um2), which no rule judges.
+
 One `name = value at (x, y) limit L` line per figure goes to standard output
-(coordinates in um), then rules_met = yes or no. Progress goes to standard
-error. The exit status is 0 when every rule is met, 1 on a violation and 2
-when the layout cannot be checked.
+(coordinates in um, or the reason in place of the value), then rules_met =
+yes or no over the judged rules. Progress goes to standard error. The exit
+status is 0 when every judged rule is met, 1 on a violation and 2 when the
+layout cannot be checked.
 """
 
 
@@ -85,6 +95,7 @@ class Figure:
     value: float | None = None
     place: tuple[float, float] | None = None
     note: str = ""
+    judged: bool = True
 
     def line(self):
         if self.value is None:
@@ -194,7 +205,8 @@ def check_latchup(regions, dbu):
 
     figure = dict(name="lu_b_worst_um", rule="LU.b", limit=TIE_DISTANCE)
     if nplus.is_empty():
-        return Figure(**figure, met=True, note="none found (no N+ active outside NWell)")
+        return Figure(**figure, met=False, judged=False,
+                      note="not judged, no N+ active outside NWell")
     if ties.is_empty():
         return Figure(**figure, met=False, note="no substrate tie")
     distance, place = farthest_point(nplus, ties)
@@ -215,12 +227,24 @@ def check_wide_space(regions, dbu, name, rule, layer, width, run, limit):
            f"{pairs.count()} edge pairs closer than {SEARCH_SPAN * limit:g} um")
 
     figure = dict(name=name, rule=rule, limit=limit)
+    if wide.is_empty():
+        return Figure(**figure, met=False, judged=False,
+                      note=f"not judged, no {layer} line wider than {width:g} um")
     if pairs.is_empty():
-        return Figure(**figure, met=True, note=f"none found within {SEARCH_SPAN * limit:g} um")
+        return Figure(**figure, met=True, note=f"none found within {SEARCH_SPAN * limit:g} um "
+                                               f"of {wide.count()} wide {layer} lines")
     closest = min(pairs.each(), key=lambda pair: pair.distance())
     centre = closest.bbox().center()
     return Figure(**figure, met=closest.distance() >= round(limit / dbu),
                   value=closest.distance() * dbu, place=(centre.x * dbu, centre.y * dbu))
+
+
+def mim_area(path):
+    """Drawn MIM area (um2) of the layout's top cell, flattened."""
+    layout, cell = read_layout(path)
+    index = layout.find_layer(*MIM)
+    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    return region.area() * layout.dbu**2
 
 
 def check(path):
@@ -257,9 +281,16 @@ def main(argv=None):
         print(f"rules: error: {error}", file=sys.stderr)
         return 2
 
+    # Refuse a layout on which no rule found anything, so that it never reads as met.
+    if not any(figure.judged for figure in figures):
+        print(f"rules: error: {arguments.file}: no rule found anything to measure",
+              file=sys.stderr)
+        return 2
+
+    print(f"mim_um2 = {mim_area(arguments.file):.1f}")
     for figure in figures:
         print(figure.line())
-    missed = [figure.name for figure in figures if not figure.met]
+    missed = [figure.name for figure in figures if figure.judged and not figure.met]
     if missed:
         print(f"rules_met = no ({', '.join(missed)})")
         return 1

@@ -3,14 +3,31 @@
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
+# Place the top cells of several layouts side by side, 20 um apart
+*sources, target = sys.argv[1:]
+layout = db.Layout()
+picture = layout.create_cell("picture")
+x = 0.0
+for source in sources:
+    part = db.Layout()
+    part.read(source)
+    if part.dbu != layout.dbu:
+        layout.dbu = part.dbu
+    cell = layout.create_cell(part.top_cell().name)
+    cell.copy_tree(part.top_cell())
+    box = cell.dbbox()
+    picture.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + 20.0
+
 # Render with the PDK's own layer colours
-source, target = sys.argv[1], sys.argv[2]
 view = lay.LayoutView()
-view.load_layout(source, True)
+view.show_layout(layout, True)
 view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, 560, 900)
+width, height = (560, 900) if len(sources) == 1 else (1200, 700)
+view.save_image(target, width, height)
 print(f"wrote {target}")

@@ -35,6 +35,27 @@ def test_cmim_instances_of_a_cell():
     assert wires == [("X1", pytest.approx(20e-15))]
 
 
+EXTRACTED = """
+.subckt sh VIN HOLD SH SHB VDD VSS
+X3 HOLD VSS cap_cmim l=8.11u w=8.11u
+X4 HOLD VSS cap_cmim l=8.11u w=8.11u
+X9 VSS VSS cap_cmim l=8.11u w=8.11u
+Cw0 HOLD VSS 12.5e-15
+Cw1 HOLD SH 1.5f
+Cw2 VIN VSS 4e-15
+.ends
+"""
+
+
+def test_extracted_wires_count_on_both_nodes():
+    caps, wires = blocks.cmim_instances(blocks.subcircuits(EXTRACTED), "sh")
+    assert len(caps) == 3
+    totals = blocks.wire_totals(wires)
+    assert totals["HOLD"] == pytest.approx(14e-15)
+    assert totals["SH"] == pytest.approx(1.5e-15)
+    assert totals["VIN"] == pytest.approx(4e-15)
+
+
 def test_missing_cell_fails():
     with pytest.raises(blocks.BenchError, match="biquad2"):
         blocks.cmim_instances(blocks.subcircuits(NETLIST), "biquad2")
@@ -105,3 +126,32 @@ def test_run_deck_fails_on_an_ngspice_error(tmp_path):
     body = "* broken\nR1 a 0 1k\n.control\nrun\nlet x = nosuchvector\n.endc\n.end\n"
     with pytest.raises(blocks.BenchError, match="ngspice failed"):
         blocks.run_deck("broken", body, tmp_path, [])
+
+
+def test_measure_runs_only_the_benches_asked(tmp_path, monkeypatch):
+    ran = []
+
+    def bench(name, result):
+        def run(folder, header, netlist):
+            ran.append(name)
+            return result
+        return run
+
+    wires = {"top": {}, "load": 2e-12}
+    monkeypatch.setattr(blocks, "capacitors", bench("capacitors", ({}, {}, 1e-12, wires)))
+    monkeypatch.setattr(blocks, "opamp", bench("opamp", {"gm_ms": 4.57}))
+    monkeypatch.setattr(blocks, "phase_edges", bench("phasegen", {}))
+    monkeypatch.setattr(blocks, "branch_charges", bench("branches", {}))
+    monkeypatch.setattr(blocks, "opamp_noise", bench("noise", 4.8e-8))
+    monkeypatch.setattr(blocks, "wake_curve", bench("opamp_wake", ([(4.0, 30.0), (8.0, 3.0)], 500.0)))
+    chosen = [name for name in blocks.BENCHES if name != "noise"]
+    print(f"asking for {', '.join(chosen)}")
+    figures = blocks.measure(tmp_path, "header", "netlist", chosen)
+    assert sorted(ran) == sorted(chosen)
+    assert "opamp_noise_v2" not in figures and "wake_curve" in figures
+    assert (tmp_path / "blocks.json").exists()
+
+
+def test_measure_refuses_an_unknown_bench(tmp_path):
+    with pytest.raises(blocks.BenchError, match="no block bench nosuch"):
+        blocks.measure(tmp_path, "header", "netlist", ["capacitors", "nosuch"])

@@ -28,6 +28,7 @@ METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
+MIM = (36, 0)
 
 GRID = 0.001
 LINE = re.compile(r"^([a-z0-9_]+) = (?:([0-9.]+) at \((-?[0-9.]+), (-?[0-9.]+)\)|([a-z].*?)) "
@@ -169,8 +170,9 @@ def test_lu_b_skips_active_that_is_not_nplus_in_pwell(tmp_path, cover):
     shapes = [(ACTIV, (0.0, 0.0, 1.0, 1.0)), (cover, (-0.5, -0.5, 1.5, 1.5))]
     figure = figures_of(write_layout(tmp_path / "lu.gds", shapes))["lu_b_worst_um"]
     assert figure.value is None
-    assert figure.note.startswith("none found")
-    assert figure.met
+    assert figure.note == "not judged, no N+ active outside NWell"
+    assert not figure.judged
+    assert not figure.met
 
 
 # wide-line spacing
@@ -211,8 +213,16 @@ def test_wide_space_needs_both_width_and_run(tmp_path, name, layer, width, run_a
     assert judged[name].value == pytest.approx(space, abs=1e-9)
     assert not judged[name].met
     assert skipped[name].value is None
-    assert skipped[name].note.startswith("none found")
-    assert skipped[name].met
+
+    # A wide line with no long facing run is measured and met, and no wide line is not judged.
+    if short == "run":
+        assert skipped[name].note.startswith(f"none found within {2 * limit:g} um of 1 wide")
+        assert skipped[name].judged
+        assert skipped[name].met
+    else:
+        assert skipped[name].note.startswith("not judged, no ")
+        assert not skipped[name].judged
+        assert not skipped[name].met
 
 
 @pytest.mark.parametrize("worse_at", ["first", "second"])
@@ -237,8 +247,9 @@ def test_every_rule_is_printed(tmp_path, capsys):
     status, out, err = run([write_layout(tmp_path / "pass.gds", shapes)], capsys)
     assert status == 0, err
     lines = out.splitlines()
+    assert lines[0] == "mim_um2 = 0.0"
     assert lines[-1] == "rules_met = yes"
-    parsed = [LINE.match(line) for line in lines[:-1]]
+    parsed = [LINE.match(line) for line in lines[1:-1]]
     assert all(parsed), lines
     names = [match.group(1) for match in parsed]
     assert names == ["lu_b_worst_um"] + [case[0] for case in WIDE_CASES]
@@ -246,8 +257,37 @@ def test_every_rule_is_printed(tmp_path, capsys):
     assert float(values["lu_b_worst_um"].group(2)) == pytest.approx(10.0, abs=GRID / 2)
     assert float(values["wide_space_metal3_um"].group(2)) == pytest.approx(0.3, abs=GRID / 2)
     assert values["wide_space_metal3_um"].group(6) == "0.24"
-    assert values["wide_space_metal1_um"].group(5).startswith("none found")
+    assert values["wide_space_metal1_um"].group(5) == "not judged, no Metal1 line wider than 0.3 um"
     assert "LU.b" in err and "TM2.bR" in err
+
+
+def test_rule_with_nothing_to_measure_is_not_met(tmp_path, capsys):
+    # N+ with no tie fails LU.b, while Metal1 has no wide line to judge
+    shapes = [(ACTIV, (0.0, 0.0, 1.0, 1.0)), (METAL1, (0.0, 5.0, 5.0, 5.2))]
+    status, out, _ = run([write_layout(tmp_path / "fail.gds", shapes)], capsys)
+    assert status == 1
+    assert "wide_space_metal1_um = not judged, no Metal1 line wider than 0.3 um limit 0.22" in out
+    assert out.splitlines()[-1] == "rules_met = no (lu_b_worst_um)"
+
+
+def test_layout_with_nothing_to_measure_fails(tmp_path, capsys):
+    shapes = [(METAL1, (0.0, 0.0, 5.0, 0.2)), (METAL2, (0.0, 1.0, 5.0, 1.2)),
+              (ACTIV, (0.0, 3.0, 1.0, 4.0)), (NWELL, (-1.0, 2.0, 2.0, 5.0))]
+    status, out, err = run([write_layout(tmp_path / "narrow.gds", shapes)], capsys)
+    assert status == 2
+    assert "no rule found anything to measure" in err
+    assert "rules_met" not in out
+
+
+def test_mim_area_is_printed(tmp_path, capsys):
+    # a unit of 8.11 um, a 10 x 20 um plate drawn twice, and a tie with N+ for LU.b
+    shapes = (tie(-2.0, -1.0, 0.0, 2.0) + [(ACTIV, (0.5, 0.0, 10.0, 1.0))]
+              + [(MIM, (0.0, 10.0, 8.11, 18.11)), (MIM, (20.0, 10.0, 30.0, 30.0)),
+                 (MIM, (20.0, 10.0, 30.0, 30.0))])
+    status, out, err = run([write_layout(tmp_path / "mim.gds", shapes)], capsys)
+    assert status == 0, err
+    assert out.splitlines()[0] == "mim_um2 = 265.8"
+    assert rules.mim_area(tmp_path / "mim.gds") == pytest.approx(8.11**2 + 200.0, abs=1e-6)
 
 
 def test_violation_is_named_on_the_last_line(tmp_path, capsys):
