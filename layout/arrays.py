@@ -25,7 +25,7 @@ TAP = 1.0
 WIDTH = {"VSS": 1.0, "VDD": 1.0, "VCM": 2.0}
 COLUMN_SPACE = 1.0
 # Virtual grounds and the hold node, whose tracks and columns run between VSS shields
-QUIET = ("X1", "X2", "HOLD")
+QUIET = ("X1", "X2", "HOLD", "ar", "cr", "gr")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 

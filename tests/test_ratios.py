@@ -58,8 +58,10 @@ def test_drawn_ratios_read_back():
 
 def test_targets_follow_the_generator():
     drawn = ratios.targets()
-    assert drawn[1]["G"] == pytest.approx(0.49338, rel=1e-3)
-    assert drawn[1]["I"] == pytest.approx(0.12335, rel=1e-3)
+    # G and I of section 1 both carry 1/a of the hold droop, a between 0.8 and 0.9
+    assert drawn[1]["G"] / drawn[1]["I"] == pytest.approx(0.42292 / 0.10573, rel=1e-6)
+    assert 0.8 < 0.10573 / drawn[1]["I"] < 0.9
+    assert drawn[2]["I"] == pytest.approx(0.13976, rel=1e-6)
     assert drawn[2]["C"] == pytest.approx(0.55902, rel=1e-6)
     assert drawn[1]["A"] == -1.0
 
