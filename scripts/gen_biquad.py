@@ -29,19 +29,19 @@ SCALE_F = 1e-12
 # Hold node (section 1 only): 30 hold units, the extracted wiring of the hold node in sh
 # and of IN in biquad1 (less IN-X2, which counts in I, and IN-gl, which lies across G's
 # switch), and an estimate of the S/H switch junctions. Magic's figures are from the
-# extraction of commit d3b43e8 (make pex).
+# extraction of commit 13e12f7 (make pex).
 HOLD_UNITS = 30
-HOLD_WIRE_F = 144.70e-15 + 27.26e-15
+HOLD_WIRE_F = 144.70e-15 + 38.81e-15
 HOLD_JUNCTION_F = 18e-15
 HOLD_F = HOLD_UNITS * UNIT_F + HOLD_WIRE_F + HOLD_JUNCTION_F
 # G1 plate on the hold side: extracted wiring of gl less IN-gl, and an estimate of the
 # junctions of its switches to the hold node and to VCM
-G1_PLATE_F = 88.76e-15 + 12e-15 + 6e-15
+G1_PLATE_F = 90.34e-15 + 12e-15 + 6e-15
 
-# Charge that the extracted I branch delivers above its drawn value, taken off its trim
-# cell: branches bench at tt in the sign-off run of signoff/arrays.toml on commit d3b43e8
-# (3.03% and 5.77% of I). Part of it is the IN-X2 wiring (2.3 and 2.0 fF).
-I_EXCESS = {1: 0.0303, 2: 0.0577}
+# Charge that the extracted I branch delivers above its drawn value, as a share of I, taken
+# off its trim cell: branch bench at tt in the sign-off run of signoff/arrays.toml on commit
+# 13e12f7. About 2 fF of it is the IN-X2 wiring.
+I_EXCESS = {1: 0.0224, 2: 0.0270}
 
 # Local VCM decoupling beside each array, units to VDD and as many to VSS
 DECOUPLING_UNITS = 4
