@@ -26,6 +26,9 @@ WIDTH = {"VSS": 1.0, "VDD": 1.0, "VCM": 2.0}
 COLUMN_SPACE = 1.0
 # Virtual grounds and the hold node, whose tracks and columns run between VSS shields
 QUIET = ("X1", "X2", "HOLD", "ar", "cr", "gr")
+# A's top plate goes from VSS to X2 every period, so any load to a fixed node carries a
+# charge of VCM into X2. Its tracks and column lie between X2 guards in place of shields.
+GUARD = {"ar": "X2"}
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -150,6 +153,9 @@ class Cell:
     def __init__(self, name):
         self.name = name
         self.ports, self.capacitors, self.transistors = read_cell(name)
+        # Shields sit at VCM where the cell has it, so that a top plate's load to them
+        # carries no charge as the supply moves
+        self.shield = "VCM" if "VCM" in self.ports else "VSS"
         self.columns = {}
         self.reach = {}
 
@@ -158,9 +164,21 @@ class Cell:
         tops = {c.top for c in self.capacitors if c.top != "VSS"}
         nets = set(self.ports) | {c.bottom for c in self.capacitors}
         nets |= {net for t in self.transistors for net in (t.drain, t.gate, t.source)}
-        right_nets = ["VSS"]
+        right_nets = ["VSS"] if self.shield == "VSS" else ["VSS", self.shield]
         for net in sorted(tops, key=lambda net: (net not in QUIET, net)):
-            right_nets += [net, "VSS"] if net in QUIET else [net]
+            if net in GUARD:
+                right_nets += [GUARD[net], net, GUARD[net], self.shield]
+            else:
+                right_nets += [net, self.shield] if net in QUIET else [net]
+
+        # a guard column beside its own net's column needs no shield between them
+        index = 0
+        while index + 2 < len(right_nets):
+            if (right_nets[index] == right_nets[index + 2] in GUARD.values()
+                    and right_nets[index + 1] == self.shield):
+                del right_nets[index + 1:index + 3]
+            else:
+                index += 1
         left_nets = sorted(nets - tops - {"VSS", "VDD"}) + ["VDD", "VSS"]
         x = left
         for net in left_nets:
@@ -302,14 +320,24 @@ class Cell:
             track["nets"].append((key, low, high))
             track["end"] = high
 
-        # quiet tracks on top, each between two VSS shields that span the array
+        # quiet tracks on top, each between two shields or guards that span the array
+        def spanning(net, x):
+            column = self.column(net, x)
+            return (net, column), 0.0, column
+
         quiet = sorted(key for key in intervals if key[0] in QUIET)
-        for index, key in enumerate(quiet):
-            shield = ("VSS", self.column("VSS", key[1]))
-            if index == 0:
-                tracks.append({"nets": [(shield, 0.0, shield[1])]})
-            tracks.append({"nets": [(key, *intervals[key])]})
-            tracks.append({"nets": [(shield, 0.0, shield[1])]})
+        sequence = []
+        for key in quiet:
+            guard = GUARD.get(key[0])
+            if guard is None:
+                sequence += [spanning(self.shield, key[1]), (key, *intervals[key])]
+                continue
+            if not sequence or sequence[-1][0][0] != guard:
+                sequence += [spanning(self.shield, key[1]), spanning(guard, middle)]
+            sequence += [(key, *intervals[key]), spanning(guard, middle)]
+        if quiet:
+            sequence.append(spanning(self.shield, quiet[-1][1]))
+        tracks += [{"nets": [entry]} for entry in sequence]
 
         track_y = {}
         for index, track in enumerate(tracks):
@@ -358,7 +386,13 @@ class Cell:
         width = (columns + 2) * PITCH_X - 2.0
         self.plan_columns(-3.0, width + 3.0)
         well_top, _ = self.switches()
-        self.array(well_top + 3.0)
+        width, top = self.array(well_top + 3.0)
+
+        # join the shield and guard columns above the array
+        if self.shield != "VSS":
+            self.connect(self.shield, top + 1.0, 0.0, width, 1.0, every=True)
+        for index, guard in enumerate(sorted(set(GUARD.values()) & set(self.columns))):
+            self.connect(guard, top + 2.5 + 1.5 * index, 0.0, width, 1.0, every=True)
         self.finish()
         write(OUTPUT / f"{self.name}.gds")
 
