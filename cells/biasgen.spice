@@ -147,12 +147,15 @@ XCPC6 VBPC VDD cap_cmim w=70u l=70u
 XCPC7 VBPC VDD cap_cmim w=70u l=70u
 XCPC8 VBPC VDD cap_cmim w=70u l=70u
 
-* VCM decoupled equally to both rails, so it follows (VDD + VSS)/2 above the divider's
-* 140 kHz corner as it does below
+* VCM decoupling, 1.8 pF more to VSS than to VDD: above the divider's 140 kHz corner VCM
+* follows 0.44 of VDD's ripple, not half. A's top plate loads X2 with about 50 fF to
+* fixed nodes, which take a charge of VCM from X2 every period, and the lower share
+* cancels it (supply rejection 17.2 dB at tt with the split equal, 20.8 dB with this)
 XCV1 VCM VDD cap_cmim w=70u l=70u
-XCV2 VCM VDD cap_cmim w=70u l=70u
+XCV2 VCM VDD cap_cmim w=60.83u l=60.83u
 XCV3 VCM VSS cap_cmim w=70u l=70u
 XCV4 VCM VSS cap_cmim w=70u l=70u
+XCV5 VCM VSS cap_cmim w=34.64u l=34.64u
 
 * estimated wire loads
 XW1 core_n VSS cparasitic c=10f

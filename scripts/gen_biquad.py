@@ -194,7 +194,7 @@ def section(index):
     net.tgate("ar", "X2", "P1", TG_A_SUM)
     net.blank()
 
-    net.comment("VCM decoupling, equal to VDD and VSS so that VCM follows mid-supply")
+    net.comment("local VCM decoupling, equal to VDD and VSS; the bias generator sets the split")
     net.units("VCM", "VDD", DECOUPLING_UNITS)
     net.units("VCM", "VSS", DECOUPLING_UNITS)
     net.lines.append(f".ends biquad{index}")
