@@ -131,6 +131,30 @@ def cmim_instances(cells, cell):
     return caps, wires
 
 
+def couplings(cells, cell):
+    """(node, node, farads) of each plain capacitor of a cell, as an extraction writes them."""
+    if cell not in cells:
+        raise BenchError(f"netlist has no subcircuit {cell}")
+    found = []
+    for line in cells[cell]:
+        words = line.split()
+        if len(words) == 4 and words[0][0].lower() == "c":
+            found.append((words[1], words[2], si_value(words[3])))
+    return found
+
+
+def parallel_couplings(cells, cell):
+    """Extracted coupling of each unswitched branch between its own nodes (F), and the
+    (node, -farads) entries that take those couplings off the nodes' wires."""
+    parallel, moved = {}, []
+    for p, q, farads in couplings(cells, cell):
+        name = next((name for name in UNSWITCHED if {p, q} == set(BRANCH_NODES[name])), None)
+        if name is not None:
+            parallel[name] = parallel.get(name, 0.0) + farads
+            moved += [(p, -farads), (q, -farads)]
+    return parallel, moved
+
+
 def wire_totals(wire_list):
     """Total wire capacitance of each node."""
     totals = {}
@@ -142,6 +166,10 @@ def wire_totals(wire_list):
 # Branches by the nodes of their capacitors in the biquad cells
 BRANCH_NODES = {"D": ("X1", "O1"), "B": ("X2", "O2"), "E": ("X1", "O2"), "I": ("X2", "IN"),
                 "G": ("gr", "gl"), "C": ("cr", "cl"), "A": ("ar", "al")}
+# Unswitched branches, whose two nodes are always their own, so that an extracted coupling
+# between them is in parallel with the branch. The switched branches' couplings are in the
+# charge of the branch bench.
+UNSWITCHED = ("D", "B", "E", "I")
 
 
 def capacitor_deck(sizes):
@@ -179,14 +207,19 @@ def capacitors(folder, header, netlist):
     log = run_deck("capacitors", capacitor_deck(sizes), folder, [nominal_header(header, folder)])
     value = {size: figure(log, f"cap_{k}_ff", "capacitors") * 1e-15 for k, size in enumerate(sizes)}
 
-    # sum each branch's instances
+    # sum each branch's instances, with the couplings in parallel with an unswitched one,
+    # which carry no mismatch and leave the nodes' wires
     branches, instances = {}, {}
-    for section, (caps, _) in found.items():
+    for section, (caps, wire_list) in found.items():
+        parallel, moved = parallel_couplings(cells, f"biquad{section}")
+        wire_list += moved
         for name, nodes in BRANCH_NODES.items():
             members = [(value[(w, l)], w * l) for p, q, w, l in caps
                        if {p, q} == set(nodes)]
             if not members:
                 raise BenchError(f"biquad{section} has no capacitor between {nodes[0]} and {nodes[1]}")
+            if name in parallel:
+                members.append((parallel[name], math.inf))
             branches[f"{name}{section}"] = sum(c for c, _ in members)
             instances[f"{name}{section}"] = members
     hold = sum(value[(w, l)] for p, q, w, l in hold_caps if "HOLD" in (p.upper(), q.upper()))

@@ -56,6 +56,29 @@ def test_extracted_wires_count_on_both_nodes():
     assert totals["VIN"] == pytest.approx(4e-15)
 
 
+EXTRACTED_SECTION = """
+.subckt biquad1 IN X1 O1 X2 O2 VCM P1 P1B P2 P2B VDD VSS
+X1 X2 IN cap_cmim l=8.11u w=8.11u
+Cw0 IN X2 2e-15
+Cw1 O1 X1 11e-15
+Cw2 X1 VCM 80e-15
+Cw3 gl gr 5e-15
+Cw4 X2 IN 0.5f
+.ends
+"""
+
+
+def test_couplings_in_parallel_with_unswitched_branches():
+    cells = blocks.subcircuits(EXTRACTED_SECTION)
+    parallel, moved = blocks.parallel_couplings(cells, "biquad1")
+    assert parallel == {"I": pytest.approx(2.5e-15), "D": pytest.approx(11e-15)}
+    caps, wires = blocks.cmim_instances(cells, "biquad1")
+    totals = blocks.wire_totals(wires + moved)
+    assert totals["X2"] == pytest.approx(0.0, abs=1e-21)
+    assert totals["X1"] == pytest.approx(80e-15)
+    assert totals["gl"] == pytest.approx(5e-15)
+
+
 def test_missing_cell_fails():
     with pytest.raises(blocks.BenchError, match="biquad2"):
         blocks.cmim_instances(blocks.subcircuits(NETLIST), "biquad2")

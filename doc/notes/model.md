@@ -25,7 +25,7 @@ With ideal parameters (the capacitors of the table, an op-amp of 10 S and a gain
 
 | Parameter | Bench | What the bench measures |
 |---|---|---|
-| capacitors of every branch, hold, load | `capacitors` (written by the model) | one cmim of each drawn size at the corner, AC current at 1 MHz, the kit's mismatch switched off; the instances are read from the netlist, wires from `cparasitic` |
+| capacitors of every branch, hold, load | `capacitors` (written by the model) | one cmim of each drawn size at the corner, AC current at 1 MHz, the kit's mismatch switched off; the instances and wires are read from the netlist that the sign-off simulates: `cparasitic` estimates in a schematic, and plain capacitors in an extraction, each counted to ground on both of its nodes, except a coupling between the two nodes of an unswitched branch (D, B, E, I), which is added to that branch without mismatch |
 | switch feedthrough, plate parasitics | `benches/model/branches.sp` | charge into each virtual ground and each section's VCM in one period, with IN, O1 and O2 stepped to VCM ± 0.3 V |
 | op-amp gm0, Cin, Cout, go | `benches/model/opamp_ac.sp` | short-circuit currents at 1 MHz and 1 kHz |
 | VCM conductance and capacitance | `benches/model/opamp_ac.sp` | admittance of VCM at 1 kHz and 5 MHz |
@@ -40,7 +40,7 @@ The benches differ from the filter in these ways:
 - The branch bench holds every virtual ground and every output with a source, where the filter has op-amps. Its phases come from the phase generator, driven by request sources.
 - The op-amp bench holds the op-amp enabled, and holds its output or its input still with 1 F capacitors behind the test sources, where the filter has its branch network. Its DC level is set by an inductor from OUT to INN.
 - The VCM admittance includes the gate of one op-amp, and the model adds the input capacitance of the other three.
-- The capacitor bench measures one cmim of each size alone, so the plate parasitics come only from the branch bench and the wires from the netlist's `cparasitic` estimates.
+- The capacitor bench measures one cmim of each size alone, so the plate parasitics come only from the branch bench and the wires from the netlist. An extracted coupling between two nodes is counted as a capacitance to ground on each of them, unless it lies in parallel with an unswitched branch. The node wires of section 1 stand for both sections.
 - The phase edges are taken from the request edges of the phase generator bench, so the sequencer's own clock-to-output delay is left out, and the read instant is four slots after the request edge.
 - The S/H is taken as ideal: its tracking, its charge injection and its pedestal are not modelled. Neither are slewing or the fold-node pole, other than through the fitted wake.
 
