@@ -25,7 +25,7 @@ EXTRACTED_CELL = "opamp"
 MODEL_PREFIX = "model_"
 MODEL_SOURCE = "model"
 EXTRACTED_SOURCE = "extracted op-amp"
-FILTER_SOURCE = "transistors, extracted op-amp"
+FILTER_SOURCE = "transistors, extracted op-amp, S/H and arrays"
 # command benches, by what their command runs
 COMMAND_SOURCES = (("balfilt.model", MODEL_SOURCE), ("benches/logic/", "sequencer in Icarus"),
                    ("flow/", "routed sequencer, OpenROAD"))
@@ -658,8 +658,8 @@ def write_datasheet(options):
         "Where a corner has several figures (mismatch samples or swept conditions), the worst is given. Stretch rows gate nothing.",
         "",
         f"The source is \"{EXTRACTED_SOURCE}\" for the benches of the drawn op-amp alone, \"{FILTER_SOURCE}\" for the whole filter "
-        "and the bias generator, whose op-amps are the extracted netlist and whose other blocks are schematics with estimated "
-        f"wire loads, and \"{MODEL_SOURCE}\" for the rows of the error and noise model. The sequencer's rows come from its "
+        "and the bias generator, whose op-amps, S/H and capacitor arrays are extracted netlists and whose bias and phase "
+        f"generators are schematics with estimated wire loads, and \"{MODEL_SOURCE}\" for the rows of the error and noise model. The sequencer's rows come from its "
         "RTL and synthesised netlist in Icarus and from its layout routed by the stock OpenROAD flow.",
         "",
         *result_table(listed, corners),

@@ -73,7 +73,7 @@ def test_known_values_give_expected_rows(tmp_path, capsys):
     assert rows["noise"]["tt"] == "651.2 µV"
 
     # sources from the bench's cell and the figure's bench
-    assert rows["atten_4m"]["source"] == "transistors, extracted op-amp"
+    assert rows["atten_4m"]["source"] == "transistors, extracted op-amp, S/H and arrays"
     assert rows["wake_settling"]["source"] == "extracted op-amp"
     assert rows["atten_4m_mismatch"]["source"] == "model"
     assert rows["atten_4m"]["run"] == str(CASES)
@@ -133,7 +133,7 @@ def test_project_configuration_lists_every_row(tmp_path):
     assert rows["startup"]["status"] == "not run"
     assert rows["wake_settling"]["source"] == "extracted op-amp"
     assert rows["opamp_gain"]["source"] == "extracted op-amp"
-    assert rows["atten_5m"]["source"] == "transistors, extracted op-amp"
+    assert rows["atten_5m"]["source"] == "transistors, extracted op-amp, S/H and arrays"
     assert rows["atten_4m_mismatch"]["source"] == "model"
     assert rows["phase_margin"]["ff"] == "74.09°"
 
