@@ -54,11 +54,15 @@ biquads:
 # Drawn op-amp, capacitor arrays and sample-and-hold: PCells and typed wires
 layout: $(OPAMP_GDS) $(ARRAY_GDS)
 
+# The kit's PCell library writes and deletes fixed file names in the temporary folder, so
+# two KLayout runs at once (planted faults build side by side) each get a folder of their own.
 $(OPAMP_GDS): layout/opamp.py layout/draw.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/opamp.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/opamp.py; \
+		status=$$?; rm -rf $$folder; exit $$status
 
 $(ARRAY_GDS): build/layout/%.gds: layout/arrays.py layout/draw.py cells/%.spice
-	ARRAYS_CELLS=$* KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/arrays.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder ARRAYS_CELLS=$* KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/arrays.py; \
+		status=$$?; rm -rf $$folder; exit $$status
 
 # The kit's DRC on one thread, density rules left out, into build/layout/drc (op-amp) and drc_CELL
 drc: layout
