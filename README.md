@@ -15,35 +15,41 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 ## Results
 
-The op-amp is drawn and extracted, and every bench simulates its extracted netlist in all four positions (Magic's extraction, capacitance only, with each device's fingers merged by `make pex`). The other blocks are schematics with estimated wire loads. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 5129097 (`signoff run signoff/balfilt.toml`, run folder `build/signoff/balfilt` of that clone), except the loop-margin row, which comes from `make corners` (run folder `build/corners`). The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes), and VOUT loaded with 2 pF. The datasheet (`doc/datasheet.md`, made by `make datasheet` from the same run) holds the same figures with the model's error and noise budgets.
+The op-amp, the S/H and both capacitor arrays are drawn and extracted, and every bench simulates their extracted netlists (Magic's extraction, capacitance only, with each device's fingers merged by `make pex`). The bias generator, the phase generator and the top level's wires are schematics with estimated wire loads. The figures come from `make signoff` on a clean clone of commit 00bd532 (`signoff run` of each configuration in `signoff/`, run folders `build/signoff/NAME` of that clone), whose spec checks met every row. Its faults check of the filter failed on one fault's build, not on a row, and commit 005bd7b mends the build (design notes, section CPU time). The loop-margin row comes from `make corners` on commit c15ece8 (run folder `build/corners`), with the schematic S/H and arrays, and was not run again. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+
+Every sign-off bench loads VOUT with a fixed 2 pF. A chip that reads VOUT with a sampler of its own is closer to `make reader`, which connects the same 2 pF only in the second half of P2 and keeps its charge between reads. At ss it gives a gain error against H(z) of 0.133 dB at 1.021 MHz (0.095 dB with the fixed load) and a THD of -52.02 dBc (-51.32 dBc), from `make reader` in the same clone. The datasheet (`doc/datasheet.md`, made by `make datasheet` from the same run) holds the same figures with the model's error and noise budgets.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| DC gain | ±0.5 dB | 0.012 dB | 0.035 dB | -0.029 dB | met, extracted op-amp |
-| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 32.64 dB | 33.24 dB | 32.34 dB | met, extracted op-amp |
-| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 51.00 dB | 51.75 dB | 50.36 dB | met, extracted op-amp |
-| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.041 dB | 0.032 dB | 0.004 dB | met, extracted op-amp |
-| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -53.81 dBc | -52.29 dBc | -53.60 dBc | met, extracted op-amp |
-| op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.032 mV | 0.449 mV | 0.111 mV | met, extracted |
+| DC gain | ±0.5 dB | -0.186 dB | -0.138 dB | -0.224 dB | met, transistors, extracted op-amp, S/H and arrays |
+| attenuation at 3.972 MHz (row at 4 MHz) | ≥ 28 dB | 33.49 dB | 34.39 dB | 33.39 dB | met, transistors, extracted op-amp, S/H and arrays |
+| attenuation at 4.974 MHz (row at 5 MHz) | ≥ 40 dB | 52.17 dB | 54.85 dB | 52.57 dB | met, transistors, extracted op-amp, S/H and arrays |
+| gain error against H(z) at 1.021 MHz (row at 1 MHz) | ≤ 0.5 dB | 0.169 dB | 0.095 dB | 0.230 dB | met, transistors, extracted op-amp, S/H and arrays |
+| THD at 510.7 kHz, 0.6 Vpp | ≤ -46 dBc | -64.58 dBc | -51.32 dBc | -66.77 dBc | met, transistors, extracted op-amp, S/H and arrays |
+| op-amp wake error 15 ns after EN, both step signs | ≤ 2 mV | 0.032 mV | 0.448 mV | 0.111 mV | met, extracted |
 | op-amp phase margin, feedback factor 0.5, 2 pF | ≥ 55° | 77.1° | 79.6° | 74.1° | met, extracted |
-| average power, 50% bias duty | ≤ 20 mW | 14.74 mW | | | met, extracted op-amp (the row is at tt) |
-| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.65 µs | 1.88 µs | 1.55 µs | met, extracted op-amp |
-| attenuation at 4 MHz under mismatch, 20 samples | ≥ 28 dB | 32.64 dB (worst) | | | met, model (the row is at tt) |
-| model against transistors, attenuation at 3.972 MHz | ≤ 1.5 dB | 0.10 dB | 0.52 dB | 0.36 dB | met, model against the extracted op-amp |
+| average power, 50% bias duty | ≤ 20 mW | 14.78 mW | | | met, transistors, extracted op-amp, S/H and arrays (the row is at tt) |
+| start-up after a 1 µs ramp, op-amp tail and top source within 5% | ≤ 10 µs | 1.65 µs | 1.88 µs | 1.55 µs | met, extracted op-amp, schematic bias generator |
+| attenuation at 4 MHz under mismatch, 20 samples | ≥ 28 dB | 34.06 dB (worst) | | | met, model (the row is at tt) |
+| model against transistors, attenuation at 3.972 MHz | ≤ 1.5 dB | 0.73 dB | 0.45 dB | 1.41 dB | met, model against the transistors |
 | sequencer testbench, failed checks | 0 | 0 | | | met, RTL in Icarus |
 | sequencer reset test, unknown outputs | 0 | 0 | | | met, synthesised netlist in Icarus |
 | sequencer flow, worst setup and hold slack at slow and fast | ≥ 0 ns | 0.105 ns | | | met, routed by the stock OpenROAD flow |
 | sequencer flow, routing and antenna violations | 0 | 0 | | | met, routed by the stock OpenROAD flow |
-| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 478 µV | 420 µV | 551 µV | not met, model on the extracted op-amp |
-| power against bias held on (stretch) | ≤ 55% | 54.2% | 54.6% | 53.7% | met, extracted op-amp |
+| output noise in 2 MHz (stretch, estimate) | ≤ 300 µV | 482 µV | 424 µV | 558 µV | not met, model |
+| power against bias held on (stretch) | ≤ 55% | 54.2% | 54.7% | 53.8% | met, transistors |
 | op-amp DC gain over VCM ± 0.35 V (project's row) | ≥ 60 dB | 67.4 dB | 67.5 dB | 61.5 dB | met, extracted; missed at 85 C and 3.0 V (pending) |
-| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.63 dB | 20.98 dB | 20.17 dB | met, extracted op-amp |
-| THD with room for layout (project's row) | ≤ -49 dBc | -53.81 dBc | -52.29 dBc | -53.60 dBc | met, extracted op-amp |
-| smallest loop margin in the filter, op-amp 21 in P1 (project's figure) | ≥ 45° | 58.5° | 64.2° | 52.7° | met, extracted op-amp (run `build/corners`) |
+| supply rejection, 10 mV at 1.021 MHz on VDD (project's row) | ≥ 20 dB | 20.80 dB | 21.55 dB | 20.79 dB | met, transistors, extracted op-amp, S/H and arrays |
+| THD with room for layout (project's row) | ≤ -49 dBc | -64.58 dBc | -51.32 dBc | -66.77 dBc | met, transistors, extracted op-amp, S/H and arrays |
+| model's 4 MHz attenuation with no mismatch (project's row) | ≥ 28 dB | 34.22 dB | 33.94 dB | 34.81 dB | met, model |
+| smallest loop margin in the filter, op-amp 21 in P1 (project's figure) | ≥ 45° | 58.5° | 64.2° | 52.7° | met, extracted op-amp, schematic arrays (run `build/corners`, commit c15ece8) |
+| largest branch error against its ratio to D, section 1 (project's row) | ≤ 1.5% | 0.35% | 1.19% | 0.87% | met, extracted arrays (`signoff/arrays.toml`) |
+| largest branch error against its ratio to D, section 2 (project's row) | ≤ 1.5% | 1.00% | 1.21% | 1.07% | met, extracted arrays (`signoff/arrays.toml`) |
+| S/H gain error over VCM ± 0.3 V (project's row) | ±0.35% | 0.118% | 0.072% | 0.144% | met, extracted S/H (`signoff/arrays.toml`) |
 
-The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) has zero DRC errors, matches its schematic in LVS, and keeps 74.1° of phase margin at ff on its extracted netlist (same sign-off run). The design notes compare every figure with the schematic's, and the model with the transistors at 1, 4 and 5 MHz. The noise is the model's estimate, with each sampled source counted once, and the noise notes record three attempts to lower it.
+The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. The drawn op-amp alone (`signoff/opamp.toml`) and the drawn S/H and arrays (`signoff/arrays.toml`) have zero DRC errors and match their schematics in LVS (same run). The design notes compare every whole-filter figure on the schematic arrays, the first extraction and the final one, and the model with the transistors. The noise is the model's estimate, with each sampled source counted once, and the noise notes record three attempts to lower it.
 
-The output offset (VOUT less VIN at VIN = VDD/2, no row) is 12.1, 10.3 and 16.7 mV at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (`make mismatch`, run `build/mismatch/filter`, recorded in commit 1a32667). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is -9.5, -7.5 and -11.0 mV at tt, ss and ff (function bench of the same run). With the schematic S/H and arrays it was 12.1, 10.3 and 16.7 mV (`make corners`, run `build/corners`, recorded in commit c15ece8, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (`make mismatch`, run `build/mismatch/filter`, recorded in commit 1a32667). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
 
 ### Ready time
 
@@ -66,7 +72,7 @@ After the supply ramp starts, the op-amp currents are within 5% of their final v
 
 The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge (function bench at tt in the sign-off run of `.ci/run` on commit 1f269ab, schematic) and EN about 1.1 ns after P2 (tt, `make corners`, run `build/corners`, recorded in commit 1a32667, schematic), so every output is still driven when it is read.
 
-VIN must take its DC level from VCM. VCM is decoupled equally to VDD and VSS, so it follows (VDD + VSS)/2, and the filter's supply rejection holds only when the input moves with it.
+VIN must take its DC level from VCM. VCM sits at (VDD + VSS)/2, and above its divider's corner of about 140 kHz it follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and reaches mid-supply with the divider's time constant of about 1.2 µs, within 1 mV after about 6.4 µs (an estimate from the divider and decoupling, not simulated).
 
 Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The design keeps those devices at the rated lengths (0.6 µm NMOS, 0.5 µm PMOS), but you should treat operation between 3.3 and 3.6 V as a stress condition.
 
@@ -88,14 +94,15 @@ You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic, Netge
 | `make crossings` | each block's shortest bench and the whole filter at the crossings outside the sign-off corners (`benches/crossings.toml`) |
 | `make mismatch` | fixed-seed mismatch: 20 samples of the op-amp and start-up benches, 5 of the whole filter |
 | `make positions` | loop gain of each op-amp in its place in the filter, in P1 and P2 |
+| `make reader` | the 1 MHz tone and THD at ss with a switched 2 pF reader at VOUT in place of the fixed 2 pF (`benches/records.toml`, run `build/reader`) |
 | `make seq` | synthesises the sequencer and writes its transistor netlist to `build/seq/` |
 | `make biquads` | regenerates both biquad netlists from `scripts/gen_biquad.py` |
-| `make layout` | draws the op-amp into `build/layout/opamp.gds` (`layout/opamp.py`) |
-| `make drc` | runs the PDK's KLayout DRC deck on the op-amp, on one thread, density rules left out |
-| `make lvs` | matches Magic's extraction of the op-amp against `cells/opamp.spice` (`signoff extract`) |
-| `make pex` | writes the extracted op-amp with its fingers merged to `build/layout/opamp.spice`, the netlist that every bench simulates |
-| `make rules` | measures LU.b and the wide-line spacing of the op-amp layout (`python3 -m balfilt.rules`) |
-| `make layout-plot` | writes the layout picture `doc/opamp_layout.png` (`layout/plot.py`) |
+| `make layout` | draws the op-amp (`layout/opamp.py`) and the S/H and both capacitor arrays (`layout/arrays.py`) into `build/layout/` |
+| `make drc` | runs the PDK's KLayout DRC deck on each drawn cell, on one thread, density rules left out |
+| `make lvs` | matches Magic's extraction of each drawn cell against its netlist in `cells/` (`signoff extract`) |
+| `make pex` | writes each extracted cell with its fingers merged to `build/layout/CELL.spice`, the netlists that every bench simulates |
+| `make rules` | measures LU.b, the wide-line spacing and the MIM area of each drawn cell (`python3 -m balfilt.rules`) |
+| `make layout-plot` | writes the layout pictures `doc/opamp_layout.png` and `doc/arrays_layout.png` (`layout/plot.py`) |
 | `make logic` | runs the sequencer's testbench on the RTL and its reset test on the synthesised netlist in Icarus (`benches/logic/`) |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow and prints its slack at the slow and fast corners and its violations (`flow/run.sh`) |
 | `make model` | runs the error and noise model at tt, ss and ff on its block benches (`python3 -m balfilt.model`, run folders `build/model/`) |
@@ -104,7 +111,7 @@ You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic, Netge
 
 The simulation targets run one ngspice run a core (set `JOBS=N` to change that), write their runs under `build/`, and end by printing the table of their figures.
 
-`signoff` is required: the filter is signed off only when the last line of `signoff run` is `SIGNOFF PASS` for both `signoff/balfilt.toml` (the whole filter and its blocks) and `signoff/opamp.toml` (the drawn op-amp alone: DRC, LVS, extraction and its phase margin). `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and this release is not signed off.
+`signoff` is required: the filter is signed off only when the last line of `signoff run` is `SIGNOFF PASS` for each of `signoff/balfilt.toml` (the whole filter and its blocks), `signoff/opamp.toml` (the drawn op-amp alone: DRC, LVS, extraction and its phase margin) and `signoff/arrays.toml` (the drawn S/H and capacitor arrays: DRC, LVS, extraction, the branch ratios and the S/H gain). `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, and this release is not signed off.
 
 ## Files
 
@@ -113,9 +120,9 @@ The simulation targets run one ngspice run a core (set `JOBS=N` to change that),
 | `cells/` | one block a file: `sh`, `opamp`, `biasgen`, `biquad1`, `biquad2` (generated), `phasegen`, and the top `balfilt` |
 | `rtl/balfilt_seq.sv` | the sequencer |
 | `flow/` | the sequencer's OpenROAD flow: its script, configuration and constraints |
-| `layout/` | the op-amp layout script and the script of its picture |
+| `layout/` | the layout scripts of the op-amp and of the S/H and capacitor arrays, their shared wire and via helpers, and the script of the pictures |
 | `scripts/` | the generators of the biquads and of the sequencer netlist, the finger merge of the extracted op-amp, and the datasheet and duty-sweep scripts |
 | `benches/` | plain ngspice decks, one for each row of the specification and a few for the design notes, the error model's block decks (`benches/model/`), the sequencer's testbenches (`benches/logic/`), and the configurations of the crossings, the duty sweep and the benches without a row |
 | `balfilt/` | the error and noise model and its block benches, the measurement code (sine fit, sample picker, ideal response, `.noise` reader) and the layout rule script |
-| `signoff/` | the sign-off configurations of the filter and of the drawn op-amp, their locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the filter, the drawn op-amp and the drawn arrays, their locked limits and the pending list |
 | `doc/` | the datasheet (generated), design review table, design notes, the notes of each block and of the model in `doc/notes/`, the duty sweep, and the plots |

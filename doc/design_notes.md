@@ -56,10 +56,10 @@ The fixed 2 pF at VOUT holds the output through the off half, so op-amp 22 never
 
 | Figure at ss | Fixed 2 pF | Switched reader |
 |---|---|---|
-| gain error against H(z) at 1.021 MHz | 0.032 dB | 0.065 dB |
-| THD at 510.7 kHz, 0.6 Vpp | -52.29 dBc | -51.01 dBc |
+| gain error against H(z) at 1.021 MHz | 0.095 dB | 0.133 dB |
+| THD at 510.7 kHz, 0.6 Vpp | -51.32 dBc | -52.02 dBc |
 
-The fixed-load figures are from the sign-off run of `.ci/run` on commit 5129097, and the reader's from `make reader` on commit to follow, with the extracted op-amp and every other block a schematic in both. The reader's gain error is 0.065 dB both as the absolute difference from H(z) and with the DC gain taken out first (the formula of the 0.032 dB). In the waveform of the same run, the reader pulls VOUT by up to 38 mV when it connects at 1 MHz, and VOUT still moves by up to 1.0 mV in the last nanosecond before the read. Both figures stay inside their rows (0.5 dB and -49 dBc).
+Both columns are from a clean clone of commit 00bd532, with the extracted op-amp, S/H and arrays: the fixed load from its `make signoff` and the reader from its `make reader`. The reader costs 0.04 dB of gain error at 1 MHz and gains 0.7 dB of THD, and both figures stay inside their rows (0.5 dB and -49 dBc). An earlier run of the reader with the schematic S/H and arrays, on a tree that was not committed, gave 0.065 dB and -51.01 dBc, and its waveform showed the reader pulling VOUT by up to 38 mV as it connects and VOUT still moving by up to 1.0 mV in the last nanosecond before the read. Those two figures were not measured again.
 
 ### Simulator tolerances
 
@@ -209,6 +209,59 @@ The op-amp's benches and the start-up bench were run again at every crossing wit
 
 The figures differ from the schematic's table above by at most 0.08 mV of wake error, 0.9° of margin, 0.1 dB of gain and 0.01 µs of start-up. The op-amp gain still misses the project's 60 dB at 85 C and 3.0 V and at ss_bcs, as on the schematic, and stays on the pending list.
 
+## Drawn S/H and capacitor arrays
+
+The S/H and both capacitor arrays are drawn by `layout/arrays.py` and signed off alone in `signoff/arrays.toml` (zero DRC errors, LVS match, the branch ratios and the S/H gain). Every bench of `signoff/balfilt.toml` now simulates their extractions beside the extracted op-amp, and the three cells lost their estimated wire loads. The capacitor array notes give the floorplan, the extracted loads, the MIM area and Magic's cmim extraction. The hold droop and the I branches were then sized from the extraction, and two layout changes and one change of VCM's decoupling followed from the supply rejection.
+
+The table gives each whole-filter figure three ways. The schematic arrays are the sign-off run of `.ci/run` on a clean clone of commit 841887e, except the 1 MHz gain error, which is `signoff sim` of the tone_1m bench at tt, ss and ff on commit 5b17970 (the same circuit, run folder not kept) with the formula of the measurement notes. The extracted arrays before the new sizes are `signoff sim` of the whole-filter benches at tt, ss and ff on commit d3b43e8 (run folder not kept). After the new sizes is the sign-off run of `.ci/run` on a clean clone of commit 24edce2, which also holds the shields tied to VCM, the X2 guards and the new VCM split. The op-amp is extracted in all three, and the bias and phase generators are schematics.
+
+| Figure | Corner | Schematic arrays | Extracted, before | Extracted, after |
+|---|---|---|---|---|
+| DC gain | tt | 0.012 dB | -0.215 dB | -0.186 dB |
+| | ss | 0.035 dB | -0.174 dB | -0.138 dB |
+| | ff | -0.029 dB | -0.246 dB | -0.224 dB |
+| attenuation at 3.972 MHz | tt | 32.64 dB | 34.28 dB | 33.49 dB |
+| | ss | 33.24 dB | 35.33 dB | 34.39 dB |
+| | ff | 32.34 dB | 34.21 dB | 33.39 dB |
+| attenuation at 4.974 MHz | tt | 51.00 dB | 54.59 dB | 52.17 dB |
+| | ss | 51.75 dB | 58.34 dB | 54.85 dB |
+| | ff | 50.36 dB | 54.15 dB | 52.57 dB |
+| gain error against H(z) at 1.021 MHz | tt | 0.059 dB | 0.227 dB | 0.169 dB |
+| | ss | 0.030 dB | 0.164 dB | 0.095 dB |
+| | ff | 0.037 dB | 0.277 dB | 0.230 dB |
+| THD at 510.7 kHz | tt | -53.81 dBc | -65.89 dBc | -64.58 dBc |
+| | ss | -52.29 dBc | -50.91 dBc | -51.32 dBc |
+| | ff | -53.60 dBc | -58.75 dBc | -66.77 dBc |
+| supply rejection | tt | 20.63 dB | 15.12 dB | 20.80 dB |
+| | ss | 20.98 dB | 15.31 dB | 21.55 dB |
+| | ff | 20.17 dB | 14.22 dB | 20.79 dB |
+| average power, 50% duty | tt | 14.74 mW | 14.77 mW | 14.78 mW |
+| power against bias held on | tt | 54.2% | 54.2% | 54.2% |
+| | ss | 54.6% | 54.7% | 54.7% |
+| | ff | 53.7% | 53.7% | 53.8% |
+
+Every row is met after the new sizes, and every planted fault is caught (faults check of the same run). The output offset at VIN = VCM was 30.3, 26.1 and 36.9 mV before the new sizes and is -9.5, -7.5 and -11.0 mV after (function bench, same runs).
+
+### The stopband gained attenuation
+
+The extraction raised the attenuation at 4 and 5 MHz at every corner. In the first extraction I1 and I2 delivered 3 to 7% more charge than drawn (capacitor array notes, section Design failures), and an I branch above its drawn value moves the section's double zero below half the sampling rate, which deepens the stopband and leaves DC alone. The new sizes took that excess off the trim cells, and the attenuation came back by 0.8 to 0.9 dB at 4 MHz and 1.6 to 3.5 dB at 5 MHz. It stays 0.9 to 1.2 dB above the schematic's at 4 MHz and 1.2 to 3.1 dB above it at 5 MHz, so the margins of both rows grew.
+
+### The DC gain fell by 0.2 dB
+
+The extracted filter's DC gain lies 0.14 to 0.22 dB below unity, against ±0.03 dB on the schematic. At DC each section's gain is G·a/C, with a the hold droop in section 1. Before the new sizes the S/H bench read a = 0.842 on the extraction against the 0.857 that the sizes assumed, which alone is -0.15 dB. After them the bench reads 0.841 against 0.845 (-0.04 dB), and the branch bench puts G1/C1 at -0.6% and G2/C2 at -0.2% (-0.07 dB together) at tt. These and the S/H's +0.12% leave about -0.08 dB of the -0.19 dB at tt that was not located. The in-filter droop differs from the bench's, because X2 floats in P2 where the bench holds it (sample-and-hold notes). The row allows ±0.5 dB, and the 1 MHz gain error, which now counts the DC gain, stays at 0.23 dB or less.
+
+### THD moved with the hold node
+
+THD at tt and ff improved by 11 to 13 dB and at ss it lost about 1 dB against the schematic, before and after the new sizes alike. THD is the hold node's HD2 (review repairs, section THD), and the extraction changed the hold node's load and the droop together, so the cancellation between the S/H's charge and the droop moved. The worst corner, ss, keeps 2.3 dB of margin on the project's row of -49 dBc. The cause of the change at each corner was not taken apart.
+
+### Supply rejection and VCM's decoupling
+
+Supply rejection fell by 5 to 6 dB on the first extraction, because nodes that sit at VCM had loads to VSS, and A's top plate takes a charge of VCM from X2 in every period. The capacitor array notes give the diagnosis and the layout changes, and the bias generator notes the VCM split that cancels what the layout cannot remove. After them the row is met at every corner, with a worst margin of 0.79 dB at ff, more than the schematic's 0.17 dB.
+
+### The model against the extraction
+
+The error model reads the cells' capacitors from the netlist that the sign-off simulates. On the extraction it first counted every coupling capacitor to ground on both of its nodes. The sign-off run on commit 24edce2 then put the model 0.55, 1.59 and 0.05 dB below the transistors' 4 MHz attenuation at tt, ss and ff, so the agreement row failed at ss. The I branches carry about 2 fF of extracted coupling from IN to X2 that the trim cells leave out for the silicon, and the model missed it, as it missed D's, B's and E's couplings between their own nodes, while the branch bench already gave G, C and A theirs. The model now adds each coupling between the two nodes of an unswitched branch to that branch (commit 00bd532). With I's couplings alone the model moved by +0.38 to +0.47 dB, and with all four by +1.1 to +1.5 dB (`signoff sim` of model_nominal at tt, ss and ff, run folders build/try/nominal3 and build/try/nominal2, not kept in the project). The model with all four gives 34.22, 33.94 and 34.81 dB against the transistors' 33.49, 34.39 and 33.39 dB, an agreement of 0.73, 0.45 and 1.41 dB (`signoff sim` of model_check at tt, ss and ff on the tree of commit 00bd532, run build/try/check2, not kept in the project). The row is met, but only 0.09 dB inside its limit at ff, where the model now lies above the transistors. The model's node wires are still those of section 1 for both sections, and every wire that is not in parallel with a branch is still counted to ground, though the shields now tie most of them to VCM. Neither was changed, and the cause of the ff difference was not located.
+
 ## Error model
 
 The error and noise model (model notes) reproduces the transistors' stopband within 1.1 dB at every corner, and names its cause. The table compares the model with the sign-off run of `.ci/run` on a clean clone of commit 5129097 (whole filter on transistors with the extracted op-amp and the 2 pF load, every other block a schematic). The model figures are those of its block benches at the same corners (the bench `model_check` of that run for 4 MHz, and `make model` in the same clone, run folders `build/model`, for 1 and 5 MHz). The 1 MHz model figure is its signed error against H(z) relative to DC. The transistor figures are absolute, and were measured before `gain_error_db` counted the DC gain, so they hold the error of the shape alone (measurement notes). The ideal attenuation is 32.33 dB at 3.972 MHz and 49.08 dB at 4.974 MHz.
@@ -273,8 +326,27 @@ The planted fault `missing_i1_unit` reruns the 20 samples of `model_mc`, two at 
 
 ### Stage times and cheaper model samples
 
-`.ci/run` prints the wall time of each stage (install, tools, build, pytest, rules, sign-off) and the total when it ends, also after a failure. `make signoff` starts every configuration in `signoff/` at once, each into its own log (`build/signoff/NAME.log`), prints each log whole with its wall time as that configuration ends, and fails if any of them fails. `signoff run` uses every core for its own runs (eight runs at once on this machine), but the filter's run on commit 5a39121 used 238 min of CPU time in 40 min of wall time, which leaves about a quarter of the eight cores idle, so the small configurations can finish inside it. A `signoff run` of `signoff/opamp.toml` alone took 15 s of wall time and 24 s of CPU time on the tree of commit to follow, and `signoff/arrays.toml` could not be timed yet, because its layouts are still being drawn.
+`.ci/run` prints the wall time of each stage (install, tools, build, pytest, rules, sign-off) and the total when it ends, also after a failure. `make signoff` starts every configuration in `signoff/` at once, each into its own log (`build/signoff/NAME.log`), prints each log whole with its wall time as that configuration ends, and fails if any of them fails. `signoff run` uses every core for its own runs (eight runs at once on this machine), but the filter's run on commit 5a39121 used 238 min of CPU time in 40 min of wall time, which leaves about a quarter of the eight cores idle, so the small configurations can finish inside it. In the sign-off run of `.ci/run` on commit 24edce2 below, `signoff/opamp.toml` took 37 s and `signoff/arrays.toml` 80 s of wall time beside the filter's run.
 
 The model's `mc` and `check` modes now run only the block benches that the 4 MHz response reads, so the op-amp noise bench is left out of every sample (it is still run by `report` and `noise`). The saving is small, because that bench takes about 1 s. Two samples of `model_mc` at tt (`signoff sim signoff/balfilt.toml model_mc --corner tt --samples 2 -j 1`, on the netlists of commit 5b17970, extracted op-amp, other blocks schematic) took 243.6 s of CPU time and 2 min 19 s of wall time with the old model and 277.8 s and 2 min 36 s with the new one, signoff's own steps included. Other work shared the machine during both runs, and the difference is that load rather than the change. Both gave 32.653 and 32.674 dB for seeds 1 and 2. In the first sample of the old model the block benches took 0 s (capacitors), 1 s (op-amp admittances), 4 s (gain), 7 s (phase generator), 35 s (branches) and 1 s (noise) in turn, and 65 s for the wake bench beside them, which sets a sample's wall time.
 
 Two shorter branch benches were tried and dropped, because neither kept the model's figures within their printed digits. A 200 ps step took 33 s in place of 42 s but moved the figures (section The branch bench depends on its time step). Leaving out the all-VCM level, which the model does not read, took 34 s and moved the 4 MHz attenuation from 32.738 to 32.737 dB. The wake bench carries the locked wake row, so it was not shortened.
+
+### With the arrays drawn
+
+The planted I1 fault now reruns one model run with no mismatch (`model_nominal`) in place of the 20 samples of `model_mc`, which took the faults check from 793 to 98 s for all four faults. The sign-off run of `.ci/run` on a clean clone of commit 24edce2, with an empty HOME and no other ngspice run on the machine, took 27 min 12 s of wall time and 195 min of CPU time (user, from `/usr/bin/time`, the install and the tests included). Its stages took:
+
+| Stage | Wall time |
+|---|---|
+| install (apt and pip, packages already on this machine) | 9 s |
+| tools | 0 s |
+| build (`make seq`) | 1 s |
+| pytest | 18 s |
+| rules (draws the four layouts) | 14 s |
+| sign-off, three configurations side by side | 1590 s |
+| total | 1632 s |
+
+In the filter's configuration the spec check took 1486 s and the faults check 98 s. The op-amp's configuration took 37 s and the arrays' 80 s, both inside the filter's run. The run is inside the 30-minute aim, with 2 min 48 s to spare, but a machine that must download the packages adds the install's own time. That run failed one row (the model's agreement at ss, section Drawn S/H and capacitor arrays), and the model change that mends it does not change which benches run.
+
+`make signoff` on a clean clone of commit 00bd532, which has the model change, met every row, and its filter configuration took 1248 s (spec check 1154 s, faults check 93 s) beside the other two. Its faults check failed the I1 fault, because the fault's build stopped in the kit's PCell library with "No such file or directory: /tmp/bondpad_code_pre.py". The library writes each preprocessed PCell module under a fixed name in the temporary folder and deletes it after loading, and the builds of the top-switch and I1 faults drew their layouts at the same moment. The run on commit 24edce2 had passed the same check, so the failure depends on timing. Each KLayout run of the layout rules now has a temporary folder of its own (commit 005bd7b), and `make -j4 layout` drew all four cells at once with the same GDS as one at a time.
+

@@ -1,6 +1,6 @@
 # Bias generator notes
 
-The bias generator `biasgen` is a self-biased constant-gm core (10 µA a branch, K = 4, rppd degeneration) with a start-up injector that turns off once the core runs. Four always-on line branches of 20 µA set VBN, VBNC, VBP and VBPC through diodes that copy the op-amp's tail, cascodes and top sources together with their series switches. Each line is decoupled with cmim to its own rail, so the NMOS lines hold their gate voltage against VSS and the PMOS lines against VDD. An rppd divider of 21 µA sets VCM, which is decoupled equally to VDD and VSS. VCM therefore follows (VDD + VSS)/2 below the divider's 140 kHz corner through the resistors and above it through the capacitors.
+The bias generator `biasgen` is a self-biased constant-gm core (10 µA a branch, K = 4, rppd degeneration) with a start-up injector that turns off once the core runs. Four always-on line branches of 20 µA set VBN, VBNC, VBP and VBPC through diodes that copy the op-amp's tail, cascodes and top sources together with their series switches. Each line is decoupled with cmim to its own rail, so the NMOS lines hold their gate voltage against VSS and the PMOS lines against VDD. An rppd divider of 21 µA sets VCM at (VDD + VSS)/2. VCM is decoupled with 13.7 pF to VDD and 17.3 pF to VSS (both counts with the biquads' local units), so above the divider's 140 kHz corner it follows 0.44 of VDD's ripple, not half (section Supply rejection).
 
 The line decoupling (about 22 to 73 pF a line) keeps the wake kick of four op-amps below 5 mV, but on its own it would take the lines 14 to 20 µs to charge after a supply ramp. A power-up boost shortens this.
 
@@ -67,10 +67,24 @@ The remaining ripple is the sum of several terms of about 1 mV that partly cance
 
 The two largest terms belong to the sample-and-hold and the biquads. The hold node samples VIN against VSS at the fall of SH and is read against VCM in P2, and each A branch samples against VSS at the end of P2 and delivers against VDD in the next P1. Both compare the supply at two instants 25 to 35 ns apart. Note that the 20 dB row is met through their partial cancellation, so you must rerun the bench after any change to the sample-and-hold, the A branches or the phase generator.
 
+The table above is from the schematic cells. With the S/H and the capacitor arrays drawn, the extracted load of each A branch's top plate to fixed nodes (about 50 fF with guards, 130 fF with VSS shields) takes a charge of C times VCM from X2 in every P1, and the virtual grounds' loads to VSS do the same through the integrators. With the decoupling split equally the row fell to 14.7, 15.0 and 13.8 dB at tt, ss and ff (commit 0abe482, VSS shields, `signoff sim` of the bench, run build/try/after_psrr), and to 17.2, 17.3 and 16.3 dB with the shields tied to VCM and A's top plate between X2 guards (commit 886a9a4, run build/try/psrr_guard). The charge of A's top plate per period is A(O1 - VCM) + VDD(A(2k - 1) + Cp k), where k is VCM's share of VDD's ripple and Cp the plate's load, so a share k = A/(2A + Cp), a little under half, cancels it. The extracted loads to VSS of the virtual grounds move the best k further down. Moving 0.8, 1.1, 1.4, 1.8 and 2.2 pF of the VDD decoupling to VSS gave, at tt, ss and ff:
+
+| Decoupling moved to VSS | tt | ss | ff |
+|---|---|---|---|
+| none (k about 0.50) | 17.15 dB | 17.29 dB | 16.34 dB |
+| 0.8 pF, added | 18.54 dB | | 17.63 dB |
+| 1.6 pF, added | 19.89 dB | | 18.91 dB |
+| 1.1 pF | 20.62 dB | 21.28 dB | 19.93 dB |
+| 1.4 pF | 21.02 dB | 21.79 dB | 20.58 dB |
+| 1.8 pF (k about 0.44) | 20.80 dB | 21.55 dB | 20.79 dB |
+| 2.2 pF | 19.85 dB | 20.45 dB | 20.18 dB |
+
+The first two rows added the capacitance to VSS, and the others moved it from XCV2 to a new XCV5 with the same MIM area (`signoff sim` of the bench on copies of the tree of commit 886a9a4 with only `cells/biasgen.spice` changed, run folders not kept). The split of 1.8 pF has the largest worst-corner figure and is the one in the netlist (commit 24edce2). At power-up VCM starts from the same share of VDD, about 190 mV below mid-supply at 3.3 V, and reaches mid-supply with the divider's time constant of about 1.2 µs (estimate). The start-up bench does not read VCM.
+
 ## Design failures met
 
 - Start-up was judged on the total supply current, which is constant while the line branches charge their decoupling, so the old bench saw about 2 µs while the lines needed 14.0 to 19.8 µs (run startup_noboost). The bench now reads the tail and a top source of an enabled op-amp, and the boost brings both within 5% by 1.9 µs at the worst corner.
-- VCM was decoupled to VSS only, so it stayed still while VDD moved and the A branches put the whole supply ripple into the filter (11.3 mV at tt in the design review, section Review of the first cut). VCM is now decoupled equally to both rails, and the supply-rejection bench takes VIN's level from VCM as the chip's source must.
+- VCM was decoupled to VSS only, so it stayed still while VDD moved and the A branches put the whole supply ripple into the filter (11.3 mV at tt in the design review, section Review of the first cut). VCM is now decoupled to both rails, and the supply-rejection bench takes VIN's level from VCM as the chip's source must.
 - The boost copies of the first try were switched at their sources. The switch drop weakened the copies, the boosted lines sat 50 to 130 mV from their operating point, and the lines were not within 5 mV until 6.7 µs (run startup_boost0b_tt, a diagnostic). The source copies are now switched in their drains.
 - With one inverter after the timer, the boost fell over about 1 µs. The NMOS drain switches, whose sources sit on the lines, opened long before the diode switches, and VBNC fell by 0.3 V. The timer edge now passes through five stages.
 - When the drain switches opened with the copy gates still on the core, the copy drains went to the rails, the copies entered triode, and their gate charge pulled core_n down by 55 mV. The lines then stood 40 mV off for about 1.5 µs. The copy gates are now cut from the core before the drain switches open.

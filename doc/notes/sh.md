@@ -1,6 +1,6 @@
 # Sample-and-hold notes
 
-The sample-and-hold `sh` is a CMOS transmission gate (12 µm n and p devices, L = 0.6 µm) onto a 3 pF hold capacitor of four cmim cells to VSS. Two half-size dummies sit on the hold node, an NMOS driven by SHB and a PMOS driven by SH, each with its source and drain tied to HOLD. Section 1 reads the hold node through G1 (in P2) and I1 (unswitched).
+The sample-and-hold `sh` is a CMOS transmission gate (12 µm n and p devices, L = 0.6 µm) onto a 3 pF hold capacitor of 30 cmim units to VSS, the same 8.11 µm unit as the biquad arrays, drawn in one common-centroid array with its own ring of dummies (capacitor array notes). Two half-size dummies sit on the hold node, an NMOS driven by SHB and a PMOS driven by SH, each with its source and drain tied to HOLD. Section 1 reads the hold node through G1 (in P2) and I1 (unswitched).
 
 | Port | Direction | Use |
 |---|---|---|
@@ -83,7 +83,7 @@ The rest holds what the S/H bench does not see (the wake step of X2 on the hold 
 
 As a cross-check, HOLD was saved in the function runs at tt and ss (runs function_insitu_B and function_insitu_firstcut, the same decks with two more nodes written out). Its step at the end of P1 over the 0.3 V input step was 0.99474 at tt and 0.99631 at ss, against 1.00527 and 1.00548 for the first cut. The change of -1.05% at tt and -0.92% at ss matches the S/H bench (-1.04% and -0.83%). In both designs HOLD moves less in the filter than in the bench, by about 0.6% at tt and 0.3 to 0.4% at ss, most likely through the wake step of X2 on I1. The rest of the budget is far smaller than that, which fits with that charge coming back through I1 once X2 is a virtual ground again. The droop read in the filter (0.85441 at tt, 0.85785 at ss) agrees with the bench to 0.3%.
 
-The measured droop lies 0.2 to 0.5% below the design's a at every corner, worth -0.02 to -0.05 dB. The dummies' junctions and gate overlaps raised it by about 0.2% (0.85244 to 0.85415 at tt). `scripts/gen_biquad.py` was left as it is, because its hold-node estimate (3048 fF) is already below the capacitance on the node, so the gap points to the G1 plate of section 1. With the generator's hold-node estimate, its Cpn of 35 fF would have to be about 13 fF larger.
+The measured droop lies 0.2 to 0.5% below the design's a at every corner, worth -0.02 to -0.05 dB. The dummies' junctions and gate overlaps raised it by about 0.2% (0.85244 to 0.85415 at tt). `scripts/gen_biquad.py` was left as it is, because its hold-node estimate (3048 fF) is already below the capacitance on the node, so the gap points to the G1 plate of section 1. With the generator's hold-node estimate, its Cpn of 35 fF would have to be about 13 fF larger. Since the S/H and the arrays are drawn, the generator takes Ch and Cpn from their extraction (108 fF for Cpn), and the measured droop still lies about 0.5% below its a (capacitor array notes, section Hold droop from the extraction).
 
 ## Design failures met
 
@@ -96,4 +96,4 @@ The measured droop lies 0.2 to 0.5% below the design's a at every corner, worth 
 
 - The dummies cancel only as far as each main device leaves half its channel on HOLD, which depends on the edge rate of SH and SHB and on the capacitance of the hold node. A change of either should be followed by a rerun of the S/H bench at every corner.
 - The bench's input levels are DC. The sampling instant is not measured against a moving input.
-- The wire loads (30 fF on HOLD, 20 fF on SH and SHB) are estimates until the S/H is drawn.
+- The S/H is drawn, and every bench simulates its extraction. Its hold node carries 145 fF of extracted wiring against the 30 fF estimate, and the figures of the sections above, which name their runs, are from the schematic with that estimate. The extracted figures are in the capacitor array notes.
