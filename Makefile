@@ -155,9 +155,11 @@ build/model/%.json: FORCE
 
 FORCE:
 
-# Datasheet from the last sign-off run's values and the model
+# Datasheet from the last sign-off run's values and the model; RUN_COMMIT names the commit
+# of the tree that made that run
 datasheet: model
-	$(PYTHON) scripts/datasheet.py build/signoff/balfilt/spec/values.csv --model $(MODEL_CORNERS:%=build/model/%.json)
+	$(PYTHON) scripts/datasheet.py build/signoff/balfilt/spec/values.csv --model $(MODEL_CORNERS:%=build/model/%.json) \
+		$(if $(RUN_COMMIT),--run-commit $(RUN_COMMIT))
 
 test: pytest rules signoff
 

@@ -618,6 +618,8 @@ def write_datasheet(options):
 
     corners = list(config.corners)
     runs = ", ".join(sorted({str(run_folder(path)) for path in options.values}))
+    if options.run_commit:
+        runs += f" of commit {options.run_commit}"
     folder = options.output.parent
     response_path = options.output.with_name(options.output.stem + "_response.png")
     wake_path = options.output.with_name(options.output.stem + "_wake.png")
@@ -734,6 +736,7 @@ def main(arguments=None):
     parser.add_argument("--duty-plot", type=Path, default=Path("doc/power_duty.png"))
     parser.add_argument("--layout-plot", type=Path, default=Path("doc/opamp_layout.png"))
     parser.add_argument("--output", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--run-commit", default="", help="commit of the tree that made the sign-off run, named in the text")
     options = parser.parse_args(arguments)
 
     try:

@@ -27,12 +27,13 @@ def pictures(folder):
     return paths
 
 
-def run_script(tmp_path, values, models=MODELS, config=CASES / "small.toml", intro=CASES / "intro.md"):
+def run_script(tmp_path, values, models=MODELS, config=CASES / "small.toml", intro=CASES / "intro.md", extra=()):
     duty_plot, layout_plot = pictures(tmp_path)
     output = tmp_path / "datasheet.md"
     status = datasheet.main([*map(str, values), "--model", *map(str, models), "--config", str(config), "--root", str(ROOT),
                              "--intro", str(intro), "--duty-table", str(CASES / "duty_sweep.md"),
-                             "--duty-plot", str(duty_plot), "--layout-plot", str(layout_plot), "--output", str(output)])
+                             "--duty-plot", str(duty_plot), "--layout-plot", str(layout_plot), "--output", str(output),
+                             *extra])
     return status, output
 
 
@@ -91,6 +92,13 @@ def test_known_values_give_expected_rows(tmp_path, capsys):
     assert "`gain_1m` is an absolute difference against H(z)" in text
     assert "| Source | tt | ss | ff |" in text
     assert "| output | 539 µV | 646.8 µV | 485.1 µV |" in text
+
+
+def test_run_commit_is_named_with_the_run(tmp_path):
+    status, output = run_script(tmp_path, [CASES / "small_values.csv"], extra=["--run-commit", "00bd532"])
+    assert status == 0
+    first = output.read_text().splitlines()[0]
+    assert " of commit 00bd532 and the model files " in first
 
 
 def test_plots_are_written_at_their_size(tmp_path):

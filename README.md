@@ -106,7 +106,7 @@ You need ngspice, Yosys (with read_slang), Icarus Verilog, KLayout, Magic, Netge
 | `make logic` | runs the sequencer's testbench on the RTL and its reset test on the synthesised netlist in Icarus (`benches/logic/`) |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow and prints its slack at the slow and fast corners and its violations (`flow/run.sh`) |
 | `make model` | runs the error and noise model at tt, ss and ff on its block benches (`python3 -m balfilt.model`, run folders `build/model/`) |
-| `make datasheet` | runs the model and writes `doc/datasheet.md` and its plots from the last sign-off run (`scripts/datasheet.py`) |
+| `make datasheet` | runs the model and writes `doc/datasheet.md` and its plots from the last sign-off run, naming its commit when you set `RUN_COMMIT` (`scripts/datasheet.py`) |
 | `make duty-sweep` | runs the power bench at tt for every bias duty, DUTY 0 to 3 and HOLD, into `doc/duty_sweep.md` and `doc/power_duty.png` (`scripts/duty_sweep.py`, run `build/duty_sweep`) |
 
 The simulation targets run one ngspice run a core (set `JOBS=N` to change that), write their runs under `build/`, and end by printing the table of their figures.
