@@ -33,6 +33,8 @@ The four folded-cascode op-amps use dynamic switching bias. Each op-amp is biase
 | Source resistance at VIN | 50 Ω |
 | Load at VOUT | 2 pF |
 
+Every figure of this datasheet is taken with a fixed 2 pF at VOUT, which holds the output while op-amp 22 is off. A sampler that connects its own 2 pF only in the second half of P2, and keeps its charge between reads, gave a gain error against H(z) of 0.133 dB at 1.021 MHz and a THD of -52.02 dBc at ss, against 0.095 dB and -51.32 dBc with the fixed load (`make reader` and `make signoff` on a clean clone of commit 00bd532).
+
 Each rising MCLK edge with RSTN low parks the sequencer in slot 7, where the sample-and-hold tracks and the op-amps are off. The first rising edge with RSTN high starts slot 0, and SH falls at its start, which is the sampling instant of VIN. You read VOUT on the MCLK edge that starts slot 4, where P2 ends.
 
 VIN must take its DC level from VCM. VCM sits at (VDD + VSS)/2, and above its divider's corner of about 140 kHz it follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and reaches mid-supply with the divider's time constant of about 1.2 µs, within 1 mV after about 6.4 µs (an estimate from the divider and decoupling, not simulated).
