@@ -350,3 +350,5 @@ In the filter's configuration the spec check took 1486 s and the faults check 98
 
 `make signoff` on a clean clone of commit 00bd532, which has the model change, met every row, and its filter configuration took 1248 s (spec check 1154 s, faults check 93 s) beside the other two. Its faults check failed the I1 fault, because the fault's build stopped in the kit's PCell library with "No such file or directory: /tmp/bondpad_code_pre.py". The library writes each preprocessed PCell module under a fixed name in the temporary folder and deletes it after loading, and the builds of the top-switch and I1 faults drew their layouts at the same moment. The run on commit 24edce2 had passed the same check, so the failure depends on timing. Each KLayout run of the layout rules now has a temporary folder of its own (commit 005bd7b), and `make -j4 layout` drew all four cells at once with the same GDS as one at a time.
 
+The last `.ci/run` of this work, on a clean clone of commit a29323c with an empty HOME, passed every configuration in 21 min 47 s of wall time and 151 min of CPU time (user, from `/usr/bin/time`): install 8 s, tools 0 s, build 0 s, pytest 15 s, rules 11 s and sign-off 1273 s. The filter's spec check took 1164 s and its faults check 104 s with all four faults caught, and the op-amp's and arrays' configurations took 30 s and 67 s beside it. Every figure of its `spec/values.csv` equals that of `make signoff` on commit 00bd532, which the README quotes. The run on commit 24edce2 took 5 min 25 s longer with the same benches and no other ngspice run on the machine, and the cause of that difference was not found, so the time should be taken as 22 to 28 minutes.
+
