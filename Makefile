@@ -56,13 +56,15 @@ layout: $(OPAMP_GDS) $(ARRAY_GDS)
 
 # The kit's PCell library writes and deletes fixed file names in the temporary folder, so
 # two KLayout runs at once (planted faults build side by side) each get a folder of their own.
+# Called as $(call DRAW,script,environment).
+DRAW = folder=$$(mktemp -d) && TMPDIR=$$folder $(2) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $(1); \
+	status=$$?; rm -rf $$folder; exit $$status
+
 $(OPAMP_GDS): layout/opamp.py layout/draw.py
-	folder=$$(mktemp -d) && TMPDIR=$$folder KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/opamp.py; \
-		status=$$?; rm -rf $$folder; exit $$status
+	$(call DRAW,layout/opamp.py,)
 
 $(ARRAY_GDS): build/layout/%.gds: layout/arrays.py layout/draw.py cells/%.spice
-	folder=$$(mktemp -d) && TMPDIR=$$folder ARRAYS_CELLS=$* KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/arrays.py; \
-		status=$$?; rm -rf $$folder; exit $$status
+	$(call DRAW,layout/arrays.py,ARRAYS_CELLS=$*)
 
 # The kit's DRC on one thread, density rules left out, into build/layout/drc (op-amp) and drc_CELL
 drc: layout

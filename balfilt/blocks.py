@@ -125,9 +125,8 @@ def cmim_instances(cells, cell):
             caps.append((words[1], words[2], si_value(values["w"]) * 1e6, si_value(values["l"]) * 1e6))
         elif len(words) >= 4 and words[3].lower() == "cparasitic":
             wires.append((words[1], si_value(instance_parameters(words)["c"])))
-        elif len(words) == 4 and words[0][0].lower() == "c":
-            farads = si_value(words[3])
-            wires += [(words[1], farads), (words[2], farads)]
+    for first, second, farads in couplings(cells, cell):
+        wires += [(first, farads), (second, farads)]
     return caps, wires
 
 
@@ -296,8 +295,9 @@ def branch_charges(folder, header, netlist):
     bench = "branches"
     log = run_deck(bench, (DECKS / "branches.sp").read_text(), folder,
                    [nominal_header(header, folder), netlist])
+    # the second period of each level holds the switched charge alone
     charge = {}
-    for node, level, value in re.findall(rf"^charge (\w+) level (\d) = {NUMBER} fC", log, re.MULTILINE):
+    for node, level, value in re.findall(rf"^charge (\w+) level (\d) period 1 = {NUMBER} fC", log, re.MULTILINE):
         charge[(node, int(level))] = float(value) * 1e-15
     if len(charge) != 6 * 7:
         raise BenchError(f"{bench}: {len(charge)} charges read, 42 expected")

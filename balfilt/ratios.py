@@ -3,13 +3,13 @@
 Usage:
   python3 -m balfilt.ratios [LOG] [--swing V]
 
-LOG is the output of benches/arrays/branches.sp (default run.log, taken from
+LOG is the output of benches/model/branches.sp (default run.log, taken from
 $SIGNOFF_DIR when that is set). The deck holds every virtual ground of both
 sections at VCM and prints, for each level and each of its two periods,
 
   charge NODE level L period P = Q fC
 
-with NODE x11, x12, x21 or x22, L from 0 to 6 and P 0 (the period that holds
+with NODE x11, x12, x21 or x22 (the VCM sources cm1 and cm2 are printed too and not read), L from 0 to 6 and P 0 (the period that holds
 the level's step) or 1. Levels 1 and 2 put IN at +swing and -swing, 3 and 4
 O1, 5 and 6 O2. Each capacitor is read as charge per volt:
 

@@ -166,19 +166,15 @@ class Cell:
         nets |= {net for t in self.transistors for net in (t.drain, t.gate, t.source)}
         right_nets = ["VSS"] if self.shield == "VSS" else ["VSS", self.shield]
         for net in sorted(tops, key=lambda net: (net not in QUIET, net)):
-            if net in GUARD:
-                right_nets += [GUARD[net], net, GUARD[net], self.shield]
-            else:
+            if net not in GUARD:
                 right_nets += [net, self.shield] if net in QUIET else [net]
-
-        # a guard column beside its own net's column needs no shield between them
-        index = 0
-        while index + 2 < len(right_nets):
-            if (right_nets[index] == right_nets[index + 2] in GUARD.values()
-                    and right_nets[index + 1] == self.shield):
-                del right_nets[index + 1:index + 3]
+                continue
+            # beside the guard net's own column, that column is the first guard
+            if right_nets[-2:] == [GUARD[net], self.shield]:
+                right_nets.pop()
             else:
-                index += 1
+                right_nets.append(GUARD[net])
+            right_nets += [net, GUARD[net], self.shield]
         left_nets = sorted(nets - tops - {"VSS", "VDD"}) + ["VDD", "VSS"]
         x = left
         for net in left_nets:

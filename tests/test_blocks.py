@@ -105,7 +105,9 @@ def charge_log(slope_in, slope_o1, slope_o2, plate):
             x2 = slope_o1 * vo1 + 40.0
             vcm = -plate * (vin + vo2) + 1.0
             for node, value in ((f"x{section}1", x1), (f"x{section}2", x2), (f"cm{section}", vcm)):
-                lines.append(f"charge {node} level {level} = {value} fC")
+                # the first period also holds the level's step, which the model does not read
+                lines.append(f"charge {node} level {level} period 0 = {value + 100.0 * level} fC")
+                lines.append(f"charge {node} level {level} period 1 = {value} fC")
     return "\n".join(lines) + "\n"
 
 

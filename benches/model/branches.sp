@@ -1,4 +1,7 @@
-* Charge each switched branch delivers over the signal range, for the error model
+* Charge each branch delivers over the signal range, for the error model and the arrays
+
+* The arrays' configuration has no phase generator cell, so the deck brings its schematic
+.include $ROOT/cells/phasegen.spice
 
 .param period=69.9n slot={period/8} start=2n swing=0.3
 
@@ -52,18 +55,21 @@ set num_threads=1
 save i(vx11) i(vx12) i(vx21) i(vx22) i(vcm1) i(vcm2) v(vdd)
 tran 20p 1.05u 0 100p
 
-* Charge into each virtual ground over one period, in the second period of each level.
-* A period runs from slot 4.5 to slot 4.5, so it holds one P1 and one P2.
+* Charge into each virtual ground and VCM source over both periods of every level. A period
+* runs from slot 4.5 to slot 4.5, so it holds one P1 and one P2, and the first period of a
+* level also holds the level's step.
 let period = 69.9e-9
 let slot = period / 8
-let levels = 7
 foreach level 0 1 2 3 4 5 6
-  let from = 2e-9 + (2 * $level + 1) * period + 4.5 * slot
-  let to = from + period
-  foreach node x11 x12 x21 x22 cm1 cm2
-    meas tran charge integ i(v$node) from=$&from to=$&to > /dev/null
-    let charge_fc = -1e15 * charge
-    echo "charge $node level $level = $&charge_fc fC"
+  foreach half 0 1
+    let from = 2e-9 + (2 * $level + $half) * period + 4.5 * slot
+    let to = from + period
+    foreach node x11 x12 x21 x22 cm1 cm2
+      let charge = 1
+      meas tran charge integ i(v$node) from=$&from to=$&to > /dev/null
+      let charge_fc = -1e15 * charge
+      echo "charge $node level $level period $half = $&charge_fc fC"
+    end
   end
 end
 .endc

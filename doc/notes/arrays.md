@@ -29,7 +29,7 @@ The drawn IP now holds 18,319 µm² of MIM: 570 µm² in each of the four op-amp
 
 ## Magic's cmim extraction
 
-Magic extracts each cmim as a `cap_cmim` device of its drawn w and l, so the device itself carries the kit model's area and perimeter capacitance (99.96 fF for a unit). One unit drawn alone by the kit's PCell, with its top plate on TopMetal1 and its bottom plate on Metal5 labelled as ports, was extracted once with `signoff extract` outside the project. Beside the device, Magic added three plain capacitors:
+Magic extracts each cmim as a `cap_cmim` device of its drawn w and l, so the device itself carries the kit model's area and perimeter capacitance (99.96 fF for a unit). One unit drawn alone by the kit's PCell, with its top plate on TopMetal1 and its bottom plate on Metal5 labelled as ports, was extracted once with `signoff extract` by a script and configuration outside the project, which were not kept, so the figures below cannot be remade from the project. Beside the device, Magic added three plain capacitors:
 
 | Element | Value | Reading |
 |---|---|---|
@@ -60,7 +60,7 @@ The S/H bench measures the droop as 0.8410, 0.8432 and 0.8387 at tt, ss and ff (
 
 ## Branch ratios
 
-The branch bench (`benches/arrays/branches.sp`) drives both sections' switches from the filter's phase generator, holds every virtual ground on a VCM source and steps IN, O1 and O2 in turn by ±0.3 V. `python3 -m balfilt.ratios` reads the charge that each branch delivers into its virtual ground and divides it by D's. The bench differs from the filter in that the virtual grounds are ideal sources, so the rows measure the arrays and switches alone, and each phase line is loaded with a 60 fF estimate of its wire.
+The error model's branch bench (`benches/model/branches.sp`), which the arrays' configuration runs as well, drives both sections' switches from the filter's phase generator, holds every virtual ground on a VCM source and steps IN, O1 and O2 in turn by ±0.3 V. `python3 -m balfilt.ratios` reads the charge that each branch delivers into its virtual ground and divides it by D's. The bench differs from the filter in that the virtual grounds are ideal sources, so the rows measure the arrays and switches alone, and each phase line is loaded with a 60 fF estimate of its wire.
 
 Each section's row holds the largest error of a branch against its drawn ratio to D at 1.5%. The reason is given beside the row in `signoff/arrays.toml`. The S/H row holds the gain of the held value over VCM ± 0.3 V within ±0.35%.
 
@@ -82,6 +82,8 @@ The schematic cells miss both rows (2.37% and 2.81% at tt, in the same `--schema
 **Over-correction.** Commit 13e12f7 also took the first excess off the trim cells of I1 and I2. With the shields in place the excess had mostly gone, so I1 and I2 read 0.8 to 1.6% and 3.1 to 3.9% low, and the section 2 row failed at every corner. The excess was measured again on that layout (2.2% and 2.7% of I at tt, about 2 fF of it the IN-X2 wiring), and commit 0abe482 takes that figure off the trim cells. Both rows are met at every corner there. The VCM shields and X2 guards of commit 886a9a4 (next failure) widened I's spread over the corners to about 2%, and the rows stay met there without another resizing.
 
 **Supply rejection fell with the drawn arrays.** The supply-rejection row of the filter fell from 20.6, 21.0 and 20.2 dB at tt, ss and ff on the schematic cells to 15.1, 15.3 and 14.2 dB on the first extraction (commit d3b43e8), and to 14.7, 15.0 and 13.8 dB with the top plates shielded by VSS (commit 0abe482). Deleting groups of couplings in copies of the extracted netlists at tt (`signoff sim` of the bench, run folders not kept) located it. Without the loads of X1, X2, gr, cr and ar to VSS the row read 18.7 dB on commit 0abe482, and with the shields tied to VCM and no coupling of ar at all, 19.5 dB. A load to VSS on a node that sits at VCM turns VCM's ripple into charge on a virtual ground, and A's top plate, which goes from VSS to X2, takes a charge of VCM from X2 in every period whatever its load is tied to. Tying the shields to VCM and laying ar between X2 guards (commit 886a9a4) brought the row to 17.2, 17.3 and 16.3 dB, and the rest of ar's load (about 50 fF) is cancelled by VCM's decoupling split, which brings it to 20.8, 21.6 and 20.8 dB (`make signoff` on a clean clone of commit 00bd532; bias generator notes, section Supply rejection).
+
+**The branch bench had no operating point in the arrays' configuration.** Run there, the error model's branch bench stopped with "Transient op failed, timestep too small" at tt and ss, because the plates of G, C and A float between phases and nothing gives them a DC path. `signoff/arrays.toml` now sets rshunt=1e12 for its runs, which left the branch and S/H figures unchanged in their printed digits.
 
 ## Limitations
 

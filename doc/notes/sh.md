@@ -96,4 +96,4 @@ The measured droop lies 0.2 to 0.5% below the design's a at every corner, worth 
 
 - The dummies cancel only as far as each main device leaves half its channel on HOLD, which depends on the edge rate of SH and SHB and on the capacitance of the hold node. A change of either should be followed by a rerun of the S/H bench at every corner.
 - The bench's input levels are DC. The sampling instant is not measured against a moving input.
-- The S/H is drawn, and every bench simulates its extraction. Its hold node carries 145 fF of extracted wiring against the 30 fF estimate, and the figures of the sections above, which name their runs, are from the schematic with that estimate. The extracted figures are in the capacitor array notes.
+- The S/H is drawn, and every bench simulates its extraction. Its hold node carries 145 fF of extracted wiring (`make pex` on commit 24edce2) against the 30 fF estimate, and the figures of the sections above, which name their runs, are from the schematic with that estimate. The extracted figures are in the capacitor array notes.
