@@ -9,14 +9,19 @@ DUTY_CONFIG := benches/duty_sweep.toml
 JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-OPAMP_GDS := build/layout/opamp.gds
-OPAMP_NETLIST := build/layout/opamp.spice
-ARRAY_CELLS := sh biquad1 biquad2
-ARRAY_GDS := $(ARRAY_CELLS:%=build/layout/%.gds)
-ARRAY_NETLISTS := $(ARRAY_CELLS:%=build/layout/%.spice)
+
+# Drawn cells, each with its layout script, the files that script reads, its sign-off
+# configuration and the environment that the script takes
+DRAWN := opamp sh biquad1 biquad2
+script_opamp := layout/opamp.py
+config_opamp := signoff/opamp.toml
+$(foreach cell,sh biquad1 biquad2,$(eval script_$(cell) := layout/arrays.py) \
+	$(eval reads_$(cell) := cells/$(cell).spice) $(eval config_$(cell) := signoff/arrays.toml) \
+	$(eval env_$(cell) := ARRAYS_CELLS=$(cell)))
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
+DRAWN_NETLISTS := $(DRAWN:%=build/layout/%.spice)
 # merged is emptied so that the match runs before the merged netlist exists
-EXTRACT := signoff extract signoff/opamp.toml -D merged= opamp
-ARRAY_EXTRACT := signoff extract signoff/arrays.toml -D merged=
+EXTRACT = signoff extract $(config_$(1)) -D merged= $(1)
 FILTER_BENCHES := function tone_1m tone_4m tone_5m thd psrr power duty
 BLOCK_BENCHES := opamp_loop opamp_wake opamp_gain startup phasegen sh
 CORNERS := tt,ss,ff
@@ -51,8 +56,8 @@ build/seq/balfilt_seq.vvp: build/seq/balfilt_seq_flat.v benches/seq_cosim.v
 biquads:
 	$(PYTHON) scripts/gen_biquad.py
 
-# Drawn op-amp, capacitor arrays and sample-and-hold: PCells and typed wires
-layout: $(OPAMP_GDS) $(ARRAY_GDS)
+# Drawn cells: PCells and typed wires
+layout: $(DRAWN_GDS)
 
 # The kit's PCell library writes and deletes fixed file names in the temporary folder, so
 # two KLayout runs at once (planted faults build side by side) each get a folder of their own.
@@ -60,47 +65,38 @@ layout: $(OPAMP_GDS) $(ARRAY_GDS)
 DRAW = folder=$$(mktemp -d) && TMPDIR=$$folder $(2) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r $(1); \
 	status=$$?; rm -rf $$folder; exit $$status
 
-$(OPAMP_GDS): layout/opamp.py layout/draw.py
-	$(call DRAW,layout/opamp.py,)
+.SECONDEXPANSION:
+$(DRAWN_GDS): build/layout/%.gds: $$(script_$$*) layout/draw.py $$(reads_$$*)
+	$(call DRAW,$(script_$*),$(env_$*))
 
-$(ARRAY_GDS): build/layout/%.gds: layout/arrays.py layout/draw.py cells/%.spice
-	$(call DRAW,layout/arrays.py,ARRAYS_CELLS=$*)
-
-# The kit's DRC on one thread, density rules left out, into build/layout/drc (op-amp) and drc_CELL
+# The kit's DRC on one thread, density rules left out, into build/layout/drc_CELL
 drc: layout
-	rm -rf build/layout/drc $(ARRAY_CELLS:%=build/layout/drc_%)
-	$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=$(OPAMP_GDS) --topcell=opamp \
-		--run_dir=build/layout/drc --mp=1 --no_density
-	for cell in $(ARRAY_CELLS); do \
+	@for cell in $(DRAWN); do \
+		rm -rf build/layout/drc_$$cell; \
 		$(PYTHON) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=build/layout/$$cell.gds --topcell=$$cell \
 			--run_dir=build/layout/drc_$$cell --mp=1 --no_density || exit 1; \
 	done
 
 # Magic's extraction matched against each schematic, written to build/extracted/CELL.spice
 lvs: layout
-	$(EXTRACT)
-	$(ARRAY_EXTRACT) $(ARRAY_CELLS)
+	$(foreach cell,$(DRAWN),$(call EXTRACT,$(cell)) &&) true
 
 # The same netlists with each device's fingers merged back, which simulate three times faster
-pex: $(OPAMP_NETLIST) $(ARRAY_NETLISTS)
+pex: $(DRAWN_NETLISTS)
 
-$(OPAMP_NETLIST): $(OPAMP_GDS) cells/opamp.spice scripts/merge_fingers.py
-	$(EXTRACT)
-	$(PYTHON) scripts/merge_fingers.py build/extracted/opamp.spice cells/opamp.spice $@
-
-$(ARRAY_NETLISTS): build/layout/%.spice: build/layout/%.gds cells/%.spice scripts/merge_fingers.py
-	$(ARRAY_EXTRACT) $*
+$(DRAWN_NETLISTS): build/layout/%.spice: build/layout/%.gds cells/%.spice scripts/merge_fingers.py
+	$(call EXTRACT,$*)
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice $@
 
 # Latch-up tie distance, wide-line spacing and MIM area, measured by the project's own script
 rules: layout
-	@status=0; for gds in $(OPAMP_GDS) $(ARRAY_GDS); do \
+	@status=0; for gds in $(DRAWN_GDS); do \
 		echo "rules $$gds"; $(PYTHON) -m balfilt.rules $$gds || status=1; \
 	done; exit $$status
 
 layout-plot: layout
-	$(PYTHON) layout/plot.py $(OPAMP_GDS) doc/opamp_layout.png
-	$(PYTHON) layout/plot.py $(ARRAY_GDS) doc/arrays_layout.png
+	$(PYTHON) layout/plot.py build/layout/opamp.gds doc/opamp_layout.png
+	$(PYTHON) layout/plot.py $(filter-out build/layout/opamp.gds,$(DRAWN_GDS)) doc/arrays_layout.png
 
 # Sequencer slot-table bench and netlist reset test in Icarus
 logic: build/seq/balfilt_seq.v

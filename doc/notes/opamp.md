@@ -109,7 +109,7 @@ The fold nodes run on columns at x = 19 and 27 um, symmetric about x = 23 um, wh
 
 | Check | Command | Result (run) |
 |---|---|---|
-| PDK DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc, recorded in commit c15ece8) |
+| PDK DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc_opamp since the drawn cells share one make rule, build/layout/drc when recorded in commit c15ece8) |
 | LVS against `cells/opamp.spice` | `make lvs`, `signoff extract` | circuits match uniquely (build/signoff/opamp.extract, recorded in commit c15ece8) |
 | LU.b and wide-line spacing, own script | `make rules` | worst tie distance 15.88 um against 20 um, closest wide-line space 0.28 um on Metal2 against 0.24 um (`make test` of `.ci/run` on commit c416216) |
 
