@@ -194,9 +194,9 @@ def capacitors(folder, header, netlist):
         found[section] = (caps, wires)
     hold_caps, hold_wires = cmim_instances(cells, "sh")
 
-    # the top level's wires and the bench load at VOUT, from the project's own files
-    top = subcircuits((ROOT / "cells" / "balfilt.spice").read_text())
-    _, top_wires = cmim_instances(top, "balfilt")
+    # the core's wires between blocks and the bench load at VOUT, from the project's own files
+    top = subcircuits((ROOT / "cells" / "balfilt_core.spice").read_text())
+    _, top_wires = cmim_instances(top, "balfilt_core")
     fixture = {"fixture": (ROOT / "benches" / "fixture.spi").read_text().splitlines()}
     load = [(w, l) for node, _, w, l in cmim_instances(fixture, "fixture")[0] if node.lower() == "vout"]
     if len(load) != 1:

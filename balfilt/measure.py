@@ -9,8 +9,8 @@ Usage:
   python3 -m balfilt.measure psrr FILE --freq F --ripple V --window T0 T1
   python3 -m balfilt.measure recovery FILE --settled T0 T1 [--tolerance V]
 
-FILE is written by `wrdata FILE v(vout) v(xdut.p2) v(mclk)`, so its columns
-are time, v(vout), time, v(xdut.p2), time, v(mclk), with one optional header
+FILE is written by `wrdata FILE v(vout) v(xdut.xcore.p2) v(mclk)`, so its columns
+are time, v(vout), time, v(xdut.xcore.p2), time, v(mclk), with one optional header
 line of names (set wr_vecnames). A plain file of time, vout, p2 and mclk is
 read as well. A relative FILE is taken from $SIGNOFF_DIR when that is set,
 because signoff starts post scripts in the project root, and from the current

@@ -1,5 +1,6 @@
 * balfilt bench fixture with a switched reader at VOUT
 .include $ROOT/cells/balfilt.spice
+.include $ROOT/cells/balfilt_core.spice
 .include $ROOT/benches/seq_cosim.spi
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -44,17 +45,31 @@ RRDGB rdgb_src rdgb 50
 .option rshunt=1e12
 
 * Start the phases in slot 7, because the cross-coupled NANDs have no unique operating point
-.nodeset v(xdut.sh)={vdd} v(xdut.shb)=0 v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p2)=0 v(xdut.p2b)={vdd}
-.nodeset v(xdut.en)=0 v(xdut.enb)={vdd}
+.nodeset v(xdut.xcore.sh)={vdd} v(xdut.xcore.shb)=0 v(xdut.xcore.p1)=0 v(xdut.xcore.p1b)={vdd} v(xdut.xcore.p2)=0 v(xdut.xcore.p2b)={vdd}
+.nodeset v(xdut.xcore.en)=0 v(xdut.xcore.enb)={vdd}
 
 * Start the bias generator's boost finished. Without this the operating point at tt failed and
 * fell back to a transient, which began as a power-up with the boost running.
-.nodeset v(xdut.xbias.timer)=0 v(xdut.xbias.timer_a)={vdd} v(xdut.xbias.boost)=0 v(xdut.xbias.boost_b)={vdd}
-.nodeset v(xdut.xbias.boost_late)=0 v(xdut.xbias.boost_late_b)={vdd}
+* The first names are those of the core's schematic, the second those of its flat extraction;
+* ngspice warns of the names that the run does not hold and ignores them, but it stops on a
+* missing node whose value is an expression (syntax error), so the high nodes are preset to 3 V
+* at every corner.
+.nodeset v(xdut.xcore.xbias.timer)=0
+.nodeset v(xdut.xcore.xbias.timer_a)=3
+.nodeset v(xdut.xcore.xbias.boost)=0
+.nodeset v(xdut.xcore.xbias.boost_b)=3
+.nodeset v(xdut.xcore.xbias.boost_late)=0
+.nodeset v(xdut.xcore.xbias.boost_late_b)=3
+.nodeset v(xdut.xcore.xbias_timer)=0
+.nodeset v(xdut.xcore.xbias_timer_a)=3
+.nodeset v(xdut.xcore.xbias_boost)=0
+.nodeset v(xdut.xcore.xbias_boost_b)=3
+.nodeset v(xdut.xcore.xbias_boost_late)=0
+.nodeset v(xdut.xcore.xbias_boost_late_b)=3
 
 * Start the integrators empty, as after a long idle at VIN = VDD/2.
 * The shunt would otherwise set their floating nodes, and the charge left on the integrating
 * capacitors would take the first microseconds of every run to work off.
-.ic v(xdut.x11)={vdd/2} v(xdut.o11)={vdd/2} v(xdut.x12)={vdd/2} v(xdut.o12)={vdd/2}
-.ic v(xdut.x21)={vdd/2} v(xdut.o21)={vdd/2} v(xdut.x22)={vdd/2} v(vout)={vdd/2}
-.ic v(xdut.held)={vdd/2} v(vread)={vdd/2}
+.ic v(xdut.xcore.x11)={vdd/2} v(xdut.xcore.o11)={vdd/2} v(xdut.xcore.x12)={vdd/2} v(xdut.xcore.o12)={vdd/2}
+.ic v(xdut.xcore.x21)={vdd/2} v(xdut.xcore.o21)={vdd/2} v(xdut.xcore.x22)={vdd/2} v(vout)={vdd/2}
+.ic v(xdut.xcore.held)={vdd/2} v(vread)={vdd/2}

@@ -14,11 +14,11 @@ set num_threads=1
 let supply = @vdd[dc]
 alter @vdd[sin] = [ $&supply 10m 1.0214286meg 0 ]
 
-save v(vout) v(vcm) v(xdut.p2) v(mclk)
+save v(vout) v(vcm) v(xdut.xcore.p2) v(mclk)
 tran 0.2n 4.36u
 
 * write VOUT - VCM in the place of VOUT
 let output = v(vout) - v(vcm)
-wrdata wave.txt output v(xdut.p2) v(mclk)
+wrdata wave.txt output v(xdut.xcore.p2) v(mclk)
 .endc
 .end

@@ -8,14 +8,14 @@ VHOLD hold 0 0
 
 * Start every integrator charged to the full supply, the two of a section in
 * opposite senses, and the hold node empty. These override the fixture's idle state.
-.ic v(xdut.x11)=0 v(xdut.o11)={vdd} v(xdut.x12)={vdd} v(xdut.o12)=0
-.ic v(xdut.x21)=0 v(xdut.o21)={vdd} v(xdut.x22)={vdd} v(vout)=0
-.ic v(xdut.held)=0
+.ic v(xdut.xcore.x11)=0 v(xdut.xcore.o11)={vdd} v(xdut.xcore.x12)={vdd} v(xdut.xcore.o12)=0
+.ic v(xdut.xcore.x21)=0 v(xdut.xcore.o21)={vdd} v(xdut.xcore.x22)={vdd} v(vout)=0
+.ic v(xdut.xcore.held)=0
 
 .control
 set num_threads=1
-save v(vout) v(xdut.p2) v(mclk)
+save v(vout) v(xdut.xcore.p2) v(mclk)
 tran 0.2n 5u
-wrdata wave.txt v(vout) v(xdut.p2) v(mclk)
+wrdata wave.txt v(vout) v(xdut.xcore.p2) v(mclk)
 .endc
 .end

@@ -10,8 +10,8 @@ VHOLD hold 0 0
 
 .control
 set num_threads=1
-save v(vout) v(xdut.p2) v(mclk)
+save v(vout) v(xdut.xcore.p2) v(mclk)
 tran 0.2n 5.78u
-wrdata wave.txt v(vout) v(xdut.p2) v(mclk)
+wrdata wave.txt v(vout) v(xdut.xcore.p2) v(mclk)
 .endc
 .end
