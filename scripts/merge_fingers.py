@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Merge the parallel fingers of an extracted netlist."""
 
+import ast
+import math
+import operator
 import re
 import sys
 from pathlib import Path
@@ -8,6 +11,15 @@ from pathlib import Path
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# SPICE numbers inside a parameter expression, with the scale suffixes that ngspice reads
+SUFFIXES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(?:[eE]([-+]?\d+))?(meg|[tgkmunpf])?[a-z]*(?![\w.])",
+                          re.IGNORECASE)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg,
+             ast.UAdd: operator.pos}
+FUNCTIONS = {"sqrt": math.sqrt, "abs": abs, "min": min, "max": max, "exp": math.exp, "log": math.log}
 
 
 class MergeError(ValueError):
@@ -41,17 +53,187 @@ def device_key(terminals, model, parameters):
     return model, gate, bulk, round(value(parameters["l"]) * 1e9), frozenset((drain, source))
 
 
-def schematic_names(lines):
-    """Instance name and drain of each schematic MOS, by its model, gate, bulk, length and
-    diffusion nets."""
-    names = {}
+# Hierarchical schematics
+
+def evaluate(text, scope):
+    """A parameter value (number, {expression} or 'expression') in the given parameters."""
+    text = text.strip()
+    if text[:1] in "{'" and text[-1:] in "}'":
+        text = text[1:-1]
+
+    # scale by the exponent, so that 10u reads as exactly 1e-05
+    def number(match):
+        exponent = int(match.group(2) or 0) + SUFFIXES.get((match.group(3) or "").lower(), 0)
+        return repr(float(f"{match.group(1)}e{exponent}"))
+
+    expression = SPICE_NUMBER.sub(number, text)
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in scope:
+                raise MergeError(f"unknown parameter {node.id} in {text}")
+            return scope[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+                and node.func.id.lower() in FUNCTIONS and not node.keywords):
+            return float(FUNCTIONS[node.func.id.lower()](*(walk(argument) for argument in node.args)))
+        raise MergeError(f"unreadable parameter value: {text}")
+
+    try:
+        return walk(ast.parse(expression.replace("^", "**"), mode="eval"))
+    except (SyntaxError, ZeroDivisionError, ValueError, OverflowError) as error:
+        raise MergeError(f"unreadable parameter value: {text} ({error})")
+
+
+def statements(lines):
+    """Lines with continuations joined, comments and blank lines dropped."""
+    joined = []
     for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MODELS:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
             continue
-        parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-        names[device_key(fields[1:5], fields[5], parameters)] = fields[0], fields[1]
+        if stripped.startswith("+"):
+            if not joined:
+                raise MergeError(f"continuation with no line before it: {stripped}")
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped.split(" $ ")[0].split(";")[0])
+    return joined
+
+
+def split_parameters(fields):
+    """Positional fields and the name=value pairs after them, with spaces around = closed."""
+    text = re.sub(r"\s*=\s*", "=", " ".join(fields))
+    words = text.split()
+    positional = [word for word in words if "=" not in word]
+    pairs = dict(word.split("=", 1) for word in words if "=" in word)
+    return positional, {name.lower(): value for name, value in pairs.items()}
+
+
+def read_subcircuits(lines):
+    """Ports, parameter defaults and body of each subcircuit by lower-case name, the global
+    parameters, and the names in file order."""
+    cells, order, globals_, current = {}, [], {}, None
+    for statement in statements(lines):
+        fields = statement.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            positional, defaults = split_parameters(fields[2:])
+            if positional and positional[-1].lower() == "params:":
+                positional = positional[:-1]
+            current = fields[1].lower()
+            cells[current] = {"ports": positional, "defaults": defaults, "body": []}
+            order.append(current)
+        elif keyword == ".ends":
+            current = None
+        elif keyword == ".param":
+            _, pairs = split_parameters(fields[1:])
+            scope = globals_ if current is None else cells[current]["defaults"]
+            for name, text in pairs.items():
+                scope[name] = evaluate(text, globals_) if current is None else text
+        elif current is not None:
+            cells[current]["body"].append(statement)
+    return cells, order, globals_
+
+
+def flatten(lines, top=None):
+    """Leaf devices of a schematic's top cell as (name, nodes, model, parameters), with each
+    subcircuit instance expanded. Nets are named as signoff extract names them: the top
+    cell's ports as written, every other net in lower case, and x1/n becomes x1_n. Devices
+    inside an instance are named the same way. Parameters are evaluated to numbers."""
+    cells, order, globals_ = read_subcircuits(lines)
+    if not cells:
+        raise MergeError("schematic has no subcircuit")
+    if top is None:
+        used = {split_parameters(statement.split()[1:])[0][-1].lower()
+                for cell in cells.values() for statement in cell["body"]
+                if statement[0].upper() == "X" and len(statement.split()) > 1}
+        tops = [name for name in order if name not in used]
+        top = (tops or order)[-1]
+    if top.lower() not in cells:
+        raise MergeError(f"schematic has no subcircuit {top}")
+
+    devices = []
+
+    def expand(name, nets, scope, prefix, depth):
+        if depth > 20:
+            raise MergeError(f"subcircuit {name} nests too deep")
+        cell = cells[name]
+        local = dict(globals_)
+        for key, text in cell["defaults"].items():
+            local[key] = scope[key] if key in scope else evaluate(text, {**globals_, **scope, **local})
+        for key, value in scope.items():
+            local[key] = value
+
+        def net(node):
+            if node.lower() in nets:
+                return nets[node.lower()]
+            return f"{prefix}{node}".lower()
+
+        def named(instance):
+            return f"{prefix}{instance}".lower() if prefix else instance
+
+        for statement in cell["body"]:
+            fields = statement.split()
+            if fields[0].startswith("."):
+                continue
+            positional, pairs = split_parameters(fields[1:])
+            if fields[0][0].upper() != "X":
+                devices.append((named(fields[0]), [net(node) for node in positional[:-1]],
+                                positional[-1] if len(positional) > 1 else "",
+                                {key: evaluate(text, local) for key, text in pairs.items()}))
+                continue
+            model = positional[-1]
+            nodes = [net(node) for node in positional[:-1]]
+            values = {key: evaluate(text, local) for key, text in pairs.items()}
+            child = model.lower()
+            if child not in cells:
+                devices.append((named(fields[0]), nodes, model, values))
+                continue
+            ports = cells[child]["ports"]
+            if len(ports) != len(nodes):
+                raise MergeError(f"{fields[0]} has {len(nodes)} nodes, {model} has {len(ports)} ports")
+            unknown = sorted(set(values) - set(cells[child]["defaults"]))
+            if unknown:
+                raise MergeError(f"{fields[0]} sets {', '.join(unknown)}, which {model} does not take")
+            expand(child, {port.lower(): node for port, node in zip(ports, nodes)}, values,
+                   f"{prefix}{fields[0]}_".lower(), depth + 1)
+
+    top_ports = cells[top.lower()]["ports"]
+    expand(top.lower(), {port.lower(): port for port in top_ports}, {}, "", 0)
+    return devices
+
+
+def schematic_names(lines, top=None):
+    """Instance name and drain of each schematic MOS, by its model, gate, bulk, length and
+    diffusion nets, in the flattened top cell."""
+    names = {}
+    for name, nodes, model, parameters in flatten(lines, top):
+        if model not in MODELS:
+            continue
+        if len(nodes) != 4 or "l" not in parameters:
+            raise MergeError(f"schematic device {name} needs four nodes and l")
+        key = device_key(nodes, model, {"l": repr(parameters["l"])})
+        if key in names:
+            raise MergeError(f"schematic devices {names[key][0]} and {name} lie in parallel, "
+                             f"so their fingers cannot be told apart")
+        names[key] = name, nodes[0]
     return names
+
+
+def subcircuit_name(lines):
+    """Name of the one subcircuit of an extracted netlist."""
+    found = [line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if len(found) != 1:
+        raise MergeError("needs one subcircuit with MOS devices")
+    return found[0]
 
 
 def merge(lines, names):
@@ -104,8 +286,9 @@ def main(arguments):
         sys.exit("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED")
     source, schematic, target = (Path(argument) for argument in arguments)
     try:
-        names = schematic_names(schematic.read_text().splitlines())
-        lines = merge(source.read_text().splitlines(keepends=True), names)
+        lines = source.read_text().splitlines(keepends=True)
+        names = schematic_names(schematic.read_text().splitlines(), subcircuit_name(lines))
+        lines = merge(lines, names)
     except (OSError, MergeError) as error:
         sys.exit(f"merge_fingers: error: {error}")
     header = f"* written by scripts/merge_fingers.py from {source}, parallel fingers merged\n"
