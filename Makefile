@@ -12,9 +12,12 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # Drawn cells, each with its layout script, the files that script reads, its sign-off
 # configuration and the environment that the script takes
-DRAWN := opamp sh biquad1 biquad2
+DRAWN := opamp sh biquad1 biquad2 phasegen
 script_opamp := layout/opamp.py
 config_opamp := signoff/opamp.toml
+script_phasegen := layout/phasegen.py
+reads_phasegen := cells/phasegen.spice scripts/merge_fingers.py
+config_phasegen := signoff/support.toml
 $(foreach cell,sh biquad1 biquad2,$(eval script_$(cell) := layout/arrays.py) \
 	$(eval reads_$(cell) := cells/$(cell).spice) $(eval config_$(cell) := signoff/arrays.toml) \
 	$(eval env_$(cell) := ARRAYS_CELLS=$(cell)))
@@ -96,7 +99,8 @@ rules: layout
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/opamp.gds doc/opamp_layout.png
-	$(PYTHON) layout/plot.py $(filter-out build/layout/opamp.gds,$(DRAWN_GDS)) doc/arrays_layout.png
+	$(PYTHON) layout/plot.py $(filter-out build/layout/opamp.gds build/layout/phasegen.gds,$(DRAWN_GDS)) doc/arrays_layout.png
+	$(PYTHON) layout/plot.py build/layout/phasegen.gds doc/phasegen_layout.png
 
 # Sequencer slot-table bench and netlist reset test in Icarus
 logic: build/seq/balfilt_seq.v

@@ -50,9 +50,6 @@ XLSSH SHR SHRH VDD VDDD VSS phasegen_ls
 XLSP1 P1R P1RH VDD VDDD VSS phasegen_ls
 XLSP2 P2R P2RH VDD VDDD VSS phasegen_ls
 XLSHD HOLDR HOLDH VDD VDDD VSS phasegen_ls
-XWSHR SHRH VSS cparasitic c=10f
-XWP1R P1RH VSS cparasitic c=10f
-XWP2R P2RH VSS cparasitic c=10f
 
 * Cross-coupled NANDs on the released complements
 * The SH NAND and first SH stage are small to lengthen the P2 to SH gap,
@@ -72,8 +69,6 @@ XDP2 XP2 P2 P2B VDD VSS phasegen_drive
 XINS SHRH NS VDD VSS phasegen_inv wn=4u wp=10u
 XIHDB HOLDH HDB VDD VSS phasegen_inv wn=1.5u wp=3.5u
 XIHD HDB HD VDD VSS phasegen_inv wn=4u wp=10u
-XWNS NS VSS cparasitic c=10f
-XWHD HD VSS cparasitic c=10f
 
 * Bias enable, EN = HD or (SHB and (NS or P2))
 * The gate drives the EN driver directly, so that EN falls one stage after P2.

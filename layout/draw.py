@@ -104,7 +104,8 @@ class Device:
         self.active = db.DBox()
         for shape in shapes_of(cell, "Activ"):
             self.active += shape.moved(x, y)
-        self.centers = sorted(b.center().x + x for b in shapes_of(cell, "Metal1") if b.height() > 1)
+        finger = self.width / self.fingers
+        self.centers = sorted(b.center().x + x for b in shapes_of(cell, "Metal1") if b.height() > min(1, 0.9 * finger))
         gates = [b.moved(x, y) for b in shapes_of(cell, "GatPoly")]
         self.gate_left = min(b.left for b in gates)
         self.gate_right = max(b.right for b in gates)
@@ -112,28 +113,31 @@ class Device:
         return self.active.right
 
 
-def gate_bar(device, level_y):
-    """Poly bar under the gate ends, its contacts, and Metal1 down to the gate bus."""
-    y = device.active.bottom
-    box("GatPoly", device.gate_left, y - 0.66, device.gate_right, y - 0.18)
+def gate_bar(device, level_y, above=False, at=None):
+    """Poly bar under the gate ends (or over them), its contacts, and Metal1 to the gate bus,
+    from the middle of the bar or from x = at."""
+    # Offsets from the active edge count outward, down below the device or up above it
+    side = 1 if above else -1
+    y = device.active.top if above else device.active.bottom
+    box("GatPoly", device.gate_left, y + side * 0.66, device.gate_right, y + side * 0.18)
     # A single 0.5 um gate rounds just below one contact pitch, so it gets its one contact here
     count = max(1, int((device.gate_right - device.gate_left - 0.14) / 0.36))
     start = (device.gate_left + device.gate_right) / 2 - (count - 1) * 0.18
     for index in range(count):
-        via("Cont", start + index * 0.36, y - 0.42, 0.16)
+        via("Cont", start + index * 0.36, y + side * 0.42, 0.16)
     left = device.centers[0] - 0.08 if device.dummy else device.gate_left
-    box("Metal1", left, y - 0.58, device.gate_right, y - 0.26)
+    box("Metal1", left, y + side * 0.58, device.gate_right, y + side * 0.26)
 
     # Tie a dummy's gate to its first strip, the rail
     if device.dummy:
-        box("Metal1", device.centers[0] - 0.08, y - 0.58, device.centers[0] + 0.08, y)
+        box("Metal1", device.centers[0] - 0.08, y + side * 0.58, device.centers[0] + 0.08, y)
         return
-    middle = (device.gate_left + device.gate_right) / 2
+    middle = (device.gate_left + device.gate_right) / 2 if at is None else at
     if level_y is None:
         for x in bar_vias(device.gate_left, device.gate_right):
-            via("Via1", x, y - 0.42)
+            via("Via1", x, y + side * 0.42)
     else:
-        box("Metal1", middle - 0.145, level_y - BUS / 2, middle + 0.145, y - 0.26)
+        box("Metal1", middle - 0.145, level_y + side * BUS / 2, middle + 0.145, y + side * 0.26)
         via("Via1", middle, level_y)
 
 

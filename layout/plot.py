@@ -28,6 +28,13 @@ view.show_layout(layout, True)
 view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-width, height = (560, 900) if len(sources) == 1 else (1200, 700)
+# A single cell much wider than tall, such as a row of gates, gets a strip of its own shape
+bounds = picture.dbbox()
+if len(sources) > 1:
+    width, height = 1200, 700
+elif bounds.width() > 2 * bounds.height():
+    width, height = 1200, round(1200 * bounds.height() / bounds.width()) + 40
+else:
+    width, height = 560, 900
 view.save_image(target, width, height)
 print(f"wrote {target}")
