@@ -1,12 +1,19 @@
 * Phase generator gaps, enable order and edges
 
 .include $ROOT/cells/phasegen.spice
+.include $ROOT/cells/sh.spice
+.include $ROOT/cells/biquad1.spice
+.include $ROOT/cells/biquad2.spice
+.include $ROOT/cells/opamp.spice
+* The bias generator is not drawn yet, so its schematic is included here
+.include $ROOT/cells/biasgen.spice
 
 .param period=69.9n slot={period/8} start=2n
 
-* Supplies
+* Supplies and common mode
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
+VCM vcm 0 {vdd/2}
 
 * Requests in the slot pattern, at VDDD level through 1 kohm
 VSHR shr_src 0 PULSE({vddd} 0 {start} 0.3n 0.3n {4*slot-0.3n} {period})
@@ -23,15 +30,24 @@ XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb vdd vddd 0 phasegen
 * the NAND ring at cold corners
 .nodeset v(sh)={vdd} v(shb)=0 v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
 
-* Switch and gating loads
-XLSH sh 0 cparasitic c=0.15p
-XLSHB shb 0 cparasitic c=0.15p
-XLP1 p1 0 cparasitic c=1.5p
-XLP1B p1b 0 cparasitic c=1.5p
-XLP2 p2 0 cparasitic c=1.5p
-XLP2B p2b 0 cparasitic c=1.5p
-XLEN en 0 cparasitic c=0.6p
-XLENB enb 0 cparasitic c=0.6p
+* Switch gates of the S/H and both sections, with every signal node held at VCM
+XSH vcm vcm sh shb vdd 0 sh
+XBQ1 vcm vcm vcm vcm vcm vcm p1 p1b p2 p2b vdd 0 biquad1
+XBQ2 vcm vcm vcm vcm vcm vcm p1 p1b p2 p2b vdd 0 biquad2
+
+* Enable gates of the four op-amps, biased by the bias generator and held as followers of
+* its VCM
+XBIAS vbn vbnc vbp vbpc vcm_bias vdd 0 biasgen
+XOP11 vcm_bias out11 out11 en enb vbn vbnc vbp vbpc vdd 0 opamp
+XOP12 vcm_bias out12 out12 en enb vbn vbnc vbp vbpc vdd 0 opamp
+XOP21 vcm_bias out21 out21 en enb vbn vbnc vbp vbpc vdd 0 opamp
+XOP22 vcm_bias out22 out22 en enb vbn vbnc vbp vbpc vdd 0 opamp
+
+* Wires of each line between the blocks
+.include $ROOT/benches/phase_lines.spi
+
+* Give the floating plates a DC path for the operating point
+.option rshunt=1e12
 
 .save v(vdd) v(sh) v(shb) v(p1) v(p1b) v(p2) v(p2b) v(en) v(enb)
 .tran 5p 120n 0 20p
@@ -87,12 +103,18 @@ if missing eq 0
   let en_after_sh = 1e9*(en_rise - sh_fall)
   let en_after_p2 = 1e9*(en_fall - p2_fall)
   let edge_ns = 1e9*edge
+  let gap_min = gap_sh_p1
+  let gap_min = gap_min + (gap_p1_p2 - gap_min)*(gap_p1_p2 lt gap_min)
+  let gap_min = gap_min + (gap_p2_sh - gap_min)*(gap_p2_sh lt gap_min)
+  let en_lead = 1e9*(p1_rise - en_rise)
   echo "gap_sh_p1_ns = $&gap_sh_p1"
   echo "gap_p1_p2_ns = $&gap_p1_p2"
   echo "gap_p2_sh_ns = $&gap_p2_sh"
   echo "en_after_sh_ns = $&en_after_sh"
   echo "en_after_p2_ns = $&en_after_p2"
   echo "edge_ns = $&edge_ns"
+  echo "gap_min_ns = $&gap_min"
+  echo "en_lead_ns = $&en_lead"
 
   * each edge after its request edge, for the error model
   let period = 69.9e-9

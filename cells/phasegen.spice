@@ -89,7 +89,8 @@ XE1 ENX EN4 VDD VSS phasegen_inv wn=4u wp=9u
 XENB EN4 ENB VDD VSS phasegen_inv wn=12u wp=32u
 XMEN5 EN ENB EN5 VSS sg13_hv_nmos w=40u l=0.6u as=13.6e-12 ad=13.6e-12 ps=80.68u pd=80.68u
 XMEN6 EN5 ENX VSS VSS sg13_hv_nmos w=40u l=0.6u as=13.6e-12 ad=13.6e-12 ps=80.68u pd=80.68u
-XMEN7 EN ENX VDD VDD sg13_hv_pmos w=32u l=0.5u as=10.88e-12 ad=10.88e-12 ps=64.68u pd=64.68u
+* The pull-up is wide so that EN rises ahead of P1, whose drawn line is light and fast.
+XMEN7 EN ENX VDD VDD sg13_hv_pmos w=64u l=0.5u as=21.76e-12 ad=21.76e-12 ps=128.68u pd=128.68u
 XMEN8 EN ENB VDD VDD sg13_hv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
 
 .ends phasegen
