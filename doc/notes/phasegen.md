@@ -13,9 +13,82 @@ The netlist has 22 cells, six of them flip-flops. Because `sh_req` equals bit 2 
 
 The phase generator `phasegen` shifts each request to VDD with a cross-coupled HV latch, then makes SH, P1 and P2 in a three-phase cross-coupled NAND ring. Each NAND sees the complement outputs of the other two phases. The complement output is taken one stage after the true one, so the next phase can only start after both outputs of the previous phase have released. EN is computed as HOLD or (SHB and (not SHR or P2)) in one complex gate that drives the EN driver directly. At slot 0 EN therefore rises after SH has fallen, and at slot 4 it falls one stage after P2.
 
-## Results
+## Layout
 
-`benches/phasegen.sp` drives the requests from sources through 1 kohm and loads the outputs with 1.5 pF (P1, P1B, P2, P2B), 0.15 pF (SH, SHB) and 0.6 pF (EN, ENB). The runs named by a short name in these notes (explore, pg_tt, pg_B and pg_B_cross) were recorded in commit 3c55116, and their folders were not kept, so their figures cannot be remade from the project. Gaps and enable delays are taken at 50% of VDD in the second period, and edges are 10-90%. The last two columns are the crossings for the weakest level shifter and for the shortest gap. These runs are of the schematic.
+`layout/phasegen.py` draws the cell from `cells/phasegen.spice`, which it flattens with the reader of `scripts/merge_fingers.py`, so a size changed in the schematic reaches the layout at the next `make layout`. Every transistor is a kit PCell, and the wires and vias are typed in with the helpers of `layout/draw.py`. `make layout drc lvs pex rules` draws, checks and extracts it beside the other drawn cells, and `make layout-plot` draws the picture below.
+
+![Layout of phasegen](../phasegen_layout.png)
+
+The cell is one row, 242.3 by 34.6 µm. From left to right it holds the four input inverters of the level shifters, the four level-shifter latches, the NAND latch, the SH driver, the P1 and P2 drivers and the enable logic with its drivers. The P1 driver is drawn mirrored, so the two drivers meet at their inputs and leave P1 and P2 at the outer ends. Each gate is a stack of its NMOS under its PMOS, with NMOS fingers up to 4 µm and PMOS fingers up to 6 µm.
+
+- The NMOS row lies over a substrate tie and the VSS rail, and the PMOS row under the well ties and the VDD rail. The input inverters' PMOS sit in a well of their own, tied to VDDD, with 2.4 µm of space to the VDD well.
+- Gate tracks on Metal2 run in the channel between the rows, where the NMOS gate bars lie above their devices and the PMOS gate bars below theirs. Drain and inner-node tracks run in a channel below the NMOS row and in one above the PMOS row.
+- A net with tracks in more than one channel has one Metal3 column, placed near the middle of its pins. Where an NMOS gate stub lies under a PMOS gate stub of another net, the NMOS net's track is placed lower.
+- Sources on a rail reach it on Metal1 across the outer channel.
+
+The ports are labelled on Metal3 at the edges, where `layout/core.py` wires to them. The table gives their places in the cell of commit deb4268.
+
+| Port | Place |
+|---|---|
+| HOLDR, SHR, P1R, P2R | left edge, at y = 12.25, 13.15, 14.05 and 14.95 µm, on their gate tracks |
+| P1, P2, SH, EN | right edge, at y = 2.65, 3.55, 4.45 and 6.25 µm, on the lower channel |
+| P2B, P1B, SHB, ENB | right edge, at y = 27.45, 28.35, 29.25 and 30.15 µm, on the upper channel |
+| VSS | 2 µm rail along the bottom on Metal1 to Metal3, labelled at the left end |
+| VDDD | 2 µm rail over the input inverters along the top, labelled at the left end |
+| VDD | 2 µm rail over the rest of the top, labelled at the right end |
+
+On commit deb4268 (`make layout drc lvs pex rules`, log `build/make_deb4268.log`) the kit's DRC deck finds no violation, the farthest N+ area lies 9.6 µm from a substrate tie against LU.b's 20 µm, and no wide-line spacing is missed. The sign-off run of `signoff/support.toml` on the same tree (run `build/try/support_run`) matches 102 devices and 15 ports in LVS and extracts 787.7 fF of wiring. The schematic's 10 fF estimates of the inner wires were removed once the cell was drawn.
+
+The extraction names the inner nets of the subcircuits as `signoff extract` writes them (x1/n becomes x1_n, in lower case), and `scripts/merge_fingers.py` flattens the hierarchical schematic the same way before it merges the fingers. Its 102 merged devices carry the flattened schematic names, such as `xdp1_xp_xmp`.
+
+## Bench on the drawn loads
+
+`benches/phasegen.sp` drives the requests from sources through 1 kohm in the slot pattern, with HOLDR tied low, and loads every line with what the drawn filter puts on it. These loads are the following.
+
+| Line | Load in the bench |
+|---|---|
+| SH, SHB | the drawn S/H, with its input and hold node held at VCM |
+| P1, P1B, P2, P2B | the drawn `biquad1` and `biquad2`, with every signal node held at VCM |
+| EN, ENB | four drawn op-amps, biased by the bias generator and wired as followers of its VCM |
+| every line | one wire capacitor from `benches/phase_lines.spi`, 60 fF on the phase and enable lines and 20 fF on SH and SHB |
+
+The wire capacitors are the top level's estimates, and they will be replaced by the lines of the extracted core. The bias generator is not drawn yet, so the bench includes its schematic. The bench differs from the filter in these ways.
+
+- The switches' signal sides are held by an ideal VCM source. In the filter they are virtual grounds, op-amp outputs, the input and the hold node, which move with the signal, so the gates' overlap charge differs a little.
+- The op-amps have no capacitor load beside their own output network. EN and ENB see only the enable switches and kick capacitors, which are the same as in the filter.
+
+Each line takes this charge from its driver on a rising edge, given as a capacitance at VDD (tt, in a diagnostic copy of the tt deck of run `build/try/support` with a zero-volt source in each line, not kept in the project).
+
+| SH | SHB | P1 | P1B | P2 | P2B | EN | ENB |
+|---|---|---|---|---|---|---|---|
+| 50 fF | 48 fF | 161 fF | 192 fF | 238 fF | 139 fF | 893 fF | 1,416 fF |
+
+The phase lines are therefore within the plan's 0.4 pF, and much lighter than the 1.5 pF of the old bench, while EN and ENB carry more than its 0.6 pF.
+
+## Gaps and EN lead on the drawn loads
+
+Gaps and EN's lead are taken at half of VDD in the second period. `gap_min_ns` is the smallest of the three gaps, and `en_lead_ns` is P1's rise less EN's rise, positive when EN leads. The project row in `signoff/support.toml` holds `gap_min_ns` at 0.5 ns or more at every corner, for the reason given beside it. Note that `signoff run signoff/support.toml` fails its locked start-up row until the drawn bias generator and its start-up bench are listed there.
+
+| Figure | tt | ss | ff | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
+|---|---|---|---|---|
+| gap_sh_p1_ns | 0.902 | 0.976 | 0.877 | 0.669 |
+| gap_p1_p2_ns | 0.865 | 0.930 | 0.846 | 0.646 |
+| gap_p2_sh_ns | 1.046 | 1.126 | 1.019 | 0.766 |
+| gap_min_ns | 0.865 | 0.930 | 0.846 | 0.646 |
+| en_lead_ns | 0.165 | 0.188 | 0.152 | 0.121 |
+| en_after_sh_ns | 0.737 | 0.788 | 0.725 | 0.548 |
+| en_after_p2_ns | 1.426 | 1.656 | 1.310 | 1.016 |
+| edge_ns | 1.004 | 1.187 | 0.982 | 0.723 |
+
+The first three columns are run `build/try/support` (`signoff sim signoff/support.toml phasegen --corner tt,ss,ff -j 2`) and the last is run `build/try/pg_ffcold` (`signoff sim benches/crossings.toml phasegen --corner ff_cold_high`, the bench of `signoff/balfilt.toml`), both on commit deb4268. `signoff sim signoff/balfilt.toml phasegen --corner tt` on the same tree (run `build/try/balfilt_pg_tt`) gives the tt figures again and names only the bias generator as a schematic.
+
+The slowest edge is now ENB's, 1.0 ns at tt. The phase lines switch in 0.12 to 0.16 ns at tt and 0.09 to 0.12 ns at the ff, -20 C crossing, SH and SHB in 0.18 to 0.28 ns at tt, and EN in 0.42 ns rising and 0.50 ns falling (10-90%, in diagnostic copies of the tt and ff_cold_high decks of the same runs). ENB falls 0.33 ns after P1 rises at tt and 0.25 ns after it at the crossing, so the op-amps' top sources come on just after P1 starts.
+
+The other crossings, the VDDD sweep of `make crossings` and mismatch were not run on the drawn cell.
+
+## Results on estimated loads
+
+Before the cell was drawn, `benches/phasegen.sp` ran the schematic with 10 fF estimates of its inner wires, drove the requests from sources through 1 kohm and loaded the outputs with 1.5 pF (P1, P1B, P2, P2B), 0.15 pF (SH, SHB) and 0.6 pF (EN, ENB). The tables of this section and the next were taken that way. The runs named by a short name in these notes (explore, pg_tt, pg_B and pg_B_cross) were recorded in commit 3c55116, and their folders were not kept, so their figures cannot be remade from the project. Gaps and enable delays are taken at 50% of VDD in the second period, and edges are 10-90%. The last two columns are the crossings for the weakest level shifter and for the shortest gap. These runs are of the schematic.
 
 | Figure | tt | ss | ff | sf, -20 C, VDD 3.6 V, VDDD 1.08 V | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
 |---|---|---|---|---|---|
@@ -87,6 +160,11 @@ The planted fault `tests/faults/requests_one_slot_late.patch` decodes the reques
 
 ## Design failures met
 
+- On the drawn loads EN rose only 35, 38, 33 and 23 ps before P1 at tt, ss, ff and the ff, -20 C crossing. P1's line is a few hundred femtofarads in place of the old bench's 1.5 pF, so P1 rises about 0.25 ns sooner after SH falls, while EN carries the four op-amps' switch gates. The gaps held. EN's pull-up XMEN7 was doubled to 64 µm, which moves EN's rise 0.13 ns earlier at tt and moves no gap by more than 2 ps. The figures before the fix are of runs `build/try/pg_tt` and `build/try/pg_ssff` on the cell of commit 105c068 with the bench of commit deb4268, and the crossing's run folder was overwritten.
+- In the first layout an NMOS and a PMOS gate stub of the same net stood less than a via apart on their track, and their Via1 cuts overlapped (V1.a, V1.b). Two such stubs now meet halfway.
+- The gate-bar helper drew a stub above a device without the Metal1 end beyond its via (V1.c1), because the stub's far end kept the sign of a stub below. The end now points away from the device.
+- The well of the first PMOS on VDD stood 0.36 µm from the VDDD well (NW.b). The row now leaves 2.4 µm of well space after the input inverters, and each well is one box over its devices and ties.
+
 - The stock power grid stopped on a 48 µm core with "Insufficient width (48.00 um) to add straps on layer TopMetal1" (PDN-0185). The core is now about 67 by 60 µm, with both origins on the cell grid so that the tracks line up with the pins.
 - Run with `make -C $FLOW_HOME`, the flow's final parasitic extraction wrote and deleted a scratch file in the current folder, which then was the flow's own. `flow/run.sh` now runs make in the work folder with `-f $FLOW_HOME/Makefile`, and nothing in `$FLOW_HOME` changes.
 - Yosys could not map plain flip-flops, because the kit has only flip-flops with reset. The script now turns them into reset flip-flops with RESET_B tied high through a tie cell.
@@ -99,9 +177,9 @@ The planted fault `tests/faults/requests_one_slot_late.patch` decodes the reques
 
 ## Open items
 
-- The phase generator draws about 0.56 mA from VDD at tt, against 0.3 mA in the budget. The output loads alone take 0.35 mA at 3.3 V and 14.3 MHz, so the budget cannot hold with these load estimates.
+- The phase generator drew about 0.56 mA from VDD at tt on the old bench's loads, against 0.3 mA in the budget, and those loads alone took 0.35 mA at 3.3 V and 14.3 MHz. The drawn phase lines are lighter, and the current on them was not measured. The P1 and P2 drivers are still sized for 1.5 pF.
 - The requests reach the outputs about 3 ns after their source edges (2.1 ns at ff, -20 C and 3.8 ns at ss), because each phase ends on the slow edge of a level shifter. The delay is the same for every phase, so the phase widths are kept.
 - The error model times its phases from this bench's edges after their request edges, which leaves out the sequencer's own clock-to-output delay of a few hundred picoseconds (error model notes).
-- Seen at the switches (a P turning on against the PB of the previous phase), the shortest gap is 0.53 ns at ff, -20 C.
-- The loads are estimates until the switches and op-amps are final, and the wire loads inside the cell are 10 fF guesses.
+- Seen at the switches (a P turning on against the PB of the previous phase), the shortest gap was 0.53 ns at ff, -20 C on the old bench's loads. It was not measured on the drawn loads.
+- The wires of the lines between the blocks are estimates until the analog core is extracted.
 - HOLDR is tied low in the bench. Its path was checked only in separate runs at tt and at the sf crossing. There EN stayed at VDD through the fall of P2 when HOLDR covered slots 4 and 5, fell about 3 ns after the end of slot 5, and stayed high for a whole period with HOLDR held.
