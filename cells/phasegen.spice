@@ -50,9 +50,6 @@ XLSSH SHR SHRH VDD VDDD VSS phasegen_ls
 XLSP1 P1R P1RH VDD VDDD VSS phasegen_ls
 XLSP2 P2R P2RH VDD VDDD VSS phasegen_ls
 XLSHD HOLDR HOLDH VDD VDDD VSS phasegen_ls
-XWSHR SHRH VSS cparasitic c=10f
-XWP1R P1RH VSS cparasitic c=10f
-XWP2R P2RH VSS cparasitic c=10f
 
 * Cross-coupled NANDs on the released complements
 * The SH NAND and first SH stage are small to lengthen the P2 to SH gap,
@@ -72,8 +69,6 @@ XDP2 XP2 P2 P2B VDD VSS phasegen_drive
 XINS SHRH NS VDD VSS phasegen_inv wn=4u wp=10u
 XIHDB HOLDH HDB VDD VSS phasegen_inv wn=1.5u wp=3.5u
 XIHD HDB HD VDD VSS phasegen_inv wn=4u wp=10u
-XWNS NS VSS cparasitic c=10f
-XWHD HD VSS cparasitic c=10f
 
 * Bias enable, EN = HD or (SHB and (NS or P2))
 * The gate drives the EN driver directly, so that EN falls one stage after P2.
@@ -94,7 +89,8 @@ XE1 ENX EN4 VDD VSS phasegen_inv wn=4u wp=9u
 XENB EN4 ENB VDD VSS phasegen_inv wn=12u wp=32u
 XMEN5 EN ENB EN5 VSS sg13_hv_nmos w=40u l=0.6u as=13.6e-12 ad=13.6e-12 ps=80.68u pd=80.68u
 XMEN6 EN5 ENX VSS VSS sg13_hv_nmos w=40u l=0.6u as=13.6e-12 ad=13.6e-12 ps=80.68u pd=80.68u
-XMEN7 EN ENX VDD VDD sg13_hv_pmos w=32u l=0.5u as=10.88e-12 ad=10.88e-12 ps=64.68u pd=64.68u
+* The pull-up is wide so that EN rises ahead of P1, whose drawn line is light and fast.
+XMEN7 EN ENX VDD VDD sg13_hv_pmos w=64u l=0.5u as=21.76e-12 ad=21.76e-12 ps=128.68u pd=128.68u
 XMEN8 EN ENB VDD VDD sg13_hv_pmos w=8u l=0.5u as=2.72e-12 ad=2.72e-12 ps=16.68u pd=16.68u
 
 .ends phasegen
