@@ -221,6 +221,10 @@ def schematic_names(lines, top=None):
         if len(nodes) != 4 or "l" not in parameters:
             raise MergeError(f"schematic device {name} needs four nodes and l")
         key = device_key(nodes, model, {"l": repr(parameters["l"])})
+        # MOS capacitors in parallel, with drain, source and bulk on one rail, merge into the first
+        capacitor = nodes[0].lower() == nodes[2].lower() == nodes[3].lower()
+        if key in names and capacitor:
+            continue
         if key in names:
             raise MergeError(f"schematic devices {names[key][0]} and {name} lie in parallel, "
                              f"so their fingers cannot be told apart")

@@ -163,3 +163,17 @@ def test_hierarchical_fingers_merge_onto_flattened_names():
 def test_bad_hierarchy_fails(change, message):
     with pytest.raises(merge_fingers.MergeError, match=message):
         merge_fingers.schematic_names(change(HIERARCHY_SCHEMATIC.read_text()).splitlines())
+
+
+def test_parallel_mos_capacitors_merge_into_the_first():
+    schematic = SCHEMATIC.read_text().replace(
+        ".ends pair", "XCAP1 VSS G VSS VSS sg13_hv_nmos w=10u l=2u\nXCAP2 VSS G VSS VSS sg13_hv_nmos w=10u l=2u\n.ends pair")
+    extracted = CASE.read_text().replace(".ends pair", "".join(
+        f"X{9 + index} VSS G VSS VSS sg13_hv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=2u pre_layout=0\n"
+        for index in range(4)) + ".ends pair")
+    lines = merge_fingers.merge(extracted.splitlines(keepends=True),
+                                merge_fingers.schematic_names(schematic.splitlines()))
+    terminals, parameters = device(lines, "XCAP1")
+    assert terminals == ["VSS", "G", "VSS", "VSS", "sg13_hv_nmos"]
+    assert parameters["w"] == "20u" and parameters["ng"] == "4"
+    assert not any(line.startswith("XCAP2 ") for line in lines)
