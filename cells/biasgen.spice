@@ -115,37 +115,56 @@ XT5N boost_late_b boost_late VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p 
 XRV1 VDD VCM VSS rppd w=0.5u l=150u b=0
 XRV2 VCM VSS VSS rppd w=0.5u l=150u b=0
 
-* Decouple each line to its own rail, at least 20 times the on-state gate load of four op-amps
-* (VBN 0.75 pF, VBNC 1.0 pF, VBP 1.3 pF, VBPC 1.0 pF). VBNC, VBP and VBPC carry 40 to 60 times,
-* because the cascode gates also take the output step through Cgd, and the wake kick must stay
-* below 5 mV at ff.
-XCN1 VBN VSS cap_cmim w=70u l=70u
-XCN2 VBN VSS cap_cmim w=70u l=70u
-XCN3 VBN VSS cap_cmim w=70u l=70u
-XCNC1 VBNC VSS cap_cmim w=70u l=70u
-XCNC2 VBNC VSS cap_cmim w=70u l=70u
-XCNC3 VBNC VSS cap_cmim w=70u l=70u
-XCNC4 VBNC VSS cap_cmim w=70u l=70u
-XCNC5 VBNC VSS cap_cmim w=70u l=70u
-XCNC6 VBNC VSS cap_cmim w=70u l=70u
-XCP1 VBP VDD cap_cmim w=70u l=70u
-XCP2 VBP VDD cap_cmim w=70u l=70u
-XCP3 VBP VDD cap_cmim w=70u l=70u
-XCP4 VBP VDD cap_cmim w=70u l=70u
-XCP5 VBP VDD cap_cmim w=70u l=70u
-XCP6 VBP VDD cap_cmim w=70u l=70u
-XCP7 VBP VDD cap_cmim w=70u l=70u
-XCP8 VBP VDD cap_cmim w=70u l=70u
-XCP9 VBP VDD cap_cmim w=70u l=70u
-XCP10 VBP VDD cap_cmim w=70u l=70u
-XCPC1 VBPC VDD cap_cmim w=70u l=70u
-XCPC2 VBPC VDD cap_cmim w=70u l=70u
-XCPC3 VBPC VDD cap_cmim w=70u l=70u
-XCPC4 VBPC VDD cap_cmim w=70u l=70u
-XCPC5 VBPC VDD cap_cmim w=70u l=70u
-XCPC6 VBPC VDD cap_cmim w=70u l=70u
-XCPC7 VBPC VDD cap_cmim w=70u l=70u
-XCPC8 VBPC VDD cap_cmim w=70u l=70u
+* Decouple each line to its own rail with HV MOS gates, NMOS to VSS and PMOS to VDD, 4.0 to
+* 4.7 pF a unit over the corners and about as much as the cmim that they replace. VBNC, VBP and
+* VBPC carry 40 to 60 times the on-state gate load of four op-amps, because the cascode gates
+* also take the output step through Cgd. The 2.5 um channel keeps the channel's RC near 0.1 ns,
+* so the gates still take the kick of the op-amps' enable edges.
+XCN1 VSS VBN VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCN2 VSS VBN VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCN3 VSS VBN VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCN4 VSS VBN VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCN5 VSS VBN VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC1 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC2 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC3 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC4 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC5 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC6 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC7 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC8 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC9 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCNC10 VSS VBNC VSS VSS sg13_hv_nmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP1 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP2 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP3 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP4 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP5 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP6 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP7 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP8 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP9 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP10 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP11 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP12 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP13 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP14 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP15 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP16 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCP17 VDD VBP VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC1 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC2 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC3 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC4 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC5 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC6 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC7 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC8 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC9 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC10 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC11 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC12 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XCPC13 VDD VBPC VDD VDD sg13_hv_pmos w=400u l=2.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 
 * VCM decoupling, 1.8 pF more to VSS than to VDD: above the divider's 140 kHz corner VCM
 * follows 0.44 of VDD's ripple, not half. A's top plate loads X2 with about 50 fF to
