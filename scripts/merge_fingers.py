@@ -42,21 +42,21 @@ def device_key(terminals, model, parameters):
 
 
 def schematic_names(lines):
-    """Instance name and drain of each schematic MOS, by its model, gate, bulk, length and
-    diffusion nets."""
+    """Instance names and drains of the schematic MOS, by their model, gate, bulk, length and
+    diffusion nets. Repeated instances share one key."""
     names = {}
     for line in lines:
         fields = line.split()
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MODELS:
             continue
         parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-        names[device_key(fields[1:5], fields[5], parameters)] = fields[0], fields[1]
+        names.setdefault(device_key(fields[1:5], fields[5], parameters), []).append((fields[0], fields[1]))
     return names
 
 
 def merge(lines, names):
-    """Lines of the netlist with each set of parallel fingers as one device of ng fingers,
-    named as in the schematic."""
+    """Lines of the netlist with each set of parallel fingers as the schematic's devices, named
+    as in the schematic."""
     groups, others = {}, []
     for line in lines:
         device = parse_device(line)
@@ -79,7 +79,9 @@ def merge(lines, names):
             group["area"][net] = group["area"].get(net, 0.0) + value(parameters[area])
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(parameters[perimeter])
 
-    # Write one device a group after the subcircuit line
+    # Write the schematic's devices of each group after the subcircuit line. Repeated instances
+    # stay apart with equal shares of the fingers, because the kit's model puts a fixed gate
+    # resistance (rgo) on every device, and one merged device would see it only once.
     starts = [index for index, line in enumerate(others) if line.lower().startswith(".subckt")]
     if len(starts) != 1 or not groups:
         raise MergeError("needs one subcircuit with MOS devices")
@@ -89,12 +91,16 @@ def merge(lines, names):
         if key not in names:
             raise MergeError(f"no schematic device has gate {gate} and diffusion {group['drain']} "
                              f"and {group['source']} at l={length} nm")
-        name, drain = names[key]
-        source = group["source"] if drain == group["drain"] else group["drain"]
-        devices.append(
-            f"{name} {drain} {gate} {source} {bulk} {model} w={group['width'] * 1e6:.6g}u l={length}n "
-            f"ng={group['fingers']} ad={group['area'][drain] * 1e12:.6g}p as={group['area'][source] * 1e12:.6g}p "
-            f"pd={group['perimeter'][drain] * 1e6:.6g}u ps={group['perimeter'][source] * 1e6:.6g}u pre_layout=0\n")
+        count = len(names[key])
+        if group["fingers"] % count:
+            raise MergeError(f"{group['fingers']} fingers with gate {gate} do not split into {count} devices")
+        for name, drain in names[key]:
+            source = group["source"] if drain == group["drain"] else group["drain"]
+            devices.append(
+                f"{name} {drain} {gate} {source} {bulk} {model} w={group['width'] / count * 1e6:.6g}u l={length}n "
+                f"ng={group['fingers'] // count} ad={group['area'][drain] / count * 1e12:.6g}p "
+                f"as={group['area'][source] / count * 1e12:.6g}p pd={group['perimeter'][drain] / count * 1e6:.6g}u "
+                f"ps={group['perimeter'][source] / count * 1e6:.6g}u pre_layout=0\n")
     start = starts[0] + 1
     return others[:start] + devices + others[start:]
 

@@ -89,3 +89,25 @@ def test_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(SCHEMATIC),
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def split_schematic(count):
+    pair = "XPAIR B G A VSS sg13_hv_nmos w=20u l=0.5u ng=2\n"
+    copies = "".join(f"XPAIR{index} B G A VSS sg13_hv_nmos w={20 / count:g}u l=0.5u ng=1\n"
+                     for index in range(1, count + 1))
+    return merge_fingers.schematic_names(SCHEMATIC.read_text().replace(pair, copies).splitlines())
+
+
+def test_repeated_instances_share_the_fingers():
+    lines = merge_fingers.merge(CASE.read_text().splitlines(keepends=True), split_schematic(2))
+    assert sum(" ng=" in line for line in lines) == 3
+    for name in ("XPAIR1", "XPAIR2"):
+        terminals, parameters = device(lines, name)
+        assert terminals == ["B", "G", "A", "VSS", "sg13_hv_nmos"]
+        assert parameters["w"] == "10u" and parameters["ng"] == "1"
+        assert parameters["ad"] == "3.5p" and parameters["ps"] == "25u"
+
+
+def test_fingers_that_do_not_split_fail():
+    with pytest.raises(merge_fingers.MergeError, match="do not split"):
+        merge_fingers.merge(CASE.read_text().splitlines(keepends=True), split_schematic(3))
