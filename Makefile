@@ -12,9 +12,11 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # Drawn cells, each with its layout script, the files that script reads, its sign-off
 # configuration and the environment that the script takes
-DRAWN := opamp sh biquad1 biquad2
+DRAWN := opamp sh biquad1 biquad2 biasgen
 script_opamp := layout/opamp.py
 config_opamp := signoff/opamp.toml
+script_biasgen := layout/biasgen.py
+config_biasgen := signoff/support.toml
 $(foreach cell,sh biquad1 biquad2,$(eval script_$(cell) := layout/arrays.py) \
 	$(eval reads_$(cell) := cells/$(cell).spice) $(eval config_$(cell) := signoff/arrays.toml) \
 	$(eval env_$(cell) := ARRAYS_CELLS=$(cell)))
@@ -96,7 +98,8 @@ rules: layout
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/opamp.gds doc/opamp_layout.png
-	$(PYTHON) layout/plot.py $(filter-out build/layout/opamp.gds,$(DRAWN_GDS)) doc/arrays_layout.png
+	$(PYTHON) layout/plot.py $(patsubst %,build/layout/%.gds,sh biquad1 biquad2) doc/arrays_layout.png
+	$(PYTHON) layout/plot.py build/layout/biasgen.gds doc/biasgen_layout.png
 
 # Sequencer slot-table bench and netlist reset test in Icarus
 logic: build/seq/balfilt_seq.v

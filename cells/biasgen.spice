@@ -176,14 +176,4 @@ XCV3 VCM VSS cap_cmim w=70u l=70u
 XCV4 VCM VSS cap_cmim w=70u l=70u
 XCV5 VCM VSS cap_cmim w=34.64u l=34.64u
 
-* estimated wire loads
-XW1 core_n VSS cparasitic c=10f
-XW2 core_p VSS cparasitic c=10f
-XW3 startup VSS cparasitic c=5f
-XW4 timer VSS cparasitic c=5f
-XW5 boost_gate_p VSS cparasitic c=10f
-XW6 boost_gate_n VSS cparasitic c=10f
-XW7 boost_late VSS cparasitic c=10f
-XW8 boost_late_b VSS cparasitic c=10f
-
 .ends biasgen

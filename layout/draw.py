@@ -90,21 +90,20 @@ def bar_vias(left, right, pitch=2.0):
 class Device:
     """One PCell transistor, with its strips named by net from left to right."""
 
-    def __init__(self, kind, width, length, fingers, gate, strips, gap=0.6):
+    def __init__(self, kind, width, length, fingers, gate, strips, gap=0.6, dummy=None):
         self.kind, self.width, self.length, self.fingers = kind, width, length, fingers
         self.gate, self.strips, self.gap = gate, strips, gap
+        # A gate on a rail marks a dummy, unless the caller says otherwise
+        self.dummy = gate in ("VSS", "VDD") if dummy is None else dummy
         assert len(strips) == fingers + 1, (kind, strips)
-
-    @property
-    def dummy(self):
-        return self.gate in ("VSS", "VDD")
 
     def place(self, x, y):
         cell = pcell(self.kind, x, y, w=f"{self.width:g}u", l=f"{self.length:g}u", ng=self.fingers)
         self.active = db.DBox()
         for shape in shapes_of(cell, "Activ"):
             self.active += shape.moved(x, y)
-        self.centers = sorted(b.center().x + x for b in shapes_of(cell, "Metal1") if b.height() > 1)
+        strip = min(1.0, self.width / self.fingers) - 0.01
+        self.centers = sorted(b.center().x + x for b in shapes_of(cell, "Metal1") if b.height() > strip)
         gates = [b.moved(x, y) for b in shapes_of(cell, "GatPoly")]
         self.gate_left = min(b.left for b in gates)
         self.gate_right = max(b.right for b in gates)
@@ -146,7 +145,7 @@ class Row:
 
     @property
     def depth(self):
-        return 0.66 if len(self.gates) == 1 else 1.36
+        return 0.66 if len(self.gates) == 1 else 1.36 + LEVEL * (len(self.gates) - 2)
 
     def place(self, y):
         self.y = y
@@ -154,23 +153,25 @@ class Row:
         for device in self.devices:
             x = device.place(x, y) + device.gap
         finger_top = y + max(device.width / device.fingers for device in self.devices)
-        self.gate_y = {net: y - 0.42 if index == 0 else y - 1.11 for index, net in enumerate(self.gates)}
+        self.gate_y = {net: y - 0.42 if index == 0 else y - 1.11 - LEVEL * (index - 1)
+                       for index, net in enumerate(self.gates)}
         self.bus_y = {net: finger_top + 0.6 + index * LEVEL + BUS / 2 for index, net in enumerate(self.buses)}
         self.heights = {net: 0.32 if index == 0 else BUS for index, net in enumerate(self.gates)}
         self.top = finger_top + 0.6 + len(self.buses) * LEVEL - 0.4
-        self.spans = {}
+        # A diode's net is both a gate and a strip, so gate and strip buses are kept apart
+        self.gate_spans, self.spans = {}, {}
 
         for device in self.devices:
             level = None if device.dummy or device.gate == self.gates[0] else self.gate_y[device.gate]
             gate_bar(device, level)
             if not device.dummy:
-                self.extend(device.gate, device.gate_left, device.gate_right)
+                self.extend(self.gate_spans, device.gate, device.gate_left, device.gate_right)
             for center, net in zip(device.centers, device.strips):
                 bus = self.bus_y[net]
                 box("Metal1", center - 0.08, device.active.top, center + 0.08, bus)
                 box("Metal1", center - 0.145, bus - BUS / 2, center + 0.145, bus + BUS / 2)
                 via("Via1", center, bus)
-                self.extend(net, center - 0.25, center + 0.25)
+                self.extend(self.spans, net, center - 0.25, center + 0.25)
 
         # Wells and implants over the whole row
         left = min(device.active.left for device in self.devices)
@@ -179,16 +180,16 @@ class Row:
         if self.pmos:
             box("pSD", left - 0.18, y - 0.4, right + 0.18, finger_top + 0.4)
 
-    def extend(self, net, left, right):
-        low, high = self.spans.get(net, (left, right))
-        self.spans[net] = (min(low, left), max(high, right))
+    @staticmethod
+    def extend(spans, net, left, right):
+        low, high = spans.get(net, (left, right))
+        spans[net] = (min(low, left), max(high, right))
 
     def connections(self):
+        for net, (left, right) in self.gate_spans.items():
+            yield net, self.gate_y[net], left, right, self.heights[net]
         for net, (left, right) in self.spans.items():
-            if net in self.gate_y:
-                yield net, self.gate_y[net], left, right, self.heights[net]
-            else:
-                yield net, self.bus_y[net], left, right, BUS
+            yield net, self.bus_y[net], left, right, BUS
 
 
 def alternate(first, second, fingers):
