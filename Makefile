@@ -12,12 +12,14 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # Drawn cells, each with its layout script, the files that script reads, its sign-off
 # configuration and the environment that the script takes
-DRAWN := opamp sh biquad1 biquad2 phasegen
+DRAWN := opamp sh biquad1 biquad2 phasegen biasgen
 script_opamp := layout/opamp.py
 config_opamp := signoff/opamp.toml
 script_phasegen := layout/phasegen.py
 reads_phasegen := cells/phasegen.spice scripts/merge_fingers.py
 config_phasegen := signoff/support.toml
+script_biasgen := layout/biasgen.py
+config_biasgen := signoff/support.toml
 $(foreach cell,sh biquad1 biquad2,$(eval script_$(cell) := layout/arrays.py) \
 	$(eval reads_$(cell) := cells/$(cell).spice) $(eval config_$(cell) := signoff/arrays.toml) \
 	$(eval env_$(cell) := ARRAYS_CELLS=$(cell)))
@@ -99,8 +101,9 @@ rules: layout
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/opamp.gds doc/opamp_layout.png
-	$(PYTHON) layout/plot.py $(filter-out build/layout/opamp.gds build/layout/phasegen.gds,$(DRAWN_GDS)) doc/arrays_layout.png
+	$(PYTHON) layout/plot.py $(patsubst %,build/layout/%.gds,sh biquad1 biquad2) doc/arrays_layout.png
 	$(PYTHON) layout/plot.py build/layout/phasegen.gds doc/phasegen_layout.png
+	$(PYTHON) layout/plot.py build/layout/biasgen.gds doc/biasgen_layout.png
 
 # Sequencer slot-table bench and netlist reset test in Icarus
 logic: build/seq/balfilt_seq.v

@@ -5,7 +5,6 @@
 .include $ROOT/cells/biquad1.spice
 .include $ROOT/cells/biquad2.spice
 .include $ROOT/cells/opamp.spice
-* The bias generator is not drawn yet, so its schematic is included here
 .include $ROOT/cells/biasgen.spice
 
 .param period=69.9n slot={period/8} start=2n

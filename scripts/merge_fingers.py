@@ -212,23 +212,21 @@ def flatten(lines, top=None):
 
 
 def schematic_names(lines, top=None):
-    """Instance name and drain of each schematic MOS, by its model, gate, bulk, length and
-    diffusion nets, in the flattened top cell."""
-    names = {}
+    """Instance names and drains of the schematic MOS, by their model, gate, bulk, length and
+    diffusion nets, in the flattened top cell. Repeated instances in parallel share one key."""
+    names, widths = {}, {}
     for name, nodes, model, parameters in flatten(lines, top):
         if model not in MODELS:
             continue
         if len(nodes) != 4 or "l" not in parameters:
             raise MergeError(f"schematic device {name} needs four nodes and l")
         key = device_key(nodes, model, {"l": repr(parameters["l"])})
-        # MOS capacitors in parallel, with drain, source and bulk on one rail, merge into the first
-        capacitor = nodes[0].lower() == nodes[2].lower() == nodes[3].lower()
-        if key in names and capacitor:
-            continue
-        if key in names:
-            raise MergeError(f"schematic devices {names[key][0]} and {name} lie in parallel, "
-                             f"so their fingers cannot be told apart")
-        names[key] = name, nodes[0]
+        size = (parameters.get("w"), parameters.get("ng", 1.0))
+        if key in names and widths[key] != size:
+            raise MergeError(f"schematic devices {names[key][0][0]} and {name} lie in parallel with "
+                             f"different sizes, so their fingers cannot be told apart")
+        names.setdefault(key, []).append((name, nodes[0]))
+        widths[key] = size
     return names
 
 
@@ -265,7 +263,9 @@ def merge(lines, names):
             group["area"][net] = group["area"].get(net, 0.0) + value(parameters[area])
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(parameters[perimeter])
 
-    # Write one device a group after the subcircuit line
+    # Write the schematic's devices of each group after the subcircuit line. Repeated instances
+    # stay apart with equal shares of the fingers, because the kit's model puts a fixed gate
+    # resistance (rgo) on every device, and one merged device would see it only once.
     starts = [index for index, line in enumerate(others) if line.lower().startswith(".subckt")]
     if len(starts) != 1 or not groups:
         raise MergeError("needs one subcircuit with MOS devices")
@@ -275,12 +275,16 @@ def merge(lines, names):
         if key not in names:
             raise MergeError(f"no schematic device has gate {gate} and diffusion {group['drain']} "
                              f"and {group['source']} at l={length} nm")
-        name, drain = names[key]
-        source = group["source"] if drain == group["drain"] else group["drain"]
-        devices.append(
-            f"{name} {drain} {gate} {source} {bulk} {model} w={group['width'] * 1e6:.6g}u l={length}n "
-            f"ng={group['fingers']} ad={group['area'][drain] * 1e12:.6g}p as={group['area'][source] * 1e12:.6g}p "
-            f"pd={group['perimeter'][drain] * 1e6:.6g}u ps={group['perimeter'][source] * 1e6:.6g}u pre_layout=0\n")
+        count = len(names[key])
+        if group["fingers"] % count:
+            raise MergeError(f"{group['fingers']} fingers with gate {gate} do not split into {count} devices")
+        for name, drain in names[key]:
+            source = group["source"] if drain == group["drain"] else group["drain"]
+            devices.append(
+                f"{name} {drain} {gate} {source} {bulk} {model} w={group['width'] / count * 1e6:.6g}u l={length}n "
+                f"ng={group['fingers'] // count} ad={group['area'][drain] / count * 1e12:.6g}p "
+                f"as={group['area'][source] / count * 1e12:.6g}p pd={group['perimeter'][drain] / count * 1e6:.6g}u "
+                f"ps={group['perimeter'][source] / count * 1e6:.6g}u pre_layout=0\n")
     start = starts[0] + 1
     return others[:start] + devices + others[start:]
 

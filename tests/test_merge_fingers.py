@@ -156,8 +156,8 @@ def test_hierarchical_fingers_merge_onto_flattened_names():
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("XB MID OUT VDD VSS inv wn", "XB MID OUT VDD VSS inv wl"), "does not take"),
     (lambda text: text.replace("XA IN MID VDD VSS inv", "XA IN MID VDD inv"), "ports"),
-    (lambda text: text.replace(".ends chain", "XC IN Between VDD VSS inv\nXD IN Between VDD VSS inv\n.ends chain"),
-     "lie in parallel"),
+    (lambda text: text.replace(".ends chain", "XC IN Between VDD VSS inv\nXD IN Between VDD VSS inv wn=2u\n.ends chain"),
+     "different sizes"),
     (lambda text: text.replace("wn2={3*unit}", "wn2={3*size}"), "unknown parameter"),
 ])
 def test_bad_hierarchy_fails(change, message):
@@ -165,15 +165,23 @@ def test_bad_hierarchy_fails(change, message):
         merge_fingers.schematic_names(change(HIERARCHY_SCHEMATIC.read_text()).splitlines())
 
 
-def test_parallel_mos_capacitors_merge_into_the_first():
-    schematic = SCHEMATIC.read_text().replace(
-        ".ends pair", "XCAP1 VSS G VSS VSS sg13_hv_nmos w=10u l=2u\nXCAP2 VSS G VSS VSS sg13_hv_nmos w=10u l=2u\n.ends pair")
-    extracted = CASE.read_text().replace(".ends pair", "".join(
-        f"X{9 + index} VSS G VSS VSS sg13_hv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=2u pre_layout=0\n"
-        for index in range(4)) + ".ends pair")
-    lines = merge_fingers.merge(extracted.splitlines(keepends=True),
-                                merge_fingers.schematic_names(schematic.splitlines()))
-    terminals, parameters = device(lines, "XCAP1")
-    assert terminals == ["VSS", "G", "VSS", "VSS", "sg13_hv_nmos"]
-    assert parameters["w"] == "20u" and parameters["ng"] == "4"
-    assert not any(line.startswith("XCAP2 ") for line in lines)
+def split_schematic(count):
+    pair = "XPAIR B G A VSS sg13_hv_nmos w=20u l=0.5u ng=2\n"
+    copies = "".join(f"XPAIR{index} B G A VSS sg13_hv_nmos w={20 / count:g}u l=0.5u ng=1\n"
+                     for index in range(1, count + 1))
+    return merge_fingers.schematic_names(SCHEMATIC.read_text().replace(pair, copies).splitlines())
+
+
+def test_repeated_instances_share_the_fingers():
+    lines = merge_fingers.merge(CASE.read_text().splitlines(keepends=True), split_schematic(2))
+    assert sum(" ng=" in line for line in lines) == 3
+    for name in ("XPAIR1", "XPAIR2"):
+        terminals, parameters = device(lines, name)
+        assert terminals == ["B", "G", "A", "VSS", "sg13_hv_nmos"]
+        assert parameters["w"] == "10u" and parameters["ng"] == "1"
+        assert parameters["ad"] == "3.5p" and parameters["ps"] == "25u"
+
+
+def test_fingers_that_do_not_split_fail():
+    with pytest.raises(merge_fingers.MergeError, match="do not split"):
+        merge_fingers.merge(CASE.read_text().splitlines(keepends=True), split_schematic(3))
