@@ -23,6 +23,16 @@ config_biasgen := signoff/support.toml
 $(foreach cell,sh biquad1 biquad2,$(eval script_$(cell) := layout/arrays.py) \
 	$(eval reads_$(cell) := cells/$(cell).spice) $(eval config_$(cell) := signoff/arrays.toml) \
 	$(eval env_$(cell) := ARRAYS_CELLS=$(cell)))
+
+# The analog core: the drawn blocks placed and wired, extracted as one and merged onto the
+# names of its flattened schematic
+CORE_BLOCKS := phasegen biasgen sh biquad1 biquad2 opamp
+DRAWN += balfilt_core
+script_balfilt_core := layout/core.py
+reads_balfilt_core := $(CORE_BLOCKS:%=build/layout/%.gds)
+config_balfilt_core := signoff/core.toml
+schematics_balfilt_core := $(CORE_BLOCKS:%=cells/%.spice)
+
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 DRAWN_NETLISTS := $(DRAWN:%=build/layout/%.spice)
 # merged is emptied so that the match runs before the merged netlist exists
@@ -89,9 +99,9 @@ lvs: layout
 # The same netlists with each device's fingers merged back, which simulate three times faster
 pex: $(DRAWN_NETLISTS)
 
-$(DRAWN_NETLISTS): build/layout/%.spice: build/layout/%.gds cells/%.spice scripts/merge_fingers.py
+$(DRAWN_NETLISTS): build/layout/%.spice: build/layout/%.gds cells/%.spice $$(schematics_$$*) scripts/merge_fingers.py
 	$(call EXTRACT,$*)
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice cells/$*.spice $(schematics_$*) $@
 
 # Latch-up tie distance, wide-line spacing and MIM area, measured by the project's own script
 rules: layout
@@ -104,6 +114,7 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py $(patsubst %,build/layout/%.gds,sh biquad1 biquad2) doc/arrays_layout.png
 	$(PYTHON) layout/plot.py build/layout/phasegen.gds doc/phasegen_layout.png
 	$(PYTHON) layout/plot.py build/layout/biasgen.gds doc/biasgen_layout.png
+	$(PYTHON) layout/plot.py build/layout/balfilt_core.gds doc/core_layout.png
 
 # Sequencer slot-table bench and netlist reset test in Icarus
 logic: build/seq/balfilt_seq.v
@@ -141,9 +152,9 @@ reader: seq pex
 	@$(SIM) $(RECORD_CONFIG) reader_tone_1m reader_thd --corner ss --out build/reader; status=$$?; \
 	cat build/reader/spec/table.md; exit $$status
 
-# Loop gain of each op-amp in its place in the filter, in P1 and P2
+# Loop gain of each op-amp in its place in the extracted core, in P1 and P2
 positions: pex
-	$(SIM) $(RECORD_CONFIG) opamp_positions --corner $(CORNERS) --out build/positions
+	$(SIM) $(RECORD_CONFIG) core_positions --corner $(CORNERS) --out build/positions
 
 # Supply power at tt for 4 to 8 bias-on slots; a failed point is tabled, not gated
 duty-sweep: seq pex

@@ -162,6 +162,10 @@ def wire_totals(wire_list):
     return totals
 
 
+# Virtual grounds and first outputs, whose routes between the blocks the model adds to the
+# arrays' own wire
+ROUTED = ("x11", "x12", "x21", "x22", "o11", "o21")
+
 # Branches by the nodes of their capacitors in the biquad cells
 BRANCH_NODES = {"D": ("X1", "O1"), "B": ("X2", "O2"), "E": ("X1", "O2"), "I": ("X2", "IN"),
                 "G": ("gr", "gl"), "C": ("cr", "cl"), "A": ("ar", "al")}
@@ -169,6 +173,53 @@ BRANCH_NODES = {"D": ("X1", "O1"), "B": ("X2", "O2"), "E": ("X1", "O2"), "I": ("
 # between them is in parallel with the branch. The switched branches' couplings are in the
 # charge of the branch bench.
 UNSWITCHED = ("D", "B", "E", "I")
+
+
+# Wires of the extracted core
+
+CORE = "balfilt_core"
+
+
+def ports(text):
+    """Port names of each subcircuit by lower-case name."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE):
+        found[match.group(1).lower()] = [word for word in match.group(2).split() if "=" not in word]
+    return found
+
+
+def totals(pairs):
+    """Capacitance on each node (lower case), each coupling counted on both of its nodes."""
+    found = {}
+    for first, second, farads in pairs:
+        for node in (first.lower(), second.lower()):
+            found[node] = found.get(node, 0.0) + farads
+    return found
+
+
+def between_blocks(netlist_text, schematic_text=None):
+    """Capacitance of each of the core's own nets less what the blocks' own extractions hold on
+    their ports, which is the wire that the core adds between the blocks (F, by lower-case net).
+
+    The netlist must hold the core's flat extraction and each block's own extraction.
+    """
+    if schematic_text is None:
+        schematic_text = (ROOT / "cells" / f"{CORE}.spice").read_text()
+    cells = subcircuits(netlist_text)
+    cell_ports = ports(netlist_text)
+    wires = totals(couplings(cells, CORE))
+    for line in subcircuits(schematic_text)[CORE]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].upper().startswith("X") or words[-1].lower() == "cparasitic":
+            continue
+        block = words[-1].lower()
+        if block not in cells:
+            raise BenchError(f"netlist has no extraction of {block}, which the core uses")
+        own = totals(couplings(cells, block))
+        for port, net in zip(cell_ports[block], words[1:-1]):
+            if net.lower() in wires:
+                wires[net.lower()] -= own.get(port.lower(), 0.0)
+    return wires
 
 
 def capacitor_deck(sizes):
@@ -194,9 +245,16 @@ def capacitors(folder, header, netlist):
         found[section] = (caps, wires)
     hold_caps, hold_wires = cmim_instances(cells, "sh")
 
-    # the core's wires between blocks and the bench load at VOUT, from the project's own files
-    top = subcircuits((ROOT / "cells" / "balfilt_core.spice").read_text())
-    _, top_wires = cmim_instances(top, "balfilt_core")
+    # the core's wires between blocks: its extraction where the netlist holds it, else the
+    # estimates of its schematic
+    if CORE in cells and couplings(cells, CORE):
+        routes = between_blocks(pathlib.Path(netlist).read_text())
+        top_wires = [("o12", routes["o12"]), ("VOUT", routes["vout"])]
+        route_wires = {node: routes[node] for node in ROUTED}
+    else:
+        top = subcircuits((ROOT / "cells" / "balfilt_core.spice").read_text())
+        _, top_wires = cmim_instances(top, "balfilt_core")
+        route_wires = {}
     fixture = {"fixture": (ROOT / "benches" / "fixture.spi").read_text().splitlines()}
     load = [(w, l) for node, _, w, l in cmim_instances(fixture, "fixture")[0] if node.lower() == "vout"]
     if len(load) != 1:
@@ -230,6 +288,7 @@ def capacitors(folder, header, netlist):
             wires.setdefault(node, farads)
     hold += sum(farads for node, farads in hold_wires if node.upper() == "HOLD")
     wires["top"] = {node: farads for node, farads in top_wires}
+    wires["routes"] = route_wires
     wires["load"] = value[load[0]]
     return branches, instances, hold, wires
 
@@ -358,8 +417,9 @@ def measure_rest(folder, header, netlist, benches=BENCHES):
             "instances": {name: [[value, area] for value, area in members]
                           for name, members in instances.items()},
             "hold_f": hold,
-            "wires_f": {node: farads for node, farads in wires.items() if node not in ("top", "load")},
+            "wires_f": {node: farads for node, farads in wires.items() if node not in ("top", "load", "routes")},
             "top_wires_f": wires["top"],
+            "route_wires_f": wires["routes"],
             "load_f": wires["load"],
         })
     if "opamp" in benches:

@@ -79,7 +79,8 @@ class Parameters:
     sections: tuple                  # drawn capacitors of each section
     hold: float                      # hold capacitor and its wire
     plates: dict                     # parasitic of each source-side plate ("G1", "C2", ...)
-    node_wire: dict                  # wire estimate of each node kind: x, o, plate, o12, vout
+    node_wire: dict                  # wire estimate of each node kind: x, o, plate, o12, vout,
+                                     # and routes, the core's extracted wire on single nodes
     load: float                      # load at VOUT
     vcm_cap: float                   # VCM decoupling and gates
     vcm_conductance: float           # VCM divider
@@ -150,10 +151,11 @@ def capacitors(parameters):
             (f"C{section}", f"c{section}l", f"c{section}r", s.c),
             (f"A{section}", f"a{section}l", f"a{section}r", s.a),
         ]
+        routes = wire.get("routes", {})
         for node in (x1, x2):
-            caps.append((f"in {node}", node, GROUND, parameters.input_cap + wire["x"]))
+            caps.append((f"in {node}", node, GROUND, parameters.input_cap + wire["x"] + routes.get(node, 0.0)))
         for node in (o1, o2):
-            caps.append((f"out {node}", node, GROUND, parameters.output_cap + wire["o"]))
+            caps.append((f"out {node}", node, GROUND, parameters.output_cap + wire["o"] + routes.get(node, 0.0)))
 
         # The source-side plates of G and C carry their switches' junctions, and give that
         # charge to VCM at each reset.
@@ -497,7 +499,8 @@ def parameters_from(figures, temperature_celsius):
             hold=figures["hold_f"],
             plates=plates,
             node_wire={"x": wires["X1"], "o": wires["O1"], "plate": wires["gr"],
-                       "o12": figures["top_wires_f"]["o12"], "vout": figures["top_wires_f"]["VOUT"]},
+                       "o12": figures["top_wires_f"]["o12"], "vout": figures["top_wires_f"]["VOUT"],
+                       "routes": figures.get("route_wires_f", {})},
             load=figures["load_f"],
             vcm_cap=op["vcm_pf"] * 1e-12 + 3 * input_cap,
             vcm_conductance=op["vcm_us"] * 1e-6,

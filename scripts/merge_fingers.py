@@ -290,12 +290,14 @@ def merge(lines, names):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED SCHEMATIC MERGED")
-    source, schematic, target = (Path(argument) for argument in arguments)
+    if len(arguments) < 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED SCHEMATIC [SCHEMATIC ...] MERGED")
+    source, *schematics, target = (Path(argument) for argument in arguments)
     try:
         lines = source.read_text().splitlines(keepends=True)
-        names = schematic_names(schematic.read_text().splitlines(), subcircuit_name(lines))
+        # a parent's schematic comes first, its blocks' files after it
+        text = "\n".join(schematic.read_text() for schematic in schematics)
+        names = schematic_names(text.splitlines(), subcircuit_name(lines))
         lines = merge(lines, names)
     except (OSError, MergeError) as error:
         sys.exit(f"merge_fingers: error: {error}")

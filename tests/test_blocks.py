@@ -1,8 +1,12 @@
 """Block benches of the error model"""
 
+from pathlib import Path
+
 import pytest
 
 from balfilt import blocks
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """\
 * two cells
@@ -162,7 +166,7 @@ def test_measure_runs_only_the_benches_asked(tmp_path, monkeypatch):
             return result
         return run
 
-    wires = {"top": {}, "load": 2e-12}
+    wires = {"top": {}, "routes": {}, "load": 2e-12}
     monkeypatch.setattr(blocks, "capacitors", bench("capacitors", ({}, {}, 1e-12, wires)))
     monkeypatch.setattr(blocks, "opamp", bench("opamp", {"gm_ms": 4.57}))
     monkeypatch.setattr(blocks, "phase_edges", bench("phasegen", {}))
@@ -180,3 +184,20 @@ def test_measure_runs_only_the_benches_asked(tmp_path, monkeypatch):
 def test_measure_refuses_an_unknown_bench(tmp_path):
     with pytest.raises(blocks.BenchError, match="no block bench nosuch"):
         blocks.measure(tmp_path, "header", "netlist", ["capacitors", "nosuch"])
+
+
+def test_core_wires_are_the_core_less_its_blocks():
+    schematic = ".subckt balfilt_core IN OUT VSS\nXA IN mid VSS inv\nXB mid VSS load\nXW mid VSS cparasitic c=9f\n.ends\n"
+    wires = blocks.between_blocks((CASES / "core_wires.spice").read_text(), schematic)
+    print(f"wires between the blocks: {wires}")
+
+    # mid has 7 + 2 fF in the core, less 4 fF of XA's output and 1 fF of XB's input
+    assert wires["mid"] == pytest.approx(4e-15)
+    assert wires["in"] == pytest.approx(3e-15)
+    assert wires["out"] == pytest.approx(2e-15)
+
+
+def test_core_wires_need_every_block_extracted():
+    schematic = ".subckt balfilt_core IN OUT VSS\nXA IN mid VSS inv\nXC mid VSS other\n.ends\n"
+    with pytest.raises(blocks.BenchError, match="no extraction of other"):
+        blocks.between_blocks((CASES / "core_wires.spice").read_text(), schematic)
