@@ -13,8 +13,9 @@ PORTS = "VIN VOUT VCM P1R P2R SHR HOLDR VDD VDDD VSS"
 # Requests that hold one copy in P1 and the other in P2, with the S/H open and HOLD
 # keeping every op-amp enabled
 COPIES = {"p1": "vddd 0 0 vddd", "p2": "0 vddd 0 vddd"}
-PHASES = {"p1": {"p1": "vdd", "p1b": "0", "p2": "0", "p2b": "vdd"},
-          "p2": {"p1": "0", "p1b": "vdd", "p2": "vdd", "p2b": "0"}}
+ENABLED = {"sh": "0", "shb": "vdd", "en": "vdd", "enb": "0"}
+PHASES = {"p1": {"p1": "vdd", "p1b": "0", "p2": "0", "p2b": "vdd", **ENABLED},
+          "p2": {"p1": "0", "p1b": "vdd", "p2": "vdd", "p2b": "0", **ENABLED}}
 
 
 def held_core(lines):
@@ -64,9 +65,13 @@ def deck(netlist):
     for copy, requests in COPIES.items():
         lines.append(f"X{copy} vin out_{copy} vcm_{copy} {requests} vdd vddd 0 core_held")
         lines.append(f"XLOAD{copy} out_{copy} 0 cap_cmim w=36.5u l=36.5u")
+
+        # The phase and enable lines are held at their levels, as the leaf cells' bench holds
+        # them at the rails, because the phase generator's latches stopped the operating point
+        # at ss. The sources also keep the lines still at AC.
         for node, level in PHASES[copy].items():
-            lines.append(f".nodeset v(x{copy}.{node})={{{level}}}" if level == "vdd"
-                         else f".nodeset v(x{copy}.{node})=0")
+            lines.append(f"VHELD{copy}{node} x{copy}.{node} 0 {{{level}}}" if level == "vdd"
+                         else f"VHELD{copy}{node} x{copy}.{node} 0 0")
         lines += [f".nodeset v(x{copy}.xbias_timer)=0", f".nodeset v(x{copy}.xbias_boost_late)=0",
                   f".nodeset v(x{copy}.xbias_boost_late_b)={{vdd}}"]
 

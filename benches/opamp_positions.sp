@@ -85,6 +85,9 @@ foreach op 11 12 21 22
     if ugf > 0
       meas ac phase find loop_deg at=ugf > /dev/null
       let pm = 180 + phase
+      * The phase is unwrapped from 1 kHz, and on the extracted arrays it reaches the crossing
+      * one turn above the schematic's, so the margin is taken within -180 to 180 degrees.
+      let pm = pm - 360 * floor((pm + 180) / 360)
       let ugf_mhz = ugf / 1e6
       echo "ugf_op{$op}_{$copy}_mhz = $&ugf_mhz"
       echo "pm_op{$op}_{$copy}_deg = $&pm"
