@@ -1,6 +1,5 @@
 * Charge each branch delivers over the signal range, for the error model and the arrays
 
-* The arrays' configuration has no phase generator cell, so the deck brings its schematic
 .include $ROOT/cells/phasegen.spice
 
 .param period=69.9n slot={period/8} start=2n swing=0.3
@@ -21,7 +20,7 @@ RHOLDR holdr vss 1k
 XPG p1r p2r shr holdr sh shb p1 p1b p2 p2b en enb vdd vddd vss phasegen
 .nodeset v(sh)={vdd} v(shb)=0 v(p1)=0 v(p1b)={vdd} v(p2)=0 v(p2b)={vdd} v(en)=0 v(enb)={vdd}
 
-* phase wires past both sections, as at the top level
+* phase wires past both sections, estimates near the 59 to 81 fF of the core's extraction
 XW1 p1 vss cparasitic c=60f
 XW2 p1b vss cparasitic c=60f
 XW3 p2 vss cparasitic c=60f
