@@ -20,12 +20,13 @@ MODELS = [Path("build/model/tt.json"), Path("build/model/ss.json"), Path("build/
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_COMMAND = "python3 -m balfilt.model"
 
-# source of a row, from its bench
-EXTRACTED_CELL = "opamp"
+# source of a row, from its bench: a block bench's cell, else the whole filter
 MODEL_PREFIX = "model_"
 MODEL_SOURCE = "model"
 EXTRACTED_SOURCE = "extracted op-amp"
-FILTER_SOURCE = "transistors, extracted op-amp, S/H and arrays"
+BLOCK_SOURCES = {"opamp": EXTRACTED_SOURCE, "biasgen": "extracted bias generator and op-amps",
+                 "phasegen": "extracted phase generator, S/H, arrays and op-amps"}
+FILTER_SOURCE = "transistors, extracted analog core"
 # command benches, by what their command runs
 COMMAND_SOURCES = (("balfilt.model", MODEL_SOURCE), ("benches/logic/", "sequencer in Icarus"),
                    ("flow/", "routed sequencer, OpenROAD"))
@@ -107,8 +108,9 @@ class Config:
             return MODEL_SOURCE
         if bench is None:
             return "no bench in the configuration"
-        if EXTRACTED_CELL in (row.cell, bench.get("cell")):
-            return EXTRACTED_SOURCE
+        cell = row.cell or bench.get("cell")
+        if isinstance(cell, str) and cell in BLOCK_SOURCES:
+            return BLOCK_SOURCES[cell]
         if "deck" not in bench:
             command = bench.get("command", "")
             for part, source in COMMAND_SOURCES:
@@ -659,9 +661,10 @@ def write_datasheet(options):
         f"A row that has no figure at a corner where it is held reads \"not run\", and {NOT_HELD} marks a corner at which it is not held. "
         "Where a corner has several figures (mismatch samples or swept conditions), the worst is given. Stretch rows gate nothing.",
         "",
-        f"The source is \"{EXTRACTED_SOURCE}\" for the benches of the drawn op-amp alone, \"{FILTER_SOURCE}\" for the whole filter "
-        "and the bias generator, whose op-amps, S/H and capacitor arrays are extracted netlists and whose bias and phase "
-        f"generators are schematics with estimated wire loads, and \"{MODEL_SOURCE}\" for the rows of the error and noise model. The sequencer's rows come from its "
+        f"The source is \"{EXTRACTED_SOURCE}\" for the benches of the drawn op-amp alone, \"{BLOCK_SOURCES['biasgen']}\" for the "
+        f"start-up bench, \"{FILTER_SOURCE}\" for the whole filter, whose analog blocks and the wires between them are one "
+        f"extracted netlist, and \"{MODEL_SOURCE}\" for the rows of the error and noise model, which takes each block's own "
+        "extraction and the routes between the blocks from the core's. The sequencer's rows come from its "
         "RTL and synthesised netlist in Icarus and from its layout routed by the stock OpenROAD flow.",
         "",
         *result_table(listed, corners),
@@ -714,11 +717,12 @@ def write_datasheet(options):
         f"corner. It is the curve that the model's settling is fitted to. The square marks the {wake.maximum:g} mV "
         f"limit of `{wake.name}` at {check_ns:g} ns.",
         "",
-        "## Op-amp layout",
+        "## Layout",
         "",
-        f"![Op-amp layout]({relative(options.layout_plot, folder)})",
+        f"![Analog core layout]({relative(options.layout_plot, folder)})",
         "",
-        "The drawn op-amp, as written by make layout-plot.",
+        "The drawn analog core, as written by make layout-plot: the S/H, both sections with their op-amps, and "
+        "the phase and bias generators below the channel that joins them.",
     ]
     options.output.write_text("\n".join(lines) + "\n")
     print(f"datasheet: written to {options.output}")
@@ -734,7 +738,7 @@ def main(arguments=None):
     parser.add_argument("--intro", type=Path, default=Path("doc/datasheet_intro.md"))
     parser.add_argument("--duty-table", type=Path, default=Path("doc/duty_sweep.md"))
     parser.add_argument("--duty-plot", type=Path, default=Path("doc/power_duty.png"))
-    parser.add_argument("--layout-plot", type=Path, default=Path("doc/opamp_layout.png"))
+    parser.add_argument("--layout-plot", type=Path, default=Path("doc/core_layout.png"))
     parser.add_argument("--output", type=Path, default=Path("doc/datasheet.md"))
     parser.add_argument("--run-commit", default="", help="commit of the tree that made the sign-off run, named in the text")
     options = parser.parse_args(arguments)

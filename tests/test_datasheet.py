@@ -20,7 +20,7 @@ MODELS = [CASES / f"placeholder_{corner}.json" for corner in ("tt", "ss", "ff")]
 def pictures(folder):
     """Stand-ins for the duty and layout pictures that other targets make."""
     paths = []
-    for name in ("power_duty.png", "opamp_layout.png"):
+    for name in ("power_duty.png", "core_layout.png"):
         path = folder / name
         pyplot.imsave(path, [[0.0, 1.0], [1.0, 0.0]])
         paths.append(path)
@@ -74,7 +74,7 @@ def test_known_values_give_expected_rows(tmp_path, capsys):
     assert rows["noise"]["tt"] == "651.2 µV"
 
     # sources from the bench's cell and the figure's bench
-    assert rows["atten_4m"]["source"] == "transistors, extracted op-amp, S/H and arrays"
+    assert rows["atten_4m"]["source"] == "transistors, extracted analog core"
     assert rows["wake_settling"]["source"] == "extracted op-amp"
     assert rows["atten_4m_mismatch"]["source"] == "model"
     assert rows["atten_4m"]["run"] == str(CASES)
@@ -139,9 +139,10 @@ def test_project_configuration_lists_every_row(tmp_path):
     config = datasheet.load_config(ROOT / "signoff" / "balfilt.toml")
     assert set(config.rows) <= set(rows)
     assert rows["startup"]["status"] == "not run"
+    assert rows["startup"]["source"] == "extracted bias generator and op-amps"
     assert rows["wake_settling"]["source"] == "extracted op-amp"
     assert rows["opamp_gain"]["source"] == "extracted op-amp"
-    assert rows["atten_5m"]["source"] == "transistors, extracted op-amp, S/H and arrays"
+    assert rows["atten_5m"]["source"] == "transistors, extracted analog core"
     assert rows["atten_4m_mismatch"]["source"] == "model"
     assert rows["phase_margin"]["ff"] == "74.09°"
 
