@@ -151,7 +151,7 @@ The stage beyond the specification (every block drawn, the core extracted as one
      - Covered by
    * - B1. The netlists hold about 162,700 µm² of MIM, 152,000 µm² of it bias-line decoupling in the bias generator, against the kit's recommended 174,800 µm² for a whole chip (MIM.gR). Dummy units bring it to about 168,800 µm² and leave the rest of the chip nothing.
      - Breaks DRC of the drawn core
-     - The bias lines are to be decoupled with MOS capacitors, with VCM and the filter kept on cmim and the IP's MIM held to 40,000 µm². Not built yet: the fix belongs to the drawing of the bias generator. The drawn op-amps, arrays and S/H hold 18,319 µm² (capacitor array notes, section MIM area).
+     - The bias lines are decoupled with HV MOS capacitors, and VCM and the filter stay on cmim. The drawn core holds 38,175 µm² of MIM (analog core notes, section Layout).
      - The rule script's MIM-area figure, and DRC of every drawn configuration
    * - B2. CI took 40 to 47 minutes, and the three new configurations and the 1 MHz mode add at least 13 runs of twice the simulated period and an extraction of about 270 MIM units.
      - Breaks the 30-minute CI aim
@@ -159,13 +159,13 @@ The stage beyond the specification (every block drawn, the core extracted as one
      - The stage times of each ``.ci/run``, in the design notes
    * - B3. With only leaf blocks in ``signoff/balfilt.toml``, every whole-filter row runs the blocks' extractions without the wires between them. Only the 4 MHz row of ``signoff/core.toml`` sees the drawn routes, while supply rejection (0.17 dB above its row at ff), the smallest loop margin (52.7 degrees) and the wake depend on them.
      - Hides supply rejection, THD and loop margins of the drawn wiring
-     - Every whole-filter row is to run on the extracted core, listed in ``signoff/balfilt.toml``. Not built yet: the fix belongs to the drawing of the core.
-     - Whole-filter rows on the extracted core (not built yet)
+     - The core is listed in ``signoff/balfilt.toml`` with its merged extraction, so every whole-filter row runs on it, and ``make positions`` breaks each op-amp's loop in the extracted core.
+     - Whole-filter rows of every sign-off run, on the extracted core
    * - B4. The I1 fault patched only the biquad's schematic and the start-up fault only the bias generator's. Once those blocks are drawn, the sign-off refuses a schematic that its extraction does not match, so the fault gives no figure.
      - Breaks fault coverage
-     - Each planted fault in a drawn block reaches its layout and remakes the layout and extraction in its build. The op-amp's fault patches its layout script and schematic. The arrays are drawn from their netlists, so the I1 fault patches the netlist and ``make pex`` draws and extracts section 1 without the unit. It is aimed at a model run with no mismatch (``model_atten_4m``) in place of the 20 mismatch samples. The start-up fault is to follow the same pattern when the bias generator is drawn.
+     - Each planted fault in a drawn block reaches its layout and remakes the layout and extraction in its build. The op-amp's fault patches its layout script and schematic. The arrays are drawn from their netlists, so the I1 fault patches the netlist and ``make pex`` draws and extracts section 1 without the unit. It is aimed at a model run with no mismatch (``model_atten_4m``) in place of the 20 mismatch samples. The start-up fault patches the bias generator's layout script too, and its build redraws and re-extracts the bias generator and the core.
      - The ``[[fault]]`` entries and their builds in ``signoff/balfilt.toml``, run by the faults check of every sign-off
    * - B5. The phase generator's bench loads each phase line with 1.5 pF and EN and ENB with 0.6 pF. At about 0.4 pF a drawn line, the 0.53 ns gap at ff and -20 C falls to about 0.45 ns and the margin of EN before P1 below 0.1 ns (estimates).
      - Risks the 0.5 ns gap and EN before P1
-     - The bench is to carry the extracted lines and the gates they drive, and to hold a gap of at least 0.5 ns and EN before P1 there. Not built yet: the fix belongs to the drawing of the phase generator and the core.
-     - ``phasegen`` on the extracted line loads (not built yet)
+     - The bench carries the gates of the drawn blocks and each line's route from the core's extraction. EN's pull-up was doubled to keep EN before P1 there.
+     - The ``phase_gap`` row of ``signoff/support.toml`` on the loaded bench

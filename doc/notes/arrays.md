@@ -25,7 +25,7 @@ The areas and wiring are the figures of the sign-off run of `signoff/arrays.toml
 
 ## MIM area
 
-The drawn IP now holds 18,319 µm² of MIM: 570 µm² in each of the four op-amps, and the three cells above with their dummies and VCM decoupling. The bias generator is still a schematic and holds 152,156 µm² of cmim, 19,600 µm² on VCM and 132,556 µm² on its bias lines. With it the IP would hold about 170,500 µm², nearly the kit's recommended 174,800 µm² for a whole chip (MIM.gR). The bias lines must therefore move to MOS capacitors when the bias generator is drawn, which leaves 37,919 µm² with VCM kept on cmim, inside the 40,000 µm² that the design review sets for the IP (row B1).
+The op-amps, S/H and arrays hold 18,319 µm² of MIM: 570 µm² in each of the four op-amps, and the three cells above with their dummies and VCM decoupling. The bias generator held 132,556 µm² of cmim on its bias lines as a schematic, which would have brought the IP to about 170,500 µm², nearly the kit's recommended 174,800 µm² for a whole chip (MIM.gR). Its lines moved to MOS capacitors when it was drawn, and the drawn core now holds 38,175 µm², inside the 40,000 µm² that the design review sets for the IP (row B1, analog core notes).
 
 ## Magic's cmim extraction
 

@@ -166,6 +166,7 @@ The figures are of the layout of commit 6a3214b. The wiring is the sum of the ex
 - One mismatch sample and two crossings (ff and fs at -20 C) of the start-up bench stopped with "timestep too small" where the boost ends, with a 2 ns step limit, and another sample with a 1 ns limit once VBNC had its PMOS switch. The bench now limits the step to 0.5 ns, and all 20 samples and every crossing ran (runs recorded in commit 1fcd4ac, whose folders were not kept).
 - The nodes that the open switches leave floating stopped the operating point of the op-amp benches, which have no shunt resistors. Keepers now hold each of them at a rail or at its line.
 - Magic's fingers of the bias lines' decoupling were first merged into one device a line, and the line kick of the wake bench rose from 12.8 to 40.6 mV at tt and from 14.7 to 37.9 mV at ff (run build/try/wake_drawn, first layout, not committed). The kit's model adds a fixed gate resistance (rgo) to every device, so one device of 2,000 to 6,800 µm put 35 Ω (NMOS) or 15 Ω (PMOS) in series with 22 to 76 pF, a time constant of 0.8 to 1.6 ns, where the schematic's units each take it in parallel. The merge now keeps repeated schematic devices apart (commit 1b6b6de), and the kick fell back to 12.5 and 14.4 mV (run build/try/wake_drawn2).
+- The layout script took the order of its Metal3 columns from a Python set of net names, whose order changes from run to run, so the figures of this section and of section Layout come from one of several column orders. The script now takes the columns in device order (commit 23dff95), which changes the extracted wiring on the columns. The start-up row read 1.36 µs at tt on that layout (`signoff sim signoff/support.toml startup --corner tt`, run build/try/support_merge), and the sign-off run of the design notes gives the rest.
 - On the first layout the lines were within 5 mV only after 4.9, 5.5 and 4.8 µs at tt, ss and ff (run folder build/try/support of that layout, overwritten since). When the boost ends, each keeper connects its copy's switch node to its line and hands the line the node's charge. The wiring of the first layout's switch nodes (33 to 48 fF) and a disturbance of the core moved VBN and VBPC by up to 6.9 and 7.8 mV at tt, against 3.6 and 2.8 mV on the schematic. The core was disturbed through the gate cuts at the far end of the PMOS copy row, whose core_p, core_n and copy gate buses ran side by side over 200 µm (24 fF each). The small devices now sit next to the columns, and the line branches lie on both sides of the VBP well beside their keepers. That leaves 24 to 43 fF on the switch nodes and steps of 5.5 mV on VBN and 5.6 mV on VBPC, and the lines are within 5 mV after 4.0, 4.5 and 3.7 µs (run build/try/support, commit 6a3214b). The steps were read from copies of the start-up deck at tt that saved the lines, outside the project, whose folders were not kept.
 
 ## Open items

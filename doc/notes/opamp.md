@@ -1,6 +1,6 @@
 # Op-amp and bias generator notes
 
-The op-amp is a single-ended folded cascode with an NMOS input pair, PMOS folding cascodes and a cascoded NMOS mirror. Its tail, its two top sources and its two mirror sinks are cut by series switches at the rails (EN on the NMOS switches, ENB on the PMOS switch), and every current-source gate stays on its bias line. The bias generator keeps its four line branches and the VCM divider on at all times. Each line is decoupled with cmim to its own rail, and every op-amp carries four small cmim capacitors from EN or ENB to the lines, which cancel most of the channel charge that its sources take at each edge.
+The op-amp is a single-ended folded cascode with an NMOS input pair, PMOS folding cascodes and a cascoded NMOS mirror. Its tail, its two top sources and its two mirror sinks are cut by series switches at the rails (EN on the NMOS switches, ENB on the PMOS switch), and every current-source gate stays on its bias line. The bias generator keeps its four line branches and the VCM divider on at all times. Each line is decoupled to its own rail, with MOS capacitors since the bias generator was drawn (cmim before), and every op-amp carries four small cmim capacitors from EN or ENB to the lines, which cancel most of the channel charge that its sources take at each edge.
 
 The folding cascodes and the output NMOS cascode are long for output resistance. The mirror-side NMOS cascode stays short, because its output resistance does not count and its pole is in the signal path. A 0.7 pF load behind about 300 ohm (XCOUT, XRZ) sits on the output inside the cell. It sets the margin at the lightest filter positions, where the unity-gain frequency would otherwise reach the fold-node pole.
 
@@ -159,7 +159,7 @@ Every row and the project's own rows hold with the extracted op-amp, and every p
 - The top sources sat in triode with the first cascode bias (fold node 0.25 V below the switch), so the op-amp drew 1.6 mA and reached 163 MHz. VBPC was lowered to give the top sources about 0.45 V, and VBPC and VBNC now come from long diode-connected devices sized for about 0.1 V of margin above saturation at ss.
 - With the real bias generator and no decoupling, the gain-bandwidth fell from 217 MHz to 125 MHz, because the output and fold-node swings reached the bias lines and VCM through the gate capacitances. Every line and VCM now has its own cmim decoupling.
 - At 20 times the gate load, the wake kick on VBP and VBPC was 19 to 22 mV at tt. The top sources of one op-amp take about 0.16 pC from VBP at each edge, which is their gate capacitance times 0.5 V, because the switch-side node falls by about 0.5 V while the op-amp is off and the overlap capacitance adds to the channel charge. A cancelling cmim from EN or ENB to each line in every op-amp now removes most of the settled kick.
-- The cancellation leaves a short glitch at the edge, and the output step of four op-amps reaches VBNC and VBPC through the cascode Cgd, so the kick still reached 6 to 9 mV at ff. VBNC, VBP and VBPC now carry 40 to 60 times their gate load (30 cmim units of 70 um by 70 um, about 0.15 mm2 with VCM), which gives 3.3 mV at tt and 5.0 mV at ff.
+- The cancellation leaves a short glitch at the edge, and the output step of four op-amps reaches VBNC and VBPC through the cascode Cgd, so the kick still reached 6 to 9 mV at ff. VBNC, VBP and VBPC now carry 40 to 60 times their gate load (30 cmim units of 70 um by 70 um, about 0.15 mm2 with VCM), which gives 3.3 mV at tt and 5.0 mV at ff. Those figures came from an earlier form of the kick measurement; the bench gives 12.7 and 16.8 mV at tt and ff on the tree before the bias generator was drawn, and the MOS decoupling that replaced the cmim keeps them (bias generator notes).
 - With a 60 um core resistor, the start-up sense device could not pull the injector gate below 0.6 V, so the injector stayed partly on. The sense device was widened to 8 um.
 - The DC gain fell from 58.7 dB to 45.5 dB at VCM + 0.5 V at ss, because the output conductance of the PMOS cascode rises well before its saturation voltage. Cascodes of 90 um instead of 60 um bring this to 48.7 dB, and the low end keeps 58.7 dB.
 - The DC gain over VCM ± 0.35 V was 49.2 dB at ff (54.3 dB at ss). The output PMOS cascode is only VBPC + |Vt| - VOUT above saturation, about 0.15 V at VCM + 0.35 V at ff, whatever its width, and at 0.45 um it had a gm/gds of 13 there. The top source (0.5 um, gm/gds of 16) and the input device (0.45 um) loaded the fold node as well. The cascodes are now 0.8 um long, the output NMOS cascode 1.2 um, the input pair 0.6 um, and the tail is 25% wider (0.83 mA at tt), which lowers the cascode current to 0.57 mA. The top sources and their switch were kept, because their sizes set the currents against the bias generator's replicas.

@@ -67,7 +67,7 @@ The phase lines are therefore within the plan's 0.4 pF, and much lighter than th
 
 ## Gaps and EN lead on the drawn loads
 
-Gaps and EN's lead are taken at half of VDD in the second period. `gap_min_ns` is the smallest of the three gaps, and `en_lead_ns` is P1's rise less EN's rise, positive when EN leads. The project row in `signoff/support.toml` holds `gap_min_ns` at 0.5 ns or more at every corner, for the reason given beside it. Note that `signoff run signoff/support.toml` fails its locked start-up row until the drawn bias generator and its start-up bench are listed there.
+Gaps and EN's lead are taken at half of VDD in the second period. `gap_min_ns` is the smallest of the three gaps, and `en_lead_ns` is P1's rise less EN's rise, positive when EN leads. The project row in `signoff/support.toml` holds `gap_min_ns` at 0.5 ns or more at every corner, for the reason given beside it.
 
 | Figure | tt | ss | ff | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
 |---|---|---|---|---|
@@ -85,6 +85,21 @@ The first three columns are run `build/try/support` (`signoff sim signoff/suppor
 The slowest edge is now ENB's, 1.0 ns at tt. The phase lines switch in 0.12 to 0.16 ns at tt and 0.09 to 0.12 ns at the ff, -20 C crossing, SH and SHB in 0.18 to 0.28 ns at tt, and EN in 0.42 ns rising and 0.50 ns falling (10-90%, in diagnostic copies of the tt and ff_cold_high decks of the same runs). ENB falls 0.33 ns after P1 rises at tt and 0.25 ns after it at the crossing, so the op-amps' top sources come on just after P1 starts.
 
 The other crossings, the VDDD sweep of `make crossings` and mismatch were not run on the drawn cell.
+
+## On the core's extracted lines
+
+Once the core was drawn, `scripts/phase_lines.py` replaced the estimates in `benches/phase_lines.spi` with each line's route between the blocks from the core's extraction (commit 9c425f7): 66.3, 80.1, 80.5 and 58.8 fF on P1, P1B, P2 and P2B, 45.4 and 52.9 fF on SH and SHB, and 200.9 and 262.8 fF on EN and ENB (analog core notes, section Extracted routes). The phase lines stay within the plan's 0.4 pF, EN and ENB carry about a third more wire than the estimates, and the bias generator in the bench is its extraction. The runs are `build/try/pg_core` (`signoff sim signoff/support.toml phasegen --corner tt,ss,ff -j 3`) and `build/try/pg_core_cold` (`signoff sim benches/crossings.toml phasegen --corner ff_cold_high`), both on commit 24af36b.
+
+| Figure | tt | ss | ff | ff, -20 C, VDD 3.6 V, VDDD 1.32 V |
+|---|---|---|---|---|
+| gap_sh_p1_ns | 0.908 | 0.987 | 0.881 | 0.672 |
+| gap_p1_p2_ns | 0.871 | 0.938 | 0.851 | 0.650 |
+| gap_p2_sh_ns | 1.063 | 1.146 | 1.033 | 0.777 |
+| gap_min_ns | 0.871 | 0.938 | 0.851 | 0.650 |
+| en_lead_ns | 0.140 | 0.155 | 0.132 | 0.105 |
+| edge_ns | 1.127 | 1.351 | 1.094 | 0.803 |
+
+The gap holds at least 0.65 ns and EN rises at least 0.10 ns before P1 at every corner and at the ff, -20 C crossing, so the drivers were not changed again. EN's heavier line took about 25 ps of its lead on P1.
 
 ## Results on estimated loads
 
