@@ -166,6 +166,11 @@ def wire_totals(wire_list):
 # arrays' own wire
 ROUTED = ("x11", "x12", "x21", "x22", "o11", "o21")
 
+# Model nodes by the biquad cells' nodes, with the section's number in place of {}. The plates
+# gl and cl are not here, because the branch bench measures their whole charge.
+MODEL_NODES = {"X1": "x{}1", "X2": "x{}2", "O1": "o{}1", "O2": "o{}2", "gr": "g{}r", "cr": "c{}r",
+               "al": "a{}l", "ar": "a{}r"}
+
 # Branches by the nodes of their capacitors in the biquad cells
 BRANCH_NODES = {"D": ("X1", "O1"), "B": ("X2", "O2"), "E": ("X1", "O2"), "I": ("X2", "IN"),
                 "G": ("gr", "gl"), "C": ("cr", "cl"), "A": ("ar", "al")}
@@ -287,6 +292,21 @@ def capacitors(folder, header, netlist):
         for node, farads in wire_totals(found[section][1]).items():
             wires.setdefault(node, farads)
     hold += sum(farads for node, farads in hold_wires if node.upper() == "HOLD")
+
+    # each model node's own wire to ground in its section, and its coupling to VCM apart,
+    # because VCM moves with the charge of every reset
+    wires["nodes"], wires["vcm"] = {}, {}
+    for section, (_, wire_list) in found.items():
+        totals_here = wire_totals(wire_list)
+        to_vcm = {}
+        for first, second, farads in couplings(cells, f"biquad{section}"):
+            for node, other in ((first, second), (second, first)):
+                if other.upper() == "VCM":
+                    to_vcm[node] = to_vcm.get(node, 0.0) + farads
+        for cell_node, model_node in MODEL_NODES.items():
+            name = model_node.format(section)
+            wires["nodes"][name] = totals_here.get(cell_node, 0.0) - to_vcm.get(cell_node, 0.0)
+            wires["vcm"][name] = to_vcm.get(cell_node, 0.0)
     wires["top"] = {node: farads for node, farads in top_wires}
     wires["routes"] = route_wires
     wires["load"] = value[load[0]]
@@ -417,7 +437,10 @@ def measure_rest(folder, header, netlist, benches=BENCHES):
             "instances": {name: [[value, area] for value, area in members]
                           for name, members in instances.items()},
             "hold_f": hold,
-            "wires_f": {node: farads for node, farads in wires.items() if node not in ("top", "load", "routes")},
+            "wires_f": {node: farads for node, farads in wires.items()
+                        if node not in ("top", "load", "routes", "nodes", "vcm")},
+            "node_wires_f": wires["nodes"],
+            "vcm_couplings_f": wires["vcm"],
             "top_wires_f": wires["top"],
             "route_wires_f": wires["routes"],
             "load_f": wires["load"],

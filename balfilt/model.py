@@ -80,7 +80,8 @@ class Parameters:
     hold: float                      # hold capacitor and its wire
     plates: dict                     # parasitic of each source-side plate ("G1", "C2", ...)
     node_wire: dict                  # wire estimate of each node kind: x, o, plate, o12, vout,
-                                     # and routes, the core's extracted wire on single nodes
+                                     # and where extracted: nodes, each node's own wire; vcm, its
+                                     # coupling to VCM; routes, the core's wire on single nodes
     load: float                      # load at VOUT
     vcm_cap: float                   # VCM decoupling and gates
     vcm_conductance: float           # VCM divider
@@ -151,11 +152,13 @@ def capacitors(parameters):
             (f"C{section}", f"c{section}l", f"c{section}r", s.c),
             (f"A{section}", f"a{section}l", f"a{section}r", s.a),
         ]
-        routes = wire.get("routes", {})
+        routes, nodes = wire.get("routes", {}), wire.get("nodes", {})
         for node in (x1, x2):
-            caps.append((f"in {node}", node, GROUND, parameters.input_cap + wire["x"] + routes.get(node, 0.0)))
+            own = nodes.get(node, wire["x"])
+            caps.append((f"in {node}", node, GROUND, parameters.input_cap + own + routes.get(node, 0.0)))
         for node in (o1, o2):
-            caps.append((f"out {node}", node, GROUND, parameters.output_cap + wire["o"] + routes.get(node, 0.0)))
+            own = nodes.get(node, wire["o"])
+            caps.append((f"out {node}", node, GROUND, parameters.output_cap + own + routes.get(node, 0.0)))
 
         # The source-side plates of G and C carry their switches' junctions, and give that
         # charge to VCM at each reset.
@@ -164,7 +167,10 @@ def capacitors(parameters):
                          parameters.plates[f"{plate.upper()}{section}"]))
         for plate in ("gr", "cr", "al", "ar"):
             node = f"{plate[0]}{section}{plate[1]}"
-            caps.append((f"wire {node}", node, GROUND, wire["plate"]))
+            caps.append((f"wire {node}", node, GROUND, nodes.get(node, wire["plate"])))
+    for node, farads in wire.get("vcm", {}).items():
+        if farads > 0:
+            caps.append((f"vcm {node}", node, VCM, farads))
     return caps
 
 
@@ -448,6 +454,9 @@ def wake_bench_residual(parameters, delay):
     return math.exp(rate * max(delay, 0.0))
 
 
+SETTLED_POINTS = 4
+
+
 def fit_wake(parameters, curve):
     """Transconductance and dead time that lay the model's wake over the bench's settling curve.
 
@@ -457,7 +466,9 @@ def fit_wake(parameters, curve):
     """
     times = np.array(curve["time_ns"]) * 1e-9
     errors = np.array(curve["error_mv"])
-    floor = float(errors.min())
+    # The floor is the settled level of the last points. An error that passes through zero on
+    # its way there has a minimum far below it, which would let the flat tail into the fit.
+    floor = float(np.median(errors[-SETTLED_POINTS:]))
     decaying = (errors > 10 * floor) & (errors < 0.5 * curve["step_mv"])
     if decaying.sum() < 2:
         raise ModelError("wake curve has fewer than 2 points on its decay")
@@ -500,7 +511,8 @@ def parameters_from(figures, temperature_celsius):
             plates=plates,
             node_wire={"x": wires["X1"], "o": wires["O1"], "plate": wires["gr"],
                        "o12": figures["top_wires_f"]["o12"], "vout": figures["top_wires_f"]["VOUT"],
-                       "routes": figures.get("route_wires_f", {})},
+                       "routes": figures.get("route_wires_f", {}),
+                       "nodes": figures.get("node_wires_f", {}), "vcm": figures.get("vcm_couplings_f", {})},
             load=figures["load_f"],
             vcm_cap=op["vcm_pf"] * 1e-12 + 3 * input_cap,
             vcm_conductance=op["vcm_us"] * 1e-6,

@@ -166,7 +166,7 @@ def test_measure_runs_only_the_benches_asked(tmp_path, monkeypatch):
             return result
         return run
 
-    wires = {"top": {}, "routes": {}, "load": 2e-12}
+    wires = {"top": {}, "routes": {}, "nodes": {}, "vcm": {}, "load": 2e-12}
     monkeypatch.setattr(blocks, "capacitors", bench("capacitors", ({}, {}, 1e-12, wires)))
     monkeypatch.setattr(blocks, "opamp", bench("opamp", {"gm_ms": 4.57}))
     monkeypatch.setattr(blocks, "phase_edges", bench("phasegen", {}))

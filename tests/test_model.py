@@ -133,6 +133,21 @@ def test_wake_fit_returns_the_curve_it_was_made_from():
     assert wake == pytest.approx(dead, rel=1e-3)
 
 
+def test_wake_fit_ignores_a_pass_through_zero():
+    # The extracted op-amp at ff overshoots its settled level, so its error curve dips near
+    # zero before the floor. That dip must not set the floor and let the tail into the fit.
+    parameters = replace(model.ideal_parameters(), gm=4e-3, gain=1e12)
+    dead = 1.5e-9
+    times = [4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 20.0, 24.0, 28.0]
+    errors = [max(500.0 * model.wake_bench_residual(parameters, t * 1e-9 - dead), 0.1) for t in times]
+    errors[3] = 0.004
+    print(f"curve with a dip at 10 ns: {[round(error, 3) for error in errors]}")
+    gm, wake = model.fit_wake(replace(parameters, gm=1e-3),
+                              {"time_ns": times, "error_mv": errors, "step_mv": 500.0})
+    assert gm == pytest.approx(4e-3, rel=1e-2)
+    assert wake == pytest.approx(dead, rel=1e-2)
+
+
 def test_slower_opamp_reads_vout_before_it_settles():
     # A slow op-amp leaves VOUT short of its settled value at the read instant, so the gain
     # at 1 MHz falls, and falls further with half the transconductance.
