@@ -262,6 +262,55 @@ Supply rejection fell by 5 to 6 dB on the first extraction, because nodes that s
 
 The error model reads the cells' capacitors from the netlist that the sign-off simulates. On the extraction it first counted every coupling capacitor to ground on both of its nodes. The sign-off run on commit 24edce2 then put the model 0.55, 1.59 and 0.05 dB below the transistors' 4 MHz attenuation at tt, ss and ff, so the agreement row failed at ss. The I branches carry about 2 fF of extracted coupling from IN to X2 that the trim cells leave out for the silicon, and the model missed it, as it missed D's, B's and E's couplings between their own nodes, while the branch bench already gave G, C and A theirs. The model now adds each coupling between the two nodes of an unswitched branch to that branch (commit 00bd532). With I's couplings alone the model moved by +0.38 to +0.47 dB, and with all four by +1.1 to +1.5 dB (`signoff sim` of model_nominal at tt, ss and ff, run folders build/try/nominal3 and build/try/nominal2, not kept in the project). The model with all four gives 34.22, 33.94 and 34.81 dB against the transistors' 33.49, 34.39 and 33.39 dB, an agreement of 0.73, 0.45 and 1.41 dB (`signoff sim` of model_check at tt, ss and ff on the tree of commit 00bd532, run build/try/check2, not kept in the project). The row is met, but only 0.09 dB inside its limit at ff, where the model now lies above the transistors. The model's node wires are still those of section 1 for both sections, and every wire that is not in parallel with a branch is still counted to ground, though the shields now tie most of them to VCM. Neither was changed, and the cause of the ff difference was not located.
 
+## Drawn bias and phase generators and the analog core
+
+The bias generator and the phase generator are drawn and signed off alone in `signoff/support.toml` (zero DRC errors, LVS match, the locked start-up row and the phase gap), and `layout/core.py` places every drawn block and types the wires between them into the analog core, which `signoff/core.toml` signs off with its locked 4 MHz row. The bias lines are decoupled by HV MOS capacitors in place of cmim (bias generator notes), so the core holds 38,175 µm² of MIM. `signoff/balfilt.toml` lists the core with its merged extraction, so every whole-filter bench now simulates the core's flat extraction, with the wires between the blocks, while the block benches keep each block's own extraction. The analog core notes give the floorplan, the checks and the extracted routes.
+
+The table gives each whole-filter figure on the extracted leaf cells, with the schematic bias and phase generators and the old wire estimates between the blocks (the sign-off run of `make signoff` on a clean clone of commit 00bd532, which the README quoted before), and on the extracted core (the sign-off run of `.ci/run` on a clean clone of commit 9ae9da9, run folder `build/signoff/balfilt` of that clone).
+
+| Figure | Corner | Extracted leaves | Extracted core |
+|---|---|---|---|
+| DC gain | tt | -0.186 dB | -0.187 dB |
+| | ss | -0.138 dB | -0.143 dB |
+| | ff | -0.224 dB | -0.228 dB |
+| attenuation at 3.972 MHz | tt | 33.49 dB | 33.44 dB |
+| | ss | 34.39 dB | 34.32 dB |
+| | ff | 33.39 dB | 33.31 dB |
+| attenuation at 4.974 MHz | tt | 52.17 dB | 51.82 dB |
+| | ss | 54.85 dB | 53.50 dB |
+| | ff | 52.57 dB | 51.79 dB |
+| gain error against H(z) at 1.021 MHz | tt | 0.169 dB | 0.161 dB |
+| | ss | 0.095 dB | 0.084 dB |
+| | ff | 0.230 dB | 0.222 dB |
+| THD at 510.7 kHz | tt | -64.58 dBc | -65.67 dBc |
+| | ss | -51.32 dBc | -51.62 dBc |
+| | ff | -66.77 dBc | -65.27 dBc |
+| supply rejection | tt | 20.80 dB | 20.77 dB |
+| | ss | 21.55 dB | 21.74 dB |
+| | ff | 20.79 dB | 21.11 dB |
+| average power, 50% duty | tt | 14.78 mW | 14.55 mW |
+| power against bias held on | tt | 54.2% | 53.5% |
+| | ss | 54.7% | 53.9% |
+| | ff | 53.8% | 53.0% |
+
+Every locked whole-filter row is met on the extracted core. The 4 MHz row of `signoff/core.toml` runs the same bench on the same netlist and gives 33.43, 34.44 and 33.35 dB (same run). That configuration extracts the kit's output buffers of the sequencer, where the filter's simulates their schematic, so the requests reach the phase generator about 0.1 ns later and the attenuation moves by up to 0.12 dB. The model now meets its agreement row with 0.53, 0.74 and 1.29 dB at tt, ss and ff, after two changes that the model notes describe (section Failures met): the wake fit had taken a pass through zero of the ff wake curve for its floor, which failed the row with 7.84 dB on the sign-off run of commit 05e2b6f, and every node now has its own extracted wire and its coupling to VCM. The drawn generators and the routes together took 0.05 to 0.08 dB off the 4 MHz attenuation and 0.35 to 1.35 dB off the 5 MHz attenuation, whose margin stays above 11 dB. The two causes were not run apart. The power fell by 0.23 mW, which the MOS decoupling and the drawn phase generator share; the two were not taken apart.
+
+Supply rejection holds with VCM's decoupling split as the arrays set it (bias generator notes, section Supply rejection), with 0.77 dB of margin at tt, the tightest corner, and more than before at ss and ff. The split was therefore not changed. The core couples VCM to the section outputs by 24 to 31 fF where its track runs beside theirs, which moves VCM by 0.3 mV at most.
+
+The plan's budgets of this stage stand as follows:
+
+| Item | Budget | Drawn |
+|---|---|---|
+| phase-line load | 0.4 pF on each of P1, P1B, P2, P2B | about 0.14 to 0.26 pF at tt: the gates of the drawn blocks (phase generator notes) with the core's routes of 59 to 81 fF in place of the 60 fF estimates |
+| wire on a virtual ground | 20 fF | 8.1 fF on X11 and X21, 17.8 fF on X12 and X22 (routes between the blocks) |
+| VCM reset charge | 39 fF times the signal, at most 60 fF drawn | unchanged by the core, because the G and C plates lie inside the arrays. The branch bench takes 94 to 105 fF per volt from each plate into VCM at every corner (sign-off run of `signoff/arrays.toml`, same clone), which is not the plan's measure of the net charge, and in the model's budget the reset charge adds 1.58, 1.35 and 1.86 dB to the 4 MHz attenuation at tt, ss and ff (datasheet of the same run) |
+| MIM area | 40,000 µm² | 38,175 µm² (`make rules` on the core) |
+| phase-line edges | gap of at least 0.5 ns and EN before P1, at ff and -20 C | gap 0.650 ns and EN 0.105 ns ahead of P1 at ff, -20 C, on the core's lines (phase generator notes) |
+
+The smallest loop margin in place is 57.5° (op-amp 21 in P1 at ff), against the project's 45° (analog core notes, section Loop margin in place).
+
+The branch bench of `signoff/arrays.toml` now drives the arrays from the extracted phase generator, and section 1's largest branch error then reads 1.59% at ff against the project's 1.5% (I1). The same tree with the phase generator's schematic reads 0.46%, and a finer time step gives 1.76%, so the figure depends on the bench's phase edges and time steps by more than its margin. The cause is not located and the item stands in the pending list.
+
 ## Error model
 
 The error and noise model (model notes) reproduces the transistors' stopband within 1.1 dB at every corner, and names its cause. The table compares the model with the sign-off run of `.ci/run` on a clean clone of commit 5129097 (whole filter on transistors with the extracted op-amp and the 2 pF load, every other block a schematic). The model figures are those of its block benches at the same corners (the bench `model_check` of that run for 4 MHz, and `make model` in the same clone, run folders `build/model`, for 1 and 5 MHz). The 1 MHz model figure is its signed error against H(z) relative to DC. The transistor figures are absolute, and were measured before `gain_error_db` counted the DC gain, so they hold the error of the shape alone (measurement notes). The ideal attenuation is 32.33 dB at 3.972 MHz and 49.08 dB at 4.974 MHz.
@@ -352,3 +401,23 @@ In the filter's configuration the spec check took 1486 s and the faults check 98
 
 The last `.ci/run` of this work, on a clean clone of commit a29323c with an empty HOME, passed every configuration in 21 min 47 s of wall time and 151 min of CPU time (user, from `/usr/bin/time`): install 8 s, tools 0 s, build 0 s, pytest 15 s, rules 11 s and sign-off 1273 s. The filter's spec check took 1164 s and its faults check 104 s with all four faults caught, and the op-amp's and arrays' configurations took 30 s and 67 s beside it. Every figure of its `spec/values.csv` equals that of `make signoff` on commit 00bd532, which the README quotes. The run on commit 24edce2 took 5 min 25 s longer with the same benches and no other ngspice run on the machine, and the cause of that difference was not found, so the time should be taken as 22 to 28 minutes.
 
+### With the core drawn
+
+The sign-off run of `.ci/run` on a clean clone of commit 9ae9da9, with an empty HOME and no other ngspice run on the machine, passed every configuration but the arrays' (SIGNOFF OPEN, on the pending item) in 34 min 27 s of wall time and 246 min of CPU time (user, from `/usr/bin/time`), against the aim of 30 minutes. Its stages took:
+
+| Stage | Wall time |
+|---|---|
+| install (apt and pip, packages already on this machine) | 7 s |
+| tools | 0 s |
+| build (`make seq`) | 1 s |
+| pytest | 11 s |
+| rules (draws the six layouts and the core) | 18 s |
+| sign-off, five configurations side by side | 2030 s |
+| total | 2067 s |
+
+The filter's configuration took 2004 s (spec check 1834 s, faults check 169 s with all four faults caught). Beside it, the op-amp's took 71 s, the arrays' 98 s, the support cells' 188 s and the core's 768 s. The CPU time rose from 151 to 246 minutes against the run on commit a29323c for three reasons, which were not measured apart:
+- every whole-filter bench simulates the core's flat extraction, with the wires between the blocks and the extracted bias and phase generators, in place of the leaf cells;
+- `signoff/core.toml` runs the 4 MHz record of the filter's configuration again at three corners, as its locked row asks, and extracts the whole core;
+- the phase generator's bench now carries the drawn blocks' gates, about 20 s at a corner in place of a few seconds, inside every model sample and check, and `signoff/support.toml` checks and extracts the op-amp and arrays again for its benches' loads.
+
+The previous run of this stage, on commit 05e2b6f, took 37 min 1 s with the same benches and failed the model's agreement row. The miss of the 30-minute aim stands, with its cause above. Shorter records of the core's 4 MHz row would move a locked figure, and were not tried.

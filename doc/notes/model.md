@@ -34,13 +34,14 @@ With ideal parameters (the capacitors of the table, an op-amp of 10 S and a gain
 | phase edges | `benches/phasegen.sp` | each edge after its request edge |
 | op-amp noise | `benches/noise.sp` | closed-loop output noise of one op-amp from `.noise` |
 
-The wake curve sets the model's settling. The model's op-amp is placed in the wake bench's loop (feedback factor 0.5, 2 pF), and its transconductance is chosen so that its decay matches the curve's between the points well above the curve's floor. A dead time after EN then lays the curve over the bench's. At tt this gives 5.64 mS and 1.43 ns. The fitted curve lies within 2% of the bench's from 4 to 10 ns and 16% above it at 12 ns, and from 16 ns on the bench sits on a floor of about 0.04 mV that the model does not have (extracted op-amp, block benches at tt, recorded in commit 5129097, whose run folder was not kept). The small-signal transconductance of the AC bench (4.57 mS) is printed but not used, because it does not hold the fold node's pole.
+The wake curve sets the model's settling. The model's op-amp is placed in the wake bench's loop (feedback factor 0.5, 2 pF), and its transconductance is chosen so that its decay matches the curve's between the points well above the curve's floor, which is the median of its last four points. A dead time after EN then lays the curve over the bench's. At tt this gives 5.64 mS and 1.43 ns. The fitted curve lies within 2% of the bench's from 4 to 10 ns and 16% above it at 12 ns, and from 16 ns on the bench sits on a floor of about 0.04 mV that the model does not have (extracted op-amp, block benches at tt, recorded in commit 5129097, whose run folder was not kept). The small-signal transconductance of the AC bench (4.57 mS) is printed but not used, because it does not hold the fold node's pole.
 
 The benches differ from the filter in these ways:
 - The branch bench holds every virtual ground and every output with a source, where the filter has op-amps. Its phases come from the phase generator, driven by request sources.
 - The op-amp bench holds the op-amp enabled, and holds its output or its input still with 1 F capacitors behind the test sources, where the filter has its branch network. Its DC level is set by an inductor from OUT to INN.
 - The VCM admittance includes the gate of one op-amp, and the model adds the input capacitance of the other three.
-- The capacitor bench measures one cmim of each size alone, so the plate parasitics come only from the branch bench and the wires from the netlist. An extracted coupling between two nodes is counted as a capacitance to ground on each of them, unless it lies in parallel with an unswitched branch. The node wires of section 1 stand for both sections.
+- The capacitor bench measures one cmim of each size alone, so the plate parasitics come only from the branch bench and the wires from the netlist. Each virtual ground, output and plate takes its own extracted wire from its section's array, with its coupling to VCM as a capacitor to VCM. Any other extracted coupling between two nodes is counted as a capacitance to ground on each of them, unless it lies in parallel with an unswitched branch.
+- Where the netlist holds the extracted core, each virtual ground and first output adds its route between the blocks, and O12 and VOUT take their routes from the core (analog core notes, section Extracted routes). Otherwise the core's schematic gives its wire estimates.
 - The phase edges are taken from the request edges of the phase generator bench, so the sequencer's own clock-to-output delay is left out, and the read instant is four slots after the request edge.
 - The S/H is taken as ideal: its tracking, its charge injection and its pedestal are not modelled. Neither are slewing or the fold-node pole, other than through the fitted wake.
 
@@ -65,6 +66,8 @@ The noise is an estimate, because ngspice has no periodic noise analysis. Each s
 - The A branch's feedthrough first made the stopband worse where it should partly offset the VCM charge. The branch bench measures the extra charge that the virtual ground delivers, which for a non-inverting branch means that its plate arrives with less charge. The model now takes that charge off the A plate, and leaves it on the virtual ground for G and C.
 - The first wake fit gave a transconductance of 34 mS, because it took the wake loop's zero eigenvalue (the charge kept at INN) as its settling rate. The fit now takes the most negative one.
 - A fit of the dead time alone, with the 4.57 mS of the AC bench, gave a curve that decayed about 20% too slowly (1.59 mV against the bench's 1.04 mV at 10 ns, tt). The fit now takes the transconductance from the curve's decay as well.
+- Once the bias and phase generators were drawn, the wake curve at ff passed through zero at 10 ns (0.004 mV) on its way to a floor of 0.1 mV. The fit took the minimum as the floor, let the flat tail into the decay and gave 1.66 mS in place of 7.67 mS, and the model's 4 MHz attenuation at ff rose to 41.16 dB against the transistors' 33.31 dB, which failed the agreement row (sign-off run of `.ci/run` on a clean clone of commit 05e2b6f). The floor is now the median of the curve's last four points, and a test holds a curve with such a dip.
+- With that fixed, the agreement at ff was still 1.61 dB against the row's 1.5 dB on the same run's block figures, with the model at 34.92 dB. The model then took section 1's X1, O1 and gr wires for every virtual ground, output and plate, although X2 carries 269 fF against X1's 183 fF, and it counted the 82 to 104 fF from each virtual ground to VCM's guards as a capacitance to ground. With each node's own wire and its coupling to VCM, the model gives 33.97, 33.57 and 34.61 dB at tt, ss and ff against the transistors' 33.44, 34.32 and 33.31 dB (`signoff sim signoff/balfilt.toml model_nominal` at the three corners on commit 9ae9da9, run build/try/model_nodes), so the agreement is 0.53, 0.74 and 1.29 dB.
 - `python3 -m balfilt.model mc` without SIGNOFF_SEED printed the nominal attenuation as if it were a mismatch sample. It now fails with an error and exit status 1 unless SIGNOFF_SEED or `--seed` gives a seed.
 
 ## Tests
