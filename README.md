@@ -15,7 +15,7 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 ## Results
 
-Every analog block is drawn, and the analog core (`balfilt_core`: the S/H, both sections, the four op-amps and the bias and phase generators) is extracted as one with the wires between the blocks. Every whole-filter bench simulates the core's extraction (Magic's, capacitance only, with each device's fingers merged by `make pex`), and every block bench its block's own. The sequencer is its synthesised netlist, run by d_cosim, with the kit's output buffers on transistors, which is why `signoff` marks the whole-filter rows "met on the schematic". The figures come from the sign-off run of `.ci/run` on a clean clone of commit 9ae9da9 (`signoff run` of each configuration in `signoff/`, run folders `build/signoff/NAME` of that clone), and the loop margins from `make positions` on the extracted core on commit 24af36b. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
+Every analog block is drawn, and the analog core (`balfilt_core`: the S/H, both sections, the four op-amps and the bias and phase generators) is extracted as one with the wires between the blocks. Every whole-filter bench simulates the core's extraction (Magic's, capacitance only, with each device's fingers merged by `make pex`), and every block bench its block's own. The sequencer is its synthesised netlist, run by d_cosim, with the kit's output buffers on transistors, which is why `signoff` marks the whole-filter rows "met on the schematic". The figures come from the sign-off run of `.ci/run` on a clean clone of commit 9ae9da9 (`signoff run` of each configuration in `signoff/`, run folders `build/signoff/NAME` of that clone), and the loop margins from `make positions` on the extracted core with the bench of commit 75195b7. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
 
 Every sign-off bench loads VOUT with a fixed 2 pF. A chip that reads VOUT with a sampler of its own is closer to `make reader`, which connects the same 2 pF only in the second half of P2 and keeps its charge between reads. At ss it gave a gain error against H(z) of 0.133 dB at 1.021 MHz (0.095 dB with the fixed load) and a THD of -52.02 dBc (-51.32 dBc) with the extracted leaf cells and the schematic bias and phase generators (`make reader` on a clean clone of commit 00bd532), and it was not run on the core. The datasheet (`doc/datasheet.md`, made by `make datasheet` from the same run as the table) holds the same figures with the model's error and noise budgets.
 
