@@ -24,12 +24,12 @@ The core is 682 by 789 µm. Its upper part is one row: the S/H, section 1 with o
 - The phase generator's outputs turn right on Metal4 and rise on Metal5 to their tracks. The bias generator's ports rise on Metal3 from its top edge.
 - VIN, VOUT, VCM, VDD and VSS are pins at the channel's left end. The requests and VDDD are pins on the phase generator's own port pads at the core's left edge.
 
-The checks ran on the layout of commit 9c425f7, which commit 24af36b leaves unchanged:
+The checks of the table come from the sign-off run of `.ci/run` on a clean clone of commit 1dc3c32 (`signoff run signoff/core.toml`), except the rule script's figures, which `make rules` gave on the layout of commit 9c425f7. Commit 24af36b and the later ones leave the layout unchanged.
 
 | Check | Tool | Result |
 |---|---|---|
-| the kit's DRC deck, one thread, density left out | `make drc` | no violation (build/layout/drc_balfilt_core) |
-| LVS of the flattened core against its schematic | `make lvs` (`signoff extract signoff/core.toml`) | match |
+| the kit's DRC deck, density left out | `signoff run signoff/core.toml` (drc) | no violation |
+| LVS of the flattened core against its schematic | `signoff run signoff/core.toml` (lvs), and `make lvs` | match |
 | latch-up tie distance, wide-line spacing, MIM area | `make rules` | rules met, worst N+ at 15.9 µm from a tie (limit 20 µm), 38,175 µm² of MIM |
 
 The MIM area is the arrays' and op-amps' 18,319 µm² with VCM's 19,600 µm² and the timer's 256 µm², inside the plan's 40,000 µm².
