@@ -17,7 +17,7 @@ H(z) = [-0.10573(1+z^-1)^2/(1-0.74578z^-1+0.16869z^-2)] × [-0.13976(1+z^-1)^2/(
 
 Every analog block is drawn, and the analog core (`balfilt_core`: the S/H, both sections, the four op-amps and the bias and phase generators) is extracted as one with the wires between the blocks. Every whole-filter bench simulates the core's extraction (Magic's, capacitance only, with each device's fingers merged by `make pex`), and every block bench its block's own. The sequencer is its synthesised netlist, run by d_cosim, with the kit's output buffers on transistors, which is why `signoff` marks the whole-filter rows "met on the schematic". The figures come from the sign-off run of `.ci/run` on a clean clone of commit 9ae9da9 (`signoff run` of each configuration in `signoff/`, run folders `build/signoff/NAME` of that clone), and the loop margins from `make positions` on the extracted core with the bench of commit 75195b7. The corners are tt (3.3 V, 27 C), ss (3.0 V, -20 C, slow passives) and ff (3.6 V, 85 C, fast passives). The whole-filter rows are transistor-level, with the sequencer's logic run by d_cosim (see the design notes).
 
-Every sign-off bench loads VOUT with a fixed 2 pF. A chip that reads VOUT with a sampler of its own is closer to `make reader`, which connects the same 2 pF only in the second half of P2 and keeps its charge between reads. At ss it gave a gain error against H(z) of 0.133 dB at 1.021 MHz (0.095 dB with the fixed load) and a THD of -52.02 dBc (-51.32 dBc) with the extracted leaf cells and the schematic bias and phase generators (`make reader` on a clean clone of commit 00bd532), and it was not run on the core. The datasheet (`doc/datasheet.md`, made by `make datasheet` from the same run as the table) holds the same figures with the model's error and noise budgets.
+Every sign-off bench loads VOUT with a fixed 2 pF. A chip that reads VOUT with a sampler of its own is closer to `make reader`, which connects the same 2 pF only in the second half of P2 and keeps its charge between reads. At ss it gave a gain error against H(z) of 0.133 dB at 1.021 MHz (0.095 dB with the fixed load) and a THD of -52.02 dBc (-51.32 dBc) with the extracted leaf cells and the schematic bias and phase generators (`make reader` on a clean clone of commit 00bd532), and it was not run on the core. The function, tone and THD benches drive VIN with a DC level of VDD/2, not from VCM (the supply-rejection bench takes it from VCM), and every whole-filter bench starts from an operating point with VCM at VDD/2 and the integrators empty. The tone and THD records run from 2.385 µs after that start (the THD record to 4.343 µs), within a few of the divider's 1.2 µs time constants, so VCM has not yet settled at its running level. The THD and output-offset figures hold under these conditions and were not taken with VIN's DC level from VCM after VCM has settled. The datasheet (`doc/datasheet.md`, made by `make datasheet` from the same run as the table) holds the same figures with the model's error and noise budgets.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -52,19 +52,19 @@ Every sign-off bench loads VOUT with a fixed 2 pF. A chip that reads VOUT with a
 
 The tone frequencies are the nearest ones that put a whole number of cycles in a short record of samples. The attenuation rows are measured a little below 4 and 5 MHz, where the ideal attenuation is smaller, so the figures are on the safe side. Everything that is not met or not built is on the pending list (`signoff/pending`), which `make test` prints. Every drawn cell and the core have zero DRC errors and match their schematics in LVS (same run): `signoff/opamp.toml`, `signoff/support.toml` and `signoff/core.toml` are SIGNOFF PASS, and `signoff/arrays.toml` is SIGNOFF OPEN on section 1's branch error at ff. The 4 MHz row of `signoff/core.toml` runs the same bench on the same netlist as the filter's, but that configuration extracts the kit's output buffers of the sequencer where the filter's simulates their schematic, which moves the request edges by about 0.1 ns and the attenuation by up to 0.12 dB. The design notes compare every whole-filter figure on the extracted leaf cells and on the extracted core, and before that on the schematic arrays, and the model with the transistors. The noise is the model's estimate, with each sampled source counted once, and the noise notes record three attempts to lower it.
 
-The output offset (VOUT less VIN at VIN = VDD/2, no row) is -9.7, -7.7 and -11.3 mV at tt, ss and ff (function bench of the same run). With the schematic S/H and arrays it was 12.1, 10.3 and 16.7 mV (`make corners`, run `build/corners`, recorded in commit c15ece8, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (`make mismatch`, run `build/mismatch/filter`, recorded in commit 1a32667). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
+The output offset (VOUT less VIN at VIN = VDD/2, no row) is -9.7, -7.7 and -11.3 mV at tt, ss and ff (function bench of the same run, read from 2.0 to 2.4 µs after the operating-point start). It was not measured with VIN's DC level from VCM after VCM has settled. With the schematic S/H and arrays it was 12.1, 10.3 and 16.7 mV (`make corners`, run `build/corners`, recorded in commit c15ece8, before VOUT was loaded with 2 pF). Before the layout, 5 mismatch samples of the schematic at tt spread it from -3.9 to 20.0 mV (`make mismatch`, run `build/mismatch/filter`, recorded in commit 1a32667). Two of those five samples started from ngspice's transient operating point, which the pending list keeps open. The mismatch run was not repeated with the extracted op-amp.
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.4 µs and the bias lines within 5 mV after 4.5 µs at the worst sign-off corner (ss), helped by a power-up boost in the bias generator (start-up bench of the same sign-off run, extracted bias generator and op-amps; `lines_us` is printed beside the row). The drawn bias generator is slower on its lines than the schematic's 2.8 µs, because the end of the boost hands the lines the charge of its switch nodes' wiring (bias generator notes). At 85 C and 3.0 V the schematic took 2.2 µs and 4.3 µs (`signoff sim` of the same bench at the crossings of `benches/crossings.toml`, run `build/crossings/startup`, recorded in commit c15ece8, extracted op-amp; `make crossings` runs the same bench), and the crossings were not run on the drawn bias generator. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). You should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples of the start-up bench, schematic, recorded in commit 1fcd4ac, whose run folder was not kept, so the figure cannot be remade from the project), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.4 µs and the bias lines within 5 mV after 4.5 µs at the worst sign-off corner (ss), helped by a power-up boost in the bias generator (start-up bench of the same sign-off run, extracted bias generator and op-amps; `lines_us` is printed beside the row). The drawn bias generator is slower on its lines than the schematic's 2.8 µs, because the end of the boost hands the lines the charge of its switch nodes' wiring (bias generator notes). At 85 C and 3.0 V the schematic took 2.2 µs and 4.3 µs (`signoff sim` of the same bench at the crossings of `benches/crossings.toml`, run `build/crossings/startup`, recorded in commit c15ece8, extracted op-amp; `make crossings` runs the same bench), and the crossings were not run on the drawn bias generator. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). At the sign-off corners you should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Outside the sign-off corners the start-up of the drawn bias generator was not simulated. Under mismatch the lines took up to 8.0 µs at tt (20 samples of the start-up bench, schematic, recorded in commit 1fcd4ac, whose run folder was not kept, so the figure cannot be remade from the project), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
 
 ## Ports
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
-| VIN | input | VDD/2 ± 0.3 V | signal, from a 50 Ω source |
-| VOUT | output | VDD/2 ± 0.3 V | valid at the end of P2, 2 pF load |
-| VCM | output | VDD/2 | analog ground, for decoupling and for the source's DC level |
+| VIN | input | VCM ± 0.3 V | signal, from a 50 Ω source |
+| VOUT | output | VCM ± 0.3 V | valid at the end of P2, 2 pF load |
+| VCM | output | above VDD/2 while the filter runs | analog ground, for decoupling, the source's DC level and the reference of the circuit that reads VOUT |
 | MCLK | input | 1.2 V CMOS | 8 × 14.3 MHz = 114.4 MHz, 1 ns edges |
 | RSTN | input | 1.2 V CMOS | synchronous sequencer reset, low active |
 | DUTY0, DUTY1 | input | 1.2 V CMOS | bias duty of 4 + DUTY slots out of 8 (0 gives 50%) |
@@ -75,7 +75,7 @@ After the supply ramp starts, the op-amp currents are within 5% of their final v
 
 The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge (function bench at tt in the sign-off run of `.ci/run` on commit 1f269ab, schematic) and EN about 1.1 ns after P2 (tt, `make corners`, run `build/corners`, recorded in commit 1a32667, schematic), so every output is still driven when it is read.
 
-VIN must take its DC level from VCM. VCM sits at (VDD + VSS)/2, and above its divider's corner of about 140 kHz it follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and reaches mid-supply with the divider's time constant of about 1.2 µs, within 1 mV after about 6.4 µs (an estimate from the divider and decoupling, not simulated).
+VIN must take its DC level from VCM, and a circuit that reads VOUT should take its reference from VCM. The divider holds VCM at mid-supply while the filter is idle. While the filter runs, VCM sits above mid-supply, because the drawn core's switching leaves a net charge on it every period, which the divider's source resistance of about 39 kΩ has to carry. Above the divider's corner of about 140 kHz VCM follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and moves to its running level with the divider's time constant of about 1.2 µs (an estimate from the divider and decoupling, not simulated).
 
 Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The design keeps those devices at the rated lengths (0.6 µm NMOS, 0.5 µm PMOS), but you should treat operation between 3.3 and 3.6 V as a stress condition.
 
