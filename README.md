@@ -56,7 +56,7 @@ The output offset (VOUT less VIN at VIN = VDD/2, no row) is -9.7, -7.7 and -11.3
 
 ### Ready time
 
-After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.4 µs and the bias lines within 5 mV after 4.5 µs at the worst sign-off corner (ss), helped by a power-up boost in the bias generator (start-up bench of the same sign-off run, extracted bias generator and op-amps; `lines_us` is printed beside the row). The drawn bias generator is slower on its lines than the schematic's 2.8 µs, because the end of the boost hands the lines the charge of its switch nodes' wiring (bias generator notes). At 85 C and 3.0 V the schematic took 2.2 µs and 4.3 µs (`signoff sim` of the same bench at the crossings of `benches/crossings.toml`, run `build/crossings/startup`, recorded in commit c15ece8, extracted op-amp; `make crossings` runs the same bench), and the crossings were not run on the drawn bias generator. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). At the sign-off corners you should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Outside the sign-off corners the start-up of the drawn bias generator was not simulated. Under mismatch the lines took up to 8.0 µs at tt (20 samples of the start-up bench, schematic, recorded in commit 1fcd4ac, whose run folder was not kept, so the figure cannot be remade from the project), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
+After the supply ramp starts, the op-amp currents are within 5% of their final values after 1.4 µs and the bias lines within 5 mV after 4.5 µs at the worst sign-off corner (ss), helped by a power-up boost in the bias generator (start-up bench of the same sign-off run, extracted bias generator and op-amps; `lines_us` is printed beside the row). The drawn bias generator is slower on its lines than the schematic's 2.8 µs, because the end of the boost hands the lines the charge of its switch nodes' wiring (bias generator notes). At 85 C and 3.0 V the schematic took 2.2 µs and 4.3 µs (`signoff sim` of the same bench at the crossings of `benches/crossings.toml`, run `build/crossings/startup`, recorded in commit c15ece8, extracted op-amp; `make crossings` runs the same bench), and the crossings were not run on the drawn bias generator. The integrators then work off whatever charge they hold: from every integrator at a rail, VOUT comes within 1 mV of its settled samples after 2.4 µs at tt, ss and ff (`make corners`, run `build/corners`, recorded in commit c15ece8, extracted op-amp, before VOUT was loaded with 2 pF; the recovery bench was not run again). At the sign-off corners you should therefore allow about 7 µs after the supply ramp starts before you use VOUT. This is the sum of the two runs, because no single run covers both. Under mismatch the lines took up to 8.0 µs at tt (20 samples of the start-up bench, schematic, recorded in commit 1fcd4ac, whose run folder was not kept, so the figure cannot be remade from the project), so allow 10 µs where that matters. A supply dip that stays above about 1.4 V does not restart the boost, and the lines then take up to about 7 µs to recover (6.2 to 7.4 µs in the dip runs of the review of the repairs, schematic, whose run folders were not recorded; see the bias generator notes).
 
 ## Ports
 
@@ -75,7 +75,7 @@ After the supply ramp starts, the op-amp currents are within 5% of their final v
 
 The sequencer counts MCLK in eight slots of 8.74 ns. Each rising MCLK edge with RSTN low parks it in slot 7 (S/H tracking, op-amps off), and the first rising edge with RSTN high starts slot 0. SH falls at the start of slot 0, which is the sampling instant of VIN. P1 covers slots 0 and 1 and P2 slots 2 and 3, and you read VOUT on the MCLK edge that starts slot 4, where P2 ends. P2 falls about 4.1 ns after that edge (function bench at tt in the sign-off run of `.ci/run` on commit 1f269ab, schematic) and EN about 1.1 ns after P2 (tt, `make corners`, run `build/corners`, recorded in commit 1a32667, schematic), so every output is still driven when it is read.
 
-VIN must take its DC level from VCM, and a circuit that reads VOUT should take its reference from VCM. The divider holds VCM at mid-supply while the filter is idle. While the filter runs, VCM sits above mid-supply, because the drawn core's switching leaves a net charge on it every period, which the divider's source resistance of about 39 kΩ has to carry. Above the divider's corner of about 140 kHz VCM follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and moves to its running level with the divider's time constant of about 1.2 µs (an estimate from the divider and decoupling, not simulated).
+VIN must take its DC level from VCM, and a circuit that reads VOUT should take its reference from VCM. The divider holds VCM at mid-supply while the filter is idle. While the filter runs, VCM sits above mid-supply. Above the divider's corner of about 140 kHz VCM follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and moves to its running level with the divider's time constant of about 1.2 µs (an estimate from the divider and decoupling, not simulated).
 
 Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The design keeps those devices at the rated lengths (0.6 µm NMOS, 0.5 µm PMOS), but you should treat operation between 3.3 and 3.6 V as a stress condition.
 

@@ -39,7 +39,7 @@ Every figure of this datasheet is taken with a fixed 2 pF at VOUT, which holds t
 
 Each rising MCLK edge with RSTN low parks the sequencer in slot 7, where the sample-and-hold tracks and the op-amps are off. The first rising edge with RSTN high starts slot 0, and SH falls at its start, which is the sampling instant of VIN. You read VOUT on the MCLK edge that starts slot 4, where P2 ends.
 
-VIN must take its DC level from VCM, and a circuit that reads VOUT should take its reference from VCM. The divider holds VCM at mid-supply while the filter is idle. While the filter runs, VCM sits above mid-supply, because the drawn core's switching leaves a net charge on it every period, which the divider's source resistance of about 39 kΩ has to carry. Above the divider's corner of about 140 kHz VCM follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and moves to its running level with the divider's time constant of about 1.2 µs (an estimate from the divider and decoupling, not simulated).
+VIN must take its DC level from VCM, and a circuit that reads VOUT should take its reference from VCM. The divider holds VCM at mid-supply while the filter is idle. While the filter runs, VCM sits above mid-supply. Above the divider's corner of about 140 kHz VCM follows 0.44 of the ripple on VDD, because its decoupling has 1.8 pF more to VSS than to VDD. That share cancels the charge of VCM that the A branches' top plates take from the second integrators every period (capacitor array notes). The supply rejection holds only when the input moves with VCM. At power-up VCM starts from the same share of VDD and moves to its running level with the divider's time constant of about 1.2 µs (an estimate from the divider and decoupling, not simulated).
 
 Above 3.3 V every gate driven from rail to rail is above the kit's 3.3 V rating of the HV gate oxide. The devices are kept at the rated lengths, but you should treat operation between 3.3 and 3.6 V as a stress condition. At the sign-off corners you should allow about 7 µs after the supply ramp starts before you use VOUT, and 10 µs where mismatch matters. Outside those corners the start-up of the drawn bias generator was not simulated.
 

@@ -421,3 +421,7 @@ The filter's configuration took 2004 s (spec check 1834 s, faults check 169 s wi
 - the phase generator's bench now carries the drawn blocks' gates, about 20 s at a corner in place of a few seconds, inside every model sample and check, and `signoff/support.toml` checks and extracts the op-amp and arrays again for its benches' loads.
 
 The previous run of this stage, on commit 05e2b6f, took 37 min 1 s with the same benches and failed the model's agreement row. The miss of the 30-minute aim stands, with its cause above. Shorter records of the core's 4 MHz row would move a locked figure, and were not tried.
+
+### A slower machine hit the run time-out
+
+`.ci/run` on a clean clone of commit d4a3c69 (text changes only against 1dc3c32), with an empty HOME, failed on a machine whose serial stages ran two to three times slower (pytest 39 s against 11 to 13 s, rules 56 s against 18 to 24 s). The core's configuration failed after 1914 s, because none of its three 4 MHz runs had ended at signoff's 30-minute limit for one ngspice run. The run was stopped at 53 min with the filter's configuration still running. On the same clone, each configuration run alone signed off with the figures of the run on commit 9ae9da9: the core's in 1204 s and the filter's in 5721 s (spec check 5208 s, faults check 511 s). On such a machine the whole-filter runs take 20 to 30 minutes each when eight share it, so `.ci/run` can't end inside 120 minutes there, whatever the time-out. No fix was made. Fewer or shorter whole-filter records would be the fix, and they are the same work as the 30-minute aim above.

@@ -1,6 +1,6 @@
 # Bias generator notes
 
-The bias generator `biasgen` is a self-biased constant-gm core (10 µA a branch, K = 4, rppd degeneration) with a start-up injector that turns off once the core runs. Four always-on line branches of 20 µA set VBN, VBNC, VBP and VBPC through diodes that copy the op-amp's tail, cascodes and top sources together with their series switches. Each line is decoupled by HV MOS gates to its own rail, so the NMOS lines hold their gate voltage against VSS and the PMOS lines against VDD (section Line decoupling). An rppd divider of 21 µA sets VCM at (VDD + VSS)/2 while the filter is idle. While it runs, the drawn core's switching leaves a net charge on VCM every period and holds it above mid-supply. VCM is decoupled with 13.7 pF to VDD and 17.3 pF to VSS (both counts with the biquads' local units), so above the divider's 140 kHz corner it follows 0.44 of VDD's ripple, not half (section Supply rejection).
+The bias generator `biasgen` is a self-biased constant-gm core (10 µA a branch, K = 4, rppd degeneration) with a start-up injector that turns off once the core runs. Four always-on line branches of 20 µA set VBN, VBNC, VBP and VBPC through diodes that copy the op-amp's tail, cascodes and top sources together with their series switches. Each line is decoupled by HV MOS gates to its own rail, so the NMOS lines hold their gate voltage against VSS and the PMOS lines against VDD (section Line decoupling). An rppd divider of 21 µA sets VCM at (VDD + VSS)/2 while the filter is idle, and VCM sits above mid-supply while the filter runs. VCM is decoupled with 13.7 pF to VDD and 17.3 pF to VSS (both counts with the biquads' local units), so above the divider's 140 kHz corner it follows 0.44 of VDD's ripple, not half (section Supply rejection).
 
 The line decoupling (22 to 77 pF a line with the gates of four op-amps) holds the largest move of a line at the op-amps' wake edges to 12 to 15 mV, but on its own it would take the lines 14 to 20 µs to charge after a supply ramp. A power-up boost shortens this. The cell is drawn and signed off on its extraction (section Layout).
 
